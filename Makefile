@@ -1,0 +1,48 @@
+# Louvik build and checks
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+SEQUENCER = build/rtl/wake_sequencer.vvp
+SEQUENCER_PAIR = build/rtl/wake_sequencer_pair.vvp
+SEQUENCER_SOURCES = rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv \
+	$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
+
+.PHONY: all rtl tables pytest signoff test sine clean
+
+all: rtl
+
+# Sequencer for d_cosim
+# The kit's cell models draw many "sorry: ifnone" warnings from iverilog.
+rtl: $(SEQUENCER) $(SEQUENCER_PAIR)
+
+$(SEQUENCER): rtl/wake_sequencer.sv rtl/wake_sequencer_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s wake_sequencer_cosim -o $@ $(SEQUENCER_SOURCES) 2> $@.log \
+		|| { grep -v "sorry: ifnone" $@.log; rm -f $@; exit 1; }
+
+# Both wakeup macros share one d_cosim instance
+$(SEQUENCER_PAIR): rtl/wake_sequencer.sv rtl/wake_sequencer_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s wake_sequencer_cosim -P wake_sequencer_cosim.COPIES=2 -o $@ $(SEQUENCER_SOURCES) 2> $@.log \
+		|| { grep -v "sorry: ifnone" $@.log; rm -f $@; exit 1; }
+
+# Sizing tables from ngspice sweeps
+tables:
+	$(PYTHON) -m louvik.sizing
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run signoff/louvik.toml
+
+# The test command: unit tests, then the whole sign-off
+test: pytest signoff
+
+# Main job: the sine bench at typical
+sine: rtl
+	signoff sim signoff/louvik.toml sine --corner tt
+
+clean:
+	rm -rf build spec

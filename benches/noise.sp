@@ -1,0 +1,94 @@
+Louvik noise bench
+.include circuits/louvik_analog.sp
+
+* Supplies
+VAVDD avdd 0 {vdd}
+VDVDD dvdd 0 {vddd}
+VBIAS vbias 0 {vdd}
+
+* Three copies
+* XTRACK has noisy source resistors and gives the noise frozen on the
+* sampled nodes. XHOLD has noiseless ones and gives the follower's noise at
+* the outputs. XCLOCKED runs the clock for the gate coupling k.
+
+* References from kit NMOS mirrors
+IREFT vbias nref_t 1u
+XMREFT1 nref_t nref_t 0 0 sg13_hv_nmos w=4u l=16u
+XMREFT2 ibias_t nref_t 0 0 sg13_hv_nmos w=4u l=16u
+IREFH vbias nref_h 1u
+XMREFH1 nref_h nref_h 0 0 sg13_hv_nmos w=4u l=16u
+XMREFH2 ibias_h nref_h 0 0 sg13_hv_nmos w=4u l=16u
+IREFC vbias nref_c 1u
+XMREFC1 nref_c nref_c 0 0 sg13_hv_nmos w=4u l=16u
+XMREFC2 ibias_c nref_c 0 0 sg13_hv_nmos w=4u l=16u
+
+* Forced-track controls through kit buffers
+VLOW low_src 0 0
+VHIGH high_src 0 {vddd}
+XBLOW low low_src dvdd 0 sg13g2_buf_1
+XBHIGH high high_src dvdd 0 sg13g2_buf_1
+
+* Track noise copy
+VINPT vin_pt 0 DC 0.9 AC 1
+VINNT vin_nt 0 DC 0.9
+RSPT vin_pt inp_t 1k
+RSNT vin_nt inn_t 1k
+XCLPT outp_t 0 cap_cmim w=18.2u l=18.2u
+XCLNT outn_t 0 cap_cmim w=18.2u l=18.2u
+XTRACK inp_t inn_t outp_t outn_t ibias_t low high high avdd dvdd 0 louvik_analog
+
+* Hold noise copy
+VINPH vin_ph 0 DC 0.9 AC 1
+VINNH vin_nh 0 DC 0.9
+RSPH vin_ph inp_h 1k noisy=0
+RSNH vin_nh inn_h 1k noisy=0
+XCLPH outp_h 0 cap_cmim w=18.2u l=18.2u
+XCLNH outn_h 0 cap_cmim w=18.2u l=18.2u
+XHOLD inp_h inn_h outp_h outn_h ibias_h low high high avdd dvdd 0 louvik_analog
+
+* Clocked copy for the gate coupling
+* A 0.2 V differential step 30 ns before the falling edge at 20 us leaves the
+* outputs moving in hold while the sampled nodes float.
+VCLKC clk_c_src 0 PULSE(0 {vddd} 5u 2n 2n 4.998u 10u)
+XBCLKC clk_c clk_c_src dvdd 0 sg13g2_buf_1
+VDC vd_c 0 PWL(0 0 19.97u 0 19.971u 0.2)
+BINPC vin_pc 0 V=0.9+0.5*v(vd_c)
+BINNC vin_nc 0 V=0.9-0.5*v(vd_c)
+RSPC vin_pc inp_c 1k
+RSNC vin_nc inn_c 1k
+XCLPC outp_c 0 cap_cmim w=18.2u l=18.2u
+XCLNC outn_c 0 cap_cmim w=18.2u l=18.2u
+XCLOCKED inp_c inn_c outp_c outn_c ibias_c clk_c high low avdd dvdd 0 louvik_analog
+
+.control
+set num_threads=1
+
+* Track noise on the sampled nodes
+noise v(xtrack.xcore.sp, xtrack.xcore.sn) vinpt dec 20 100 10g
+set track_v = "$&onoise_total"
+destroy all
+
+* Hold noise at the outputs
+noise v(outp_h, outn_h) vinph dec 20 100 10g
+set hold_v = "$&onoise_total"
+destroy all
+
+* Gate coupling after the hold edge
+tran 10n 24.1u 0 20n
+meas tran g0 find v(xclocked.xcore.sp, xclocked.xcore.sn) at=20.02u
+meas tran g1 find v(xclocked.xcore.sp, xclocked.xcore.sn) at=24u
+meas tran o0 find v(outp_c, outn_c) at=20.02u
+meas tran o1 find v(outp_c, outn_c) at=24u
+let k = (g1 - g0)/(o1 - o0)
+let scale = 1/(1 - k)
+let track = $track_v*scale*1e6
+let hold = $hold_v*scale*1e6
+let total = sqrt(track^2 + hold^2)
+echo "gate_coupling = $&k"
+let step = (o1 - o0)*1000
+echo "output_step_mv = $&step"
+echo "track_uvrms = $&track"
+echo "hold_uvrms = $&hold"
+echo "total_uvrms = $&total"
+.endc
+.end

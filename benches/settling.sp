@@ -1,0 +1,54 @@
+Louvik settling bench
+.include circuits/louvik.sp
+.model wake_sequencer d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"])
+
+* Supplies
+VAVDD avdd 0 {vdd}
+VDVDD dvdd 0 {vddd}
+VBENCH vbench 0 {vddd}
+VBIAS vbias 0 {vdd}
+
+* Reference from a kit NMOS mirror, on for the whole run
+IREF vbias nref 1u
+XMREF1 nref nref 0 0 sg13_hv_nmos w=4u l=16u
+XMREF2 ibias nref 0 0 sg13_hv_nmos w=4u l=16u
+
+* Alternating and steady +/-1 V differential steps
+* Each level changes 0.2 us after a falling clock edge, so hold feedthrough
+* counts. Eight alternating samples follow READY, then five at -1 V and five
+* at +1 V.
+VDIFF vdiff 0 PWL(0 1 685.2u 1 685.21u -1 695.2u -1 695.21u 1 705.2u 1 705.21u -1
++ 715.2u -1 715.21u 1 725.2u 1 725.21u -1 735.2u -1 735.21u 1 745.2u 1 745.21u -1
++ 755.2u -1 755.21u 1 765.2u 1 765.21u -1 815.2u -1 815.21u 1)
+BINP vin_p 0 V=0.9+0.5*v(vdiff)
+BINN vin_n 0 V=0.9-0.5*v(vdiff)
+RSP vin_p inp 1k
+RSN vin_n inn 1k
+
+* Clock and power-down through kit buffers
+VCLK clk_src 0 PULSE(0 {vddd} 0 2n 2n 4.998u 10u)
+VPD pd_src 0 PWL(0 {vddd} 23u {vddd} 23.002u 0)
+XBCLK clk clk_src vbench 0 sg13g2_buf_1
+XBPD pd pd_src vbench 0 sg13g2_buf_1
+
+* SAR input load
+XCLP outp 0 cap_cmim w=18.2u l=18.2u
+XCLN outn 0 cap_cmim w=18.2u l=18.2u
+
+XDUT inp inn outp outn ibias clk pd ready avdd dvdd 0 louvik
+
+.control
+set num_threads=1
+save v(clk) v(ready) v(vin_p) v(vin_n) v(outp) v(outn)
+tran 10n 867u 0 100n
+let clk = v(clk)
+let ready = v(ready)
+let vin_p = v(vin_p)
+let vin_n = v(vin_n)
+let outp = v(outp)
+let outn = v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt clk ready vin_p vin_n outp outn
+.endc
+.end

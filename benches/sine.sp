@@ -1,0 +1,53 @@
+Louvik sine bench
+.include circuits/louvik.sp
+.model wake_sequencer d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"])
+
+* Supplies
+VAVDD avdd 0 {vdd}
+VDVDD dvdd 0 {vddd}
+VBENCH vbench 0 {vddd}
+VBIAS vbias 0 {vdd}
+
+* Reference from a kit NMOS mirror, on for the whole run
+IREF vbias nref 1u
+XMREF1 nref nref 0 0 sg13_hv_nmos w=4u l=16u
+XMREF2 ibias nref 0 0 sg13_hv_nmos w=4u l=16u
+
+* Input, 2 Vpp differential at 15/32 fs, through 1 kOhm a side
+VINP vin_p 0 SIN(0.9 0.5 46.875k)
+VINN vin_n 0 SIN(0.9 -0.5 46.875k)
+RSP vin_p inp 1k
+RSN vin_n inn 1k
+
+* Clock and power-down through kit buffers
+* The release at 23 us falls mid-period, so READY comes on the 65th edge.
+VCLK clk_src 0 PULSE(0 {vddd} 0 2n 2n 4.998u 10u)
+VPD pd_src 0 PWL(0 {vddd} 23u {vddd} 23.002u 0)
+XBCLK clk clk_src vbench 0 sg13g2_buf_1
+XBPD pd pd_src vbench 0 sg13g2_buf_1
+
+* SAR input load
+XCLP outp 0 cap_cmim w=18.2u l=18.2u
+XCLN outn 0 cap_cmim w=18.2u l=18.2u
+
+XDUT inp inn outp outn ibias clk pd ready avdd dvdd 0 louvik
+
+.control
+set num_threads=1
+save v(avdd) v(dvdd) v(clk) v(ready) v(vin_p) v(vin_n) v(outp) v(outn) i(vavdd) i(vdvdd)
+tran 10n 1.007m 0 100n
+let clk = v(clk)
+let ready = v(ready)
+let vin_p = v(vin_p)
+let vin_n = v(vin_n)
+let outp = v(outp)
+let outn = v(outn)
+let i_avdd = -i(vavdd)
+let i_dvdd = -i(vdvdd)
+let v_avdd = v(avdd)
+let v_dvdd = v(dvdd)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt clk ready vin_p vin_n outp outn i_avdd i_dvdd v_avdd v_dvdd
+.endc
+.end

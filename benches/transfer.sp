@@ -1,0 +1,45 @@
+Louvik DC transfer bench
+.include circuits/louvik_analog.sp
+
+* Supplies
+VAVDD avdd 0 {vdd}
+VDVDD dvdd 0 {vddd}
+VBIAS vbias 0 {vdd}
+
+* Reference from a kit NMOS mirror
+IREF vbias nref 1u
+XMREF1 nref nref 0 0 sg13_hv_nmos w=4u l=16u
+XMREF2 ibias nref 0 0 sg13_hv_nmos w=4u l=16u
+
+* Differential input about 0.9 V, through 1 kOhm a side
+VD vd 0 0
+BINP vin_p 0 V=0.9+0.5*v(vd)
+BINN vin_n 0 V=0.9-0.5*v(vd)
+RSP vin_p inp 1k
+RSN vin_n inn 1k
+
+* Forced track through kit buffers
+VCLK clk_src 0 0
+VEN en_src 0 {vddd}
+VTF tf_src 0 {vddd}
+XBCLK clk clk_src dvdd 0 sg13g2_buf_1
+XBEN en en_src dvdd 0 sg13g2_buf_1
+XBTF tf tf_src dvdd 0 sg13g2_buf_1
+
+* SAR input load
+XCLP outp 0 cap_cmim w=18.2u l=18.2u
+XCLN outn 0 cap_cmim w=18.2u l=18.2u
+
+XDUT inp inn outp outn ibias clk en tf avdd dvdd 0 louvik_analog
+
+.control
+set num_threads=1
+dc VD -1 1 0.01
+let vd = v(vd)
+let outp = v(outp)
+let outn = v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt vd outp outn
+.endc
+.end

@@ -1,0 +1,14 @@
+* Body-tied PMOS source follower
+.subckt follower G OUT VBP AVDD VSS
+
+* Follower in its own n-well
+XF VSS G OUT OUT sg13_hv_pmos w=100u l=1u ng=10  $ gm/ID 21.5 at 2.6 uA (tt), |Vgs| 0.74 V at slow keeps the load in saturation
+
+* Current-source load
+* Five copies of the bias diode's finger set the 2.5 ratio with a mismatch draw each.
+XL0 OUT VBP AVDD AVDD sg13_hv_pmos w=4u l=16u ng=1  $ 0.5 uA finger, gm/ID near 5 and long, for output resistance and low bias-line noise
+XL1 OUT VBP AVDD AVDD sg13_hv_pmos w=4u l=16u ng=1  $ finger
+XL2 OUT VBP AVDD AVDD sg13_hv_pmos w=4u l=16u ng=1  $ finger
+XL3 OUT VBP AVDD AVDD sg13_hv_pmos w=4u l=16u ng=1  $ finger
+XL4 OUT VBP AVDD AVDD sg13_hv_pmos w=4u l=16u ng=1  $ finger
+.ends follower

@@ -1,0 +1,27 @@
+* DVDD to AVDD level shifter
+.subckt level_shifter IN OUT OUTB DVDD AVDD VSS
+
+* input inverter on DVDD
+XMIP INB IN DVDD DVDD sg13_lv_pmos w=1u l=0.13u  $ rail-to-rail complement for the second pull-down
+XMIN INB IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ kit-cell strength
+
+* pull-downs
+XMN1 SETB IN VSS VSS sg13_hv_nmos w=3u l=0.45u  $ 14 times the stronger pull-up at ss, -40 C, 1.08 V gate
+XMN2 SET INB VSS VSS sg13_hv_nmos w=3u l=0.45u  $ same as its twin so both edges flip
+
+* cross-coupled pull-ups
+XMP1 SETB SET AVDD AVDD sg13_hv_pmos w=0.3u l=4u  $ long and weak so the pull-downs win
+XMP2 SET SETB AVDD AVDD sg13_hv_pmos w=0.3u l=6u  $ longer than its twin so the latch wakes with SET low
+
+* power-up skew
+* With DVDD at 0 V both pull-downs are off and the latch settles on its own. XMP2 is
+* longer than XMP1, SET is loaded to VSS and SETB is coupled to AVDD, so OUT wakes low.
+XCUP SETB AVDD cap_cmim w=4u l=4u  $ 24 fF lifts SETB with the AVDD ramp
+XCDN SET VSS cap_cmim w=4u l=4u  $ 24 fF holds SET at VSS during the ramp
+
+* output inverters
+XMO1P OUT SETB AVDD AVDD sg13_hv_pmos w=1u l=0.4u  $ drives one gate input
+XMO1N OUT SETB VSS VSS sg13_hv_nmos w=0.5u l=0.45u  $ drives one gate input
+XMO2P OUTB SET AVDD AVDD sg13_hv_pmos w=1u l=0.4u  $ mirror of the OUT inverter
+XMO2N OUTB SET VSS VSS sg13_hv_nmos w=0.5u l=0.45u  $ mirror of the OUT inverter
+.ends

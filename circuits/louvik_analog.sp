@@ -1,0 +1,18 @@
+* Louvik analog level
+.include louvik_core.sp
+.include clock_driver.sp
+.include level_shifter.sp
+
+.subckt louvik_analog INP INN OUTP OUTN IBIAS CLKD BIAS_END TRACK_FORCED AVDD DVDD VSS
+
+* Level shifters, DVDD to AVDD
+XLSCLK CLKD CLKH CLKHB DVDD AVDD VSS level_shifter
+XLSEN BIAS_END ENH ENHB DVDD AVDD VSS level_shifter
+XLSTF TRACK_FORCED TFH TFHB DVDD AVDD VSS level_shifter
+
+* Switch phases
+XDRV CLKH TFH ENH TRK TRKB FRC FRCB PARK PARKB AVDD VSS clock_driver
+
+* Core
+XCORE INP INN OUTP OUTN IBIAS TRK TRKB FRC FRCB PARK PARKB AVDD VSS louvik_core
+.ends louvik_analog

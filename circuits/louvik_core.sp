@@ -1,0 +1,32 @@
+* Louvik differential core
+.include bootstrap_switch.sp
+.include cap_array.sp
+.include follower.sp
+.include bias_mirror.sp
+
+.subckt louvik_core INP INN OUTP OUTN IBIAS TRK TRKB FRC FRCB PARK PARKB AVDD VSS
+
+* Sampling switches, cross-coupled dummies
+XSWP INP INN SP TRK TRKB FRC FRCB PARK AVDD VSS bootstrap_switch
+XSWN INN INP SN TRK TRKB FRC FRCB PARK AVDD VSS bootstrap_switch
+
+* Sampling and load capacitors
+XCAP SP SN OUTP OUTN VSS cap_array
+
+* Followers
+XFP SP OUTP VBP AVDD VSS follower
+XFN SN OUTN VBP AVDD VSS follower
+
+* Bias
+XBIAS IBIAS VBP PARK PARKB AVDD VSS bias_mirror
+
+* Estimated wire loads
+* These come from the 170 x 150 um floorplan and leave when the core is drawn.
+CWSP SP VSS 15f
+CWSN SN VSS 15f
+CWOP OUTP VSS 60f
+CWON OUTN VSS 60f
+CWIP INP VSS 25f
+CWIN INN VSS 25f
+CWBP VBP VSS 40f
+.ends louvik_core

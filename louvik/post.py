@@ -1,0 +1,197 @@
+"""Bench figures from wave.txt"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from louvik.settling import settling_error
+from louvik.sinefit import fit_samples
+from louvik.spectrum import coherent_figures
+from louvik.transfer import transfer_figures
+from louvik.waves import read_wave
+
+READ_DELAY = 1.0e-6
+WARM_UP = 2
+RECORD = 32
+SIGNAL_BIN = 15
+FIRST_SAMPLE = 1
+SETTLED_SAMPLE = 20
+
+
+def crossings(time, values, threshold, direction):
+    """Interpolated times where values cross threshold, rising (+1) or falling (-1)."""
+    above = values > threshold
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first_crossing(time, values, threshold, direction, name):
+    found = crossings(time, values, threshold, direction)
+    if len(found) == 0:
+        kind = "rising" if direction > 0 else "falling"
+        raise ValueError(f"{name} has no {kind} crossing")
+    return found[0]
+
+
+def sampling_edges(wave, ready_time, threshold, count=None, skip=WARM_UP):
+    """Falling clock edges after READY, past the warm-up, whose read instant lies in the record."""
+    edges = crossings(wave["time"], wave["clk"], threshold, -1)
+    edges = edges[edges > ready_time][skip:]
+    edges = edges[edges + READ_DELAY <= wave["time"][-1]]
+    if count is not None:
+        if len(edges) < count:
+            raise ValueError(f"only {len(edges)} sampling edges after READY, {count} needed")
+        edges = edges[:count]
+    return edges
+
+
+def clock_period(edges):
+    spacing = np.diff(edges)
+    period = float(np.mean(spacing))
+    if np.max(np.abs(spacing - period)) > 0.01 * period:
+        raise ValueError("clock edges are not uniform within 1 %")
+    return period
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of values over start to stop."""
+    if start < time[0] or stop > time[-1]:
+        raise ValueError("averaging window lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    level = np.interp(grid, time, values)
+    return float(np.sum((level[1:] + level[:-1]) / 2.0 * np.diff(grid)) / (stop - start))
+
+
+def logic_threshold(wave):
+    return 0.5 * float(np.max(wave["clk"]))
+
+
+def sine_bench(folder):
+    # Read and find the record
+    wave = read_wave(folder / "wave.txt", ["time", "clk", "ready", "vin_p", "vin_n", "outp", "outn",
+                                           "i_avdd", "i_dvdd", "v_avdd", "v_dvdd"])
+    time = wave["time"]
+    threshold = logic_threshold(wave)
+    ready = first_crossing(time, wave["ready"], threshold, +1, "ready")
+    edges = sampling_edges(wave, ready, threshold, RECORD)
+    period = clock_period(edges)
+    frequency = SIGNAL_BIN / RECORD / period
+
+    # Sample the held output
+    output = wave["outp"] - wave["outn"]
+    samples = np.interp(edges + READ_DELAY, time, output)
+    source = wave["vin_p"] - wave["vin_n"]
+
+    # Take the spectrum of the record
+    figures = coherent_figures(samples, SIGNAL_BIN, RECORD)
+
+    # Fit the samples to the input over whole periods
+    start, stop = edges[0], edges[0] + RECORD * period
+    inside = (time >= start) & (time <= stop)
+    fit = fit_samples(time[inside], source[inside], edges, samples, frequency)
+    figures["sample_error_mv"] = fit.sample_error * 1e3
+    figures["aperture_ns"] = fit.delay * 1e9
+
+    # Average the supply power over the record
+    power = wave["v_avdd"] * wave["i_avdd"] + wave["v_dvdd"] * wave["i_dvdd"]
+    figures["supply_uw"] = window_mean(time, power, start, stop) * 1e6
+    return figures
+
+
+def settling_bench(folder):
+    wave = read_wave(folder / "wave.txt", ["time", "clk", "ready", "vin_p", "vin_n", "outp", "outn"])
+    time = wave["time"]
+    threshold = logic_threshold(wave)
+    ready = first_crossing(time, wave["ready"], threshold, +1, "ready")
+    edges = sampling_edges(wave, ready, threshold)
+    if len(edges) < 5:
+        raise ValueError(f"only {len(edges)} sampling edges after READY")
+
+    samples = np.interp(edges + READ_DELAY, time, wave["outp"] - wave["outn"])
+    signs = np.interp(edges, time, wave["vin_p"] - wave["vin_n"])
+    error, _ = settling_error(samples, signs)
+    return {"error_mv": error * 1e3}
+
+
+def wakeup_macro(wave, suffix, threshold, period):
+    time = wave["time"]
+    release = first_crossing(time, wave[f"pd_{suffix}"], threshold, -1, f"pd_{suffix}")
+    ready = first_crossing(time, wave[f"ready_{suffix}"], threshold, +1, f"ready_{suffix}")
+    if ready <= release:
+        raise ValueError(f"ready_{suffix} rises before the release")
+
+    # Count clock edges from the release to READY
+    rising = crossings(time, wave["clk"], threshold, +1)
+    ready_clocks = int(np.count_nonzero((rising > release) & (rising <= ready)))
+
+    # Average the current over the last two periods of power-down
+    powerdown = window_mean(time, wave[f"i_{suffix}"], release - 2.0 * period, release)
+
+    # Compare the first valid sample with a settled one
+    edges = sampling_edges(wave, ready, threshold, SETTLED_SAMPLE, skip=0)
+    output = wave[f"outp_{suffix}"] - wave[f"outn_{suffix}"]
+    samples = np.interp(edges + READ_DELAY, time, output)
+    first_error = abs(samples[FIRST_SAMPLE - 1] - samples[SETTLED_SAMPLE - 1])
+
+    return {"powerdown_na": powerdown * 1e9, "ready_clocks": ready_clocks, "first_sample_error_mv": first_error * 1e3}
+
+
+def wakeup_bench(folder):
+    wave = read_wave(folder / "wave.txt", ["time", "clk", "pd_a", "pd_b", "ready_a", "ready_b",
+                                           "outp_a", "outn_a", "outp_b", "outn_b", "i_a", "i_b"])
+    threshold = logic_threshold(wave)
+    period = clock_period(crossings(wave["time"], wave["clk"], threshold, +1))
+    macros = [wakeup_macro(wave, suffix, threshold, period) for suffix in ("a", "b")]
+    return {name: max(macro[name] for macro in macros) for name in macros[0]}
+
+
+def transfer_bench(folder):
+    wave = read_wave(folder / "wave.txt", ["vd", "outp", "outn"])
+    return transfer_figures(wave["vd"], wave["outp"] - wave["outn"])
+
+
+BENCHES = {
+    "sine": sine_bench,
+    "settling": settling_bench,
+    "wakeup": wakeup_bench,
+    "transfer": transfer_bench,
+}
+
+
+def format_value(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{float(value):.6g}"
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if not 1 <= len(arguments) <= 2 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m louvik.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", "."))
+
+    # Compute every figure before printing any
+    try:
+        figures = BENCHES[arguments[0]](folder)
+        for name, value in figures.items():
+            if not np.isfinite(value):
+                raise ValueError(f"{name} is not finite")
+    except (ValueError, OSError) as error:
+        print(f"{arguments[0]}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {format_value(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

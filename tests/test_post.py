@@ -1,0 +1,165 @@
+# Bench post-processing tests
+
+import math
+
+import numpy as np
+import pytest
+
+from conftest import DVDD, PERIOD, clock_level, held_output, step_level, time_grid, write_wave
+from louvik import post
+
+
+def run(capsys, bench, folder):
+    code = post.main([bench, str(folder)])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        if " = " not in line:
+            continue
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+def test_sine_bench_reads_clean_record(capsys, sine_wave):
+    print("checking sine figures of a clean record with a 3 ns delay")
+    code, figures, _ = run(capsys, "sine", sine_wave(delay=3e-9))
+    assert code == 0
+    assert figures["sample_error_mv"] < 1e-6
+    assert figures["aperture_ns"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["sfdr_db"] > 200
+    assert figures["supply_uw"] == pytest.approx(155.0, rel=1e-6)
+
+
+def test_sine_bench_reads_third_harmonic(capsys, sine_wave):
+    print("checking a -80 dBc HD3 in the held samples reads as such")
+    third = 4 * 10 ** (-80 / 20)
+    code, figures, _ = run(capsys, "sine", sine_wave(third=third))
+    assert code == 0
+    assert figures["hd3_dbc"] == pytest.approx(-80, abs=0.5)
+    assert figures["sfdr_db"] == pytest.approx(80, abs=0.5)
+
+
+def test_sine_bench_catches_negative_delay(capsys, sine_wave):
+    print("checking a sample ahead of the input reads a negative aperture")
+    _, figures, _ = run(capsys, "sine", sine_wave(delay=-3e-9))
+    assert figures["aperture_ns"] == pytest.approx(-3.0, abs=1e-3)
+
+
+def test_sine_bench_catches_swapped_edge(capsys, sine_wave):
+    print("checking a hold on the rising edge shows half a period of aperture")
+    _, figures, _ = run(capsys, "sine", sine_wave(delay=3e-9, hold_on_rising=True))
+    assert figures["aperture_ns"] == pytest.approx(PERIOD / 2 * 1e9 + 3.0, abs=1e-3)
+
+
+def settling_wave(folder, positive_error, negative_error):
+    stop = 400e-6
+    ready_at = 32e-6
+    fall = np.arange(0.0, stop, PERIOD) + PERIOD / 2
+    sampled = fall[fall > ready_at][2:]
+    signs = np.ones(len(fall))
+    pattern = [1, -1, 1, -1, 1, -1, -1, -1, -1, 1, -1, 1, -1, 1, 1, 1, 1, -1]
+    first = len(fall) - len(sampled)
+    for index in range(first, len(fall)):
+        signs[index] = pattern[(index - first) % len(pattern)]
+
+    # Alternating samples miss the level by its error
+    held = []
+    for index, sign in enumerate(signs):
+        alternating = index > 0 and signs[index - 1] != sign
+        miss = (positive_error if sign > 0 else negative_error) if alternating else 0.0
+        held.append(sign * (1.0 - miss))
+
+    grid = time_grid(stop, extra=np.concatenate([fall - PERIOD / 4, fall - PERIOD / 4 + 1e-9]))
+    vin = held_output(grid, fall - PERIOD / 4, signs)
+    out = held_output(grid, fall, held)
+    write_wave(folder / "wave.txt", {
+        "time": grid, "clk": clock_level(grid, stop), "ready": step_level(grid, ready_at, 0.0, DVDD),
+        "vin_p": 1.65 + vin / 2, "vin_n": 1.65 - vin / 2, "outp": 1.2 + out / 2, "outn": 1.2 - out / 2,
+    })
+    return folder
+
+
+@pytest.mark.parametrize("errors", [(0.1e-3, 0.3e-3), (0.3e-3, 0.1e-3)])
+def test_settling_bench_reports_worse_level(capsys, tmp_path, errors):
+    print(f"checking settling errors {errors} give the larger")
+    code, figures, _ = run(capsys, "settling", settling_wave(tmp_path, *errors))
+    assert code == 0
+    assert figures["error_mv"] == pytest.approx(max(errors) * 1e3, rel=1e-6)
+
+
+def wakeup_wave(folder, releases, currents, first_errors):
+    stop = 1000e-6
+    grid = time_grid(stop, extra=[r + d for r in releases for d in (-1e-9, 1e-9)])
+    fall = np.arange(0.0, stop, PERIOD) + PERIOD / 2
+    columns = {"time": grid, "clk": clock_level(grid, stop)}
+    for suffix, release, current, first_error in zip("ab", releases, currents, first_errors):
+        ready_at = math.ceil(release / PERIOD) * PERIOD + 64 * PERIOD + 5e-9
+        after = fall[fall > ready_at]
+        held = np.where(np.arange(len(after)) == 0, 0.5 + first_error, 0.5)
+        out = held_output(grid, after, held)
+        columns[f"pd_{suffix}"] = step_level(grid, release, DVDD, 0.0)
+        columns[f"ready_{suffix}"] = step_level(grid, ready_at, 0.0, DVDD)
+        columns[f"outp_{suffix}"] = 1.2 + out / 2
+        columns[f"outn_{suffix}"] = 1.2 - out / 2
+        columns[f"i_{suffix}"] = np.where(grid < release + PERIOD, current, 50e-6)
+    write_wave(folder / "wave.txt", {name: columns[name] for name in
+               ["time", "clk", "pd_a", "pd_b", "ready_a", "ready_b", "outp_a", "outn_a", "outp_b", "outn_b", "i_a", "i_b"]})
+    return folder
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["a worse", "b worse"])
+def test_wakeup_bench_reports_worse_macro(capsys, tmp_path, swap):
+    print("checking each wakeup figure is the larger of the two macros")
+    releases = [35e-6, 30e-6 - 0.5e-9]
+    currents = [120e-9, 80e-9]
+    first_errors = [0.2e-3, 0.4e-3]
+    if swap:
+        releases, currents, first_errors = releases[::-1], currents[::-1], first_errors[::-1]
+    code, figures, _ = run(capsys, "wakeup", wakeup_wave(tmp_path, releases, currents, first_errors))
+    assert code == 0
+    assert figures["powerdown_na"] == pytest.approx(120.0, rel=1e-6)
+    assert figures["ready_clocks"] == 65
+    assert figures["first_sample_error_mv"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_transfer_bench_reads_sweep(capsys, tmp_path):
+    print("checking transfer figures from a sweep of 201 points")
+    vd = np.linspace(-1, 1, 201)
+    out = 0.97 * vd + 1e-3 * vd**2
+    write_wave(tmp_path / "wave.txt", {"vd": vd, "outp": 1.2 + out / 2, "outn": 1.2 - out / 2})
+    code, figures, _ = run(capsys, "transfer", tmp_path)
+    assert code == 0
+    assert figures["gain"] == pytest.approx(0.97)
+    assert figures["hd2_dbc"] == pytest.approx(20 * math.log10(1e-3 / (2 * 0.97)), abs=1e-3)
+    assert figures["offset_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_missing_wave_prints_no_figure(capsys, tmp_path):
+    print("checking a missing wave.txt fails with a reason and no figure")
+    code, figures, error = run(capsys, "sine", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "no such file" in error
+
+
+def test_truncated_sine_record_fails(capsys, sine_wave, tmp_path):
+    print("checking a record too short for 32 samples fails")
+    folder = sine_wave()
+    lines = (folder / "wave.txt").read_text().splitlines()
+    (folder / "wave.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    code, figures, error = run(capsys, "sine", folder)
+    assert code != 0 and figures == {}
+    assert "sampling edges" in error
+
+
+def test_folder_defaults_to_signoff_dir(capsys, sine_wave, monkeypatch):
+    print("checking the folder comes from SIGNOFF_DIR when not given")
+    monkeypatch.setenv("SIGNOFF_DIR", str(sine_wave()))
+    assert post.main(["sine"]) == 0
+    assert "sfdr_db = " in capsys.readouterr().out
+
+
+def test_unknown_bench_fails(capsys):
+    print("checking an unknown bench name is refused")
+    assert post.main(["nobench"]) != 0
