@@ -47,10 +47,14 @@ XCLNH outn_h 0 cap_cmim w=18.2u l=18.2u
 XHOLD inp_h inn_h outp_h outn_h ibias_h low high high avdd dvdd 0 louvik_analog
 
 * Clocked copy for the gate coupling
-* A 0.2 V differential step 30 ns before the falling edge at 20 us leaves the
-* outputs moving in hold while the sampled nodes float.
+* It starts in forced track, because a held or boosted node has no DC path
+* for the operating point, and leaves it at 2 us. A 0.2 V differential step
+* 30 ns before the falling edge at 20 us leaves the outputs moving in hold
+* while the sampled nodes float.
 VCLKC clk_c_src 0 PULSE(0 {vddd} 5u 2n 2n 4.998u 10u)
 XBCLKC clk_c clk_c_src dvdd 0 sg13g2_buf_1
+VTFC tf_c_src 0 PWL(0 {vddd} 2u {vddd} 2.002u 0)
+XBTFC tf_c tf_c_src dvdd 0 sg13g2_buf_1
 VDC vd_c 0 PWL(0 0 19.97u 0 19.971u 0.2)
 BINPC vin_pc 0 V=0.9+0.5*v(vd_c)
 BINNC vin_nc 0 V=0.9-0.5*v(vd_c)
@@ -58,7 +62,7 @@ RSPC vin_pc inp_c 1k
 RSNC vin_nc inn_c 1k
 XCLPC outp_c 0 cap_cmim w=18.2u l=18.2u
 XCLNC outn_c 0 cap_cmim w=18.2u l=18.2u
-XCLOCKED inp_c inn_c outp_c outn_c ibias_c clk_c high low avdd dvdd 0 louvik_analog
+XCLOCKED inp_c inn_c outp_c outn_c ibias_c clk_c high tf_c avdd dvdd 0 louvik_analog
 
 .control
 set num_threads=1

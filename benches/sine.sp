@@ -35,7 +35,7 @@ XDUT inp inn outp outn ibias clk pd ready avdd dvdd 0 louvik
 .control
 set num_threads=1
 save v(avdd) v(dvdd) v(clk) v(ready) v(vin_p) v(vin_n) v(outp) v(outn) i(vavdd) i(vdvdd)
-tran 10n 1.007m 0 100n
+tran 10n 1.016m 0 100n
 let clk = v(clk)
 let ready = v(ready)
 let vin_p = v(vin_p)

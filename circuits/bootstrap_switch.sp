@@ -2,7 +2,7 @@
 .subckt bootstrap_switch IN INX OUT TRK TRKB FRC FRCB PARK AVDD VSS
 
 * sampling switch and its dummy
-XMS OUT GATE IN VSS sg13_hv_nmos w=1u l=0.45u  $ a 1 V step settles to 0.12 mV in 45 ns, pedestal 3.3 to 6.1 mV
+XMS OUT GATE IN VSS sg13_hv_nmos w=1u l=0.45u  $ a 1 V step settles to 0.12 mV in 45 ns, pedestal 2.7 to 4.6 mV
 XMD OUT VSS INX VSS sg13_hv_nmos w=1u l=0.45u  $ same as the switch, cancels hold feedthrough differentially
 XMPK OUT PARK VSS VSS sg13_hv_nmos w=0.3u l=0.45u  $ minimum, parks the sampled node
 

@@ -97,7 +97,9 @@ def sine_bench(folder):
     inside = (time >= start) & (time <= stop)
     fit = fit_samples(time[inside], source[inside], edges, samples, frequency)
     figures["sample_error_mv"] = fit.sample_error * 1e3
-    figures["aperture_ns"] = fit.delay * 1e9
+
+    # Report the sampling instant after the falling edge
+    figures["aperture_ns"] = -fit.delay * 1e9
 
     # Average the supply power over the record
     power = wave["v_avdd"] * wave["i_avdd"] + wave["v_dvdd"] * wave["i_dvdd"]

@@ -22,11 +22,11 @@ def run(capsys, bench, folder):
 
 
 def test_sine_bench_reads_clean_record(capsys, sine_wave):
-    print("checking sine figures of a clean record with a 3 ns delay")
+    print("checking sine figures of a clean record sampled 3 ns before the clock edge")
     code, figures, _ = run(capsys, "sine", sine_wave(delay=3e-9))
     assert code == 0
     assert figures["sample_error_mv"] < 1e-6
-    assert figures["aperture_ns"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["aperture_ns"] == pytest.approx(-3.0, abs=1e-3)
     assert figures["sfdr_db"] > 200
     assert figures["supply_uw"] == pytest.approx(155.0, rel=1e-6)
 
@@ -40,16 +40,16 @@ def test_sine_bench_reads_third_harmonic(capsys, sine_wave):
     assert figures["sfdr_db"] == pytest.approx(80, abs=0.5)
 
 
-def test_sine_bench_catches_negative_delay(capsys, sine_wave):
-    print("checking a sample ahead of the input reads a negative aperture")
+def test_sine_bench_reads_late_sampling_instant(capsys, sine_wave):
+    print("checking a sample taken 3 ns after the clock edge reads a positive aperture")
     _, figures, _ = run(capsys, "sine", sine_wave(delay=-3e-9))
-    assert figures["aperture_ns"] == pytest.approx(-3.0, abs=1e-3)
+    assert figures["aperture_ns"] == pytest.approx(3.0, abs=1e-3)
 
 
 def test_sine_bench_catches_swapped_edge(capsys, sine_wave):
     print("checking a hold on the rising edge shows half a period of aperture")
     _, figures, _ = run(capsys, "sine", sine_wave(delay=3e-9, hold_on_rising=True))
-    assert figures["aperture_ns"] == pytest.approx(PERIOD / 2 * 1e9 + 3.0, abs=1e-3)
+    assert figures["aperture_ns"] == pytest.approx(-(PERIOD / 2 * 1e9 + 3.0), abs=1e-3)
 
 
 def settling_wave(folder, positive_error, negative_error):

@@ -1,0 +1,28 @@
+Design failures
+===============
+
+Each failure met while designing Louvik is kept here with its cause and its fix, so that you do not meet it again.
+
+Clock driver TRKB polarity
+   The first clock driver built TRKB from TRK through two inverters, so TRKB equalled TRK and the operating point failed with NaN on every node. TRKB is now taken from the NAND3 output through two inverters.
+
+Falling gate dragging the boost capacitor
+   At the sampling edge the gate pull-down drained the floating boost capacitor through the top-plate-to-gate PMOS before its own pull-up could turn it off. The bottom plate went to -0.5 V, the input was kicked by up to 0.3 V and the pedestal slope reached 0.55 to 0.72 mV/V. A 37 fF capacitor from TRKB to the PMOS gate now turns it off at the edge, the bottom plate stays within 0.18 V of VSS and the slope fell to about 0.26 mV/V.
+
+Ratioed pass latch at track start
+   A stronger pull-up on the pass gate (1 um) turned the top-plate PMOS off sooner but stopped the boosted gate from rising at the fast corner, because it fights the pass gate's pull-down at the start of track. The pull-up is now weak (0.3/0.8 um) and the pull-downs are 1 um.
+
+Boost capacitor too small
+   With 0.3 pF the boosted gate reached only Vin + 0.88 AVDD at the fast corner, because the n-wells on the top plate add about 35 fF, so the capacitor was only 7.5 times its load. It is now 0.45 pF, 13 to 17 times its load.
+
+Bias-line noise from short mirror fingers
+   With 4/4 um load and diode fingers the common-mode noise on each output was 1.3e-9 V2 at typical, because the mirror's flicker noise passes the decoupling capacitor and the load carries it to the output. Fingers of 4/16 um (gm/ID near 5) cut the block's own share to 0.05e-9 V2 or less, and two decoupling units serve as well as four. The benches' reference mirror uses the same 4/16 um devices for the same reason.
+
+Two Icarus sequencers in one deck
+   A second d_cosim instance of Icarus in one ngspice process fails, because ngspice loads the Icarus runtime once a process, and a private copy of the runtime for each instance aborted the run. The two-macro wakeup bench now builds one image with both sequencers (the wrapper's COPIES parameter) and wires each copy to its macro.
+
+Double-counted clock edges through the input bridge
+   With different low and high thresholds on the adc_bridge, each clock edge passed through an unknown state, and the RTL counted 0 to x and x to 1 as two rising edges, so READY rose after 32 periods instead of 65. The bridge now has one threshold at half of DVDD.
+
+Icarus top module
+   iverilog took every cell of the kit's Verilog file as a top module, and d_cosim then saw the wrong port counts. The build names the wrapper with ``-s wake_sequencer_cosim``.
