@@ -48,14 +48,15 @@ XHOLD inp_h inn_h outp_h outn_h ibias_h low high high avdd dvdd 0 louvik_analog
 
 * Clocked copy for the gate coupling
 * It starts in forced track, because a held or boosted node has no DC path
-* for the operating point, and leaves it at 2 us. A 0.2 V differential step
-* 30 ns before the falling edge at 20 us leaves the outputs moving in hold
-* while the sampled nodes float.
+* for the operating point, and leaves it at 2 us. A 1 V differential step
+* 100 ns before the falling edge at 20 us leaves the outputs slewing in hold
+* while the sampled nodes float. The first reading waits 100 ns for the
+* switch to open.
 VCLKC clk_c_src 0 PULSE(0 {vddd} 5u 2n 2n 4.998u 10u)
 XBCLKC clk_c clk_c_src dvdd 0 sg13g2_buf_1
 VTFC tf_c_src 0 PWL(0 {vddd} 2u {vddd} 2.002u 0)
 XBTFC tf_c tf_c_src dvdd 0 sg13g2_buf_1
-VDC vd_c 0 PWL(0 0 19.97u 0 19.971u 0.2)
+VDC vd_c 0 PWL(0 0 19.9u 0 19.901u 1)
 BINPC vin_pc 0 V=0.9+0.5*v(vd_c)
 BINNC vin_nc 0 V=0.9-0.5*v(vd_c)
 RSPC vin_pc inp_c 1k
@@ -79,10 +80,12 @@ destroy all
 
 * Gate coupling after the hold edge
 tran 10n 24.1u 0 20n
-meas tran g0 find v(xclocked.xcore.sp, xclocked.xcore.sn) at=20.02u
-meas tran g1 find v(xclocked.xcore.sp, xclocked.xcore.sn) at=24u
-meas tran o0 find v(outp_c, outn_c) at=20.02u
-meas tran o1 find v(outp_c, outn_c) at=24u
+let gate = v(xclocked.xcore.sp) - v(xclocked.xcore.sn)
+let output = v(outp_c) - v(outn_c)
+meas tran g0 find gate at=20.1u
+meas tran g1 find gate at=24u
+meas tran o0 find output at=20.1u
+meas tran o1 find output at=24u
 let k = (g1 - g0)/(o1 - o0)
 let scale = 1/(1 - k)
 let track = $track_v*scale*1e6

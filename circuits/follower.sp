@@ -1,5 +1,5 @@
 * Body-tied PMOS source follower
-.subckt follower G OUT VBP AVDD VSS
+.subckt follower G OUT VBP PARK AVDD VSS
 
 * Follower in its own n-well
 XF VSS G OUT OUT sg13_hv_pmos w=100u l=1u ng=10  $ gm/ID 21.5 at 2.6 uA (tt), |Vgs| 0.74 V at slow keeps the load in saturation
@@ -11,4 +11,8 @@ XL1 OUT VBP AVDD AVDD sg13_hv_pmos w=4u l=16u ng=1  $ finger
 XL2 OUT VBP AVDD AVDD sg13_hv_pmos w=4u l=16u ng=1  $ finger
 XL3 OUT VBP AVDD AVDD sg13_hv_pmos w=4u l=16u ng=1  $ finger
 XL4 OUT VBP AVDD AVDD sg13_hv_pmos w=4u l=16u ng=1  $ finger
+* Output park
+* It gives the output a DC path in power-down, where the follower and its
+* load are both off and the operating point at the slow corner fails without it.
+XPK OUT PARK VSS VSS sg13_hv_nmos w=0.3u l=0.45u  $ minimum, leaks picoamperes into the 2.5 uA load when off
 .ends follower

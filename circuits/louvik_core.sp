@@ -14,8 +14,8 @@ XSWN INN INP SN TRK TRKB FRC FRCB PARK AVDD VSS bootstrap_switch
 XCAP SP SN OUTP OUTN VSS cap_array
 
 * Followers
-XFP SP OUTP VBP AVDD VSS follower
-XFN SN OUTN VBP AVDD VSS follower
+XFP SP OUTP VBP PARK AVDD VSS follower
+XFN SN OUTN VBP PARK AVDD VSS follower
 
 * Bias
 XBIAS IBIAS VBP PARK PARKB AVDD VSS bias_mirror
