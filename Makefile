@@ -34,7 +34,10 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Print the open items, then run every check
 signoff: rtl
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 	signoff run signoff/louvik.toml
 
 # The test command: unit tests, then the whole sign-off

@@ -14,6 +14,12 @@ XMIN BOT GATE IN VSS sg13_hv_nmos w=1u l=0.45u  $ lifts the bottom plate to the 
 XMB1 BOT TRKB NB1 VSS sg13_hv_nmos w=0.5u l=0.45u  $ weak, so the switch opens before this device grounds the bottom plate
 XMB2 NB1 FRCB VSS VSS sg13_hv_nmos w=0.5u l=0.45u  $ opens in forced track so the input is not divided
 
+* forced-track bottom plate
+* It ties the bottom plate to the input whatever the gate does. Without it the
+* operating point in forced track can settle with the gate at VSS and the bottom
+* plate floating high, which some mismatch samples at the fast corner found.
+XMBF BOT FRC IN VSS sg13_hv_nmos w=0.5u l=0.45u  $ small, only sets the DC state
+
 * top plate charge
 XMCH TOP CHG AVDD TOP sg13_hv_pmos w=1u l=0.4u  $ well on the top plate, recharges 0.45 pF within a hold
 

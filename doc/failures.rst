@@ -26,3 +26,12 @@ Double-counted clock edges through the input bridge
 
 Icarus top module
    iverilog took every cell of the kit's Verilog file as a top module, and d_cosim then saw the wrong port counts. The build names the wrapper with ``-s wake_sequencer_cosim``.
+
+Two operating points in forced track
+   Two of 30 mismatch samples of the DC transfer at the fast corner gave a gain of 0.5, because one side's switch stayed off. In forced track the bottom plate was tied to the input only through a device whose gate is the switch gate, so the operating point could settle with the gate at VSS and the bottom plate floating high, where the top-plate PMOS stays off. A small NMOS on FRC now ties the bottom plate to the input in forced track, which leaves one operating point.
+
+Outputs floating in power-down
+   At the slow corner the operating point of the whole circuit failed in power-down, with NaN on the outputs. There the follower and its load are both off, so each output had no DC path but leakage at -40 C. A minimum NMOS on PARK now parks each output at VSS.
+
+Gate coupling above the plan
+   The noise bench measures a gate coupling k of 0.08 to 0.10, against the 0.05 of the plan. The follower (100/1 um) puts its gate capacitance to its own n-well, which is the output, and that capacitance stays when the output moves in hold. A bootstrapped AC measurement of the gate current reads only 0.01 and hid it. The noise row still meets its limit with the 1/(1-k) scaling, so the follower is unchanged for now.
