@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - At the fast corner the held charge varies as kT(Cs+Cg)/Cs^2 and a floating gate raises the follower noise by 1/(1-k), which the .noise bench hides. With a long follower gate the bench reads 98 uVrms while the held noise is about 130 uVrms.
      - serious
      - Cs of 1.75 pF and CL of 3.5 pF sized at cap_bcs, the follower's gate coupling k kept at 0.05 or less, and the noise bench scales both terms by 1/(1-k)^2 with k measured in a short clocked run.
-     - The noise bench at every corner at 85 C, which prints ``gate_coupling``.
+     - The noise bench at every corner at 85 C, which prints ``gate_coupling``. In the sign-off run of commit ad965ed it reads 0.08 to 0.10, above the 0.05 of the fix, and the noise row still meets its limit with the scaling. The gate coupling stays open in ``signoff/pending``.
    * - DR-7
      - In hold the input keeps moving, and 0.18 fF from an input net to its sampled net uses the whole 0.25 mV settling limit. The schematic cannot show it.
      - serious

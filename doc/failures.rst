@@ -34,4 +34,7 @@ Outputs floating in power-down
    At the slow corner the operating point of the whole circuit failed in power-down, with NaN on the outputs. There the follower and its load are both off, so each output had no DC path but leakage at -40 C. A minimum NMOS on PARK now parks each output at VSS.
 
 Gate coupling above the plan
-   The noise bench measures a gate coupling k of 0.08 to 0.10, against the 0.05 of the plan. The follower (100/1 um) puts its gate capacitance to its own n-well, which is the output, and that capacitance stays when the output moves in hold. A bootstrapped AC measurement of the gate current reads only 0.01 and hid it. The noise row still meets its limit with the 1/(1-k) scaling, so the follower is unchanged for now.
+   The noise bench measures a gate coupling k of 0.08 to 0.10, against the 0.05 of the plan. The follower (100/1 um) puts its gate capacitance to its own n-well, which is the output, and that capacitance stays when the output moves in hold. A bootstrapped AC measurement of the gate current reads only 0.01 and hid it. The noise row still meets its limit with the 1/(1-k) scaling, so the follower is unchanged for now, and the miss stays in ``signoff/pending``.
+
+Follower headroom at the fast corner
+   A DC run of the follower alone at the fast corner leaves 0.87 V across the follower with the gate at 0.4 V, against the 1 V of the headroom budget, because its gate-source voltage falls by 0.27 V from the slow to the fast corner while the window between the two headroom bounds is only 0.15 V. HD3 of that run is still -110 dBc, so the follower is unchanged and the miss stays in ``signoff/pending``.

@@ -18,7 +18,27 @@ CLK high is track and its falling edge samples. The SAR may read the outputs fro
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/louvik.toml` of commit ad965ed, on the schematic with estimated wire loads (the core is not drawn yet), at the typical corner (tt, 3.3 V, 27 C, DVDD 1.2 V) unless the row says otherwise. The worst corner of the three is given beside it. The verdict of that run was SIGNOFF OPEN, because the model, the sequencer's bench and its flow are not built yet.
+
+| Figure | Limit | Typical | Worst corner | Bench | Netlist |
+|---|---|---|---|---|---|
+| SFDR, 2 Vpp differential at 15/32 fs | at least 74 dB | 98.9 dB | 97.6 dB (slow) | sine | schematic |
+| SNDR of the noiseless transient | | 98.9 dB | 97.6 dB (slow) | sine | schematic |
+| Sample error after a fit of gain, offset and delay | at most 2 mV | 0.012 mV | 0.014 mV (slow) | sine | schematic |
+| Sampling instant after the falling CLK edge (aperture) | | 17.4 ns | 18.8 ns (fast) | sine | schematic |
+| Supply power, AVDD and DVDD | at most 60 uW | 20.5 uW | 22.7 uW (fast) | sine | schematic |
+| Track-plus-hold output noise at 85 C, estimate from .noise | at most 120 uVrms | 104.1 uVrms | 110.7 uVrms (fast) | noise | schematic |
+| Gate coupling k at 85 C | | 0.092 | 0.103 (fast) | noise | schematic |
+| Settling error after alternating +/-1 V steps | at most 0.25 mV | 0.012 mV | 0.028 mV (fast) | settling | schematic |
+| HD2 of the DC transfer, worst of 30 mismatch samples | at most -74 dBc | -146 dBc | typical only | transfer | schematic |
+| HD3 of the DC transfer, 30 mismatch samples | | -113.5 dBc | typical only | transfer | schematic |
+| Output offset, 3 sigma of 30 mismatch samples | reported | 2.2 mV | | transfer | schematic |
+| Power-down current, AVDD and DVDD (sequencer as RTL) | at most 200 nA at fast | 0.56 nA | 33.2 nA (fast) | wakeup | schematic |
+| Clocks from release to READY | at most 66 | 65 | 65 | wakeup | schematic |
+| First sample after READY against the 20th | at most 0.5 mV | 0.013 mV | 0.028 mV (fast) | wakeup | schematic |
+| Model SNDR against transistor SNDR | at most 3 dB | not built | | model | |
+
+The mismatch run of the transfer bench is made at the typical corner alone. The power-down current does not count the sequencer's flip-flops, which run as RTL, so that row stays open in `signoff/pending` although its figure meets the limit.
 
 ## Ports
 
