@@ -7,34 +7,34 @@ Clock driver TRKB polarity
    The first clock driver built TRKB from TRK through two inverters, so TRKB equalled TRK and the operating point failed with NaN on every node. TRKB is now taken from the NAND3 output through two inverters.
 
 Falling gate dragging the boost capacitor
-   At the sampling edge the gate pull-down drained the floating boost capacitor through the top-plate-to-gate PMOS before its own pull-up could turn it off. The bottom plate went to -0.5 V, the input was kicked by up to 0.3 V and the pedestal slope reached 0.55 to 0.72 mV/V. A 37 fF capacitor from TRKB to the PMOS gate now turns it off at the edge, the bottom plate stays within 0.18 V of VSS and the slope fell to about 0.26 mV/V.
+   At the sampling edge the gate pull-down drained the floating boost capacitor through the top-plate-to-gate PMOS before its own pull-up could turn it off. The bottom plate went to -0.5 V, the input was kicked by up to 0.3 V and the pedestal slope reached 0.55 to 0.72 mV/V in a single-side transient of the switch chain (kit buffers, level shifter, clock driver and switch) at the three corners. A 37 fF capacitor from TRKB to the PMOS gate now turns it off at the edge, the bottom plate stays within 0.18 V of VSS and the slope fell to about 0.26 mV/V in the same transient.
 
 Ratioed pass latch at track start
    A stronger pull-up on the pass gate (1 um) turned the top-plate PMOS off sooner but stopped the boosted gate from rising at the fast corner, because it fights the pass gate's pull-down at the start of track. The pull-up is now weak (0.3/0.8 um) and the pull-downs are 1 um.
 
 Boost capacitor too small
-   With 0.3 pF the boosted gate reached only Vin + 0.88 AVDD at the fast corner, because the n-wells on the top plate add about 35 fF, so the capacitor was only 7.5 times its load. It is now 0.45 pF, 13 to 17 times its load.
+   With 0.3 pF the boosted gate reached only Vin + 0.88 AVDD at the fast corner in the switch-chain transient, because the n-wells on the top plate add about 35 fF, so the capacitor was only 7.5 times its load. It is now 0.45 pF, 13 to 17 times its load.
 
 Bias-line noise from short mirror fingers
-   With 4/4 um load and diode fingers the common-mode noise on each output was 1.3e-9 V2 at typical, because the mirror's flicker noise passes the decoupling capacitor and the load carries it to the output. Fingers of 4/16 um (gm/ID near 5) cut the block's own share to 0.05e-9 V2 or less, and two decoupling units serve as well as four. The benches' reference mirror uses the same 4/16 um devices for the same reason.
+   With 4/4 um load and diode fingers the common-mode noise on each output was 1.3e-9 V2 at typical in a .noise run of the bias mirror with one follower, because the mirror's flicker noise passes the decoupling capacitor and the load carries it to the output. Fingers of 4/16 um (gm/ID near 5) cut the block's own share to 0.05e-9 V2 or less, and two decoupling units serve as well as four. The benches' reference mirror uses the same 4/16 um devices for the same reason.
 
 Two Icarus sequencers in one deck
    A second d_cosim instance of Icarus in one ngspice process fails, because ngspice loads the Icarus runtime once a process, and a private copy of the runtime for each instance aborted the run. The two-macro wakeup bench now builds one image with both sequencers (the wrapper's COPIES parameter) and wires each copy to its macro.
 
 Double-counted clock edges through the input bridge
-   With different low and high thresholds on the adc_bridge, each clock edge passed through an unknown state, and the RTL counted 0 to x and x to 1 as two rising edges, so READY rose after 32 periods instead of 65. The bridge now has one threshold at half of DVDD.
+   With different low and high thresholds on the adc_bridge, each clock edge passed through an unknown state, and the RTL counted 0 to x and x to 1 as two rising edges, so READY rose after 32 periods instead of 65 in the sine bench at the typical corner. The bridge now has one threshold at half of DVDD.
 
 Icarus top module
    iverilog took every cell of the kit's Verilog file as a top module, and d_cosim then saw the wrong port counts. The build names the wrapper with ``-s wake_sequencer_cosim``.
 
 Two operating points in forced track
-   Two of 30 mismatch samples of the DC transfer at the fast corner gave a gain of 0.5, because one side's switch stayed off. In forced track the bottom plate was tied to the input only through a device whose gate is the switch gate, so the operating point could settle with the gate at VSS and the bottom plate floating high, where the top-plate PMOS stays off. A small NMOS on FRC now ties the bottom plate to the input in forced track, which leaves one operating point.
+   Two of 30 mismatch samples of the transfer bench at the fast corner (``signoff sim signoff/louvik.toml transfer --corner fast``) gave a gain of 0.5, because one side's switch stayed off. In forced track the bottom plate was tied to the input only through a device whose gate is the switch gate, so the operating point could settle with the gate at VSS and the bottom plate floating high, where the top-plate PMOS stays off. A small NMOS on FRC now ties the bottom plate to the input in forced track, which leaves one operating point.
 
 Outputs floating in power-down
-   At the slow corner the operating point of the whole circuit failed in power-down, with NaN on the outputs. There the follower and its load are both off, so each output had no DC path but leakage at -40 C. A minimum NMOS on PARK now parks each output at VSS.
+   In the sine bench at the slow corner the operating point of the whole circuit failed in power-down, with NaN on the outputs. There the follower and its load are both off, so each output had no DC path but leakage at -40 C. A minimum NMOS on PARK now parks each output at VSS.
 
 Gate coupling above the plan
-   The noise bench measures a gate coupling k of 0.08 to 0.10, against the 0.05 of the plan. The follower (100/1 um) puts its gate capacitance to its own n-well, which is the output, and that capacitance stays when the output moves in hold. A bootstrapped AC measurement of the gate current reads only 0.01 and hid it. The noise row still meets its limit with the 1/(1-k) scaling, so the follower is unchanged for now, and the miss stays in ``signoff/pending``.
+   The noise bench measures a gate coupling k of 0.08 to 0.10 in the sign-off run of commit ad965ed, against the 0.05 of the plan. The follower (100/1 um) puts its gate capacitance to its own n-well, which is the output, and that capacitance stays when the output moves in hold. An AC run of the follower alone, which measures the gate current with the output following, read only 0.01 and hid it. The noise row still meets its limit with the 1/(1-k) scaling, so the follower is unchanged for now, and the miss stays in ``signoff/pending``.
 
 Follower headroom at the fast corner
    A DC run of the follower alone at the fast corner leaves 0.87 V across the follower with the gate at 0.4 V, against the 1 V of the headroom budget, because its gate-source voltage falls by 0.27 V from the slow to the fast corner while the window between the two headroom bounds is only 0.15 V. HD3 of that run is still -110 dBc, so the follower is unchanged and the miss stays in ``signoff/pending``.
