@@ -11,6 +11,7 @@ XL1 OUT VBP AVDD AVDD sg13_hv_pmos w=4u l=16u ng=1  $ finger
 XL2 OUT VBP AVDD AVDD sg13_hv_pmos w=4u l=16u ng=1  $ finger
 XL3 OUT VBP AVDD AVDD sg13_hv_pmos w=4u l=16u ng=1  $ finger
 XL4 OUT VBP AVDD AVDD sg13_hv_pmos w=4u l=16u ng=1  $ finger
+
 * Output park
 * It gives the output a DC path in power-down, where the follower and its
 * load are both off and the operating point at the slow corner fails without it.

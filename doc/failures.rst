@@ -13,7 +13,7 @@ Ratioed pass latch at track start
    A stronger pull-up on the pass gate (1 um) turned the top-plate PMOS off sooner but stopped the boosted gate from rising at the fast corner, because it fights the pass gate's pull-down at the start of track. The pull-up is now weak (0.3/0.8 um) and the pull-downs are 1 um.
 
 Boost capacitor too small
-   With 0.3 pF the boosted gate reached only Vin + 0.88 AVDD at the fast corner in the switch-chain transient, because the n-wells on the top plate add about 35 fF, so the capacitor was only 7.5 times its load. It is now 0.45 pF, 13 to 17 times its load.
+   With 0.3 pF the boosted gate reached only Vin + 0.88 AVDD at the fast corner in the switch-chain transient, because the n-wells on the top plate add about 35 fF, so the capacitor was only 7.5 times its load. It is now 0.45 pF, 13 to 17 times its load in the same transient.
 
 Bias-line noise from short mirror fingers
    With 4/4 um load and diode fingers the common-mode noise on each output was 1.3e-9 V2 at typical in a .noise run of the bias mirror with one follower, because the mirror's flicker noise passes the decoupling capacitor and the load carries it to the output. Fingers of 4/16 um (gm/ID near 5) cut the block's own share to 0.05e-9 V2 or less, and two decoupling units serve as well as four. The benches' reference mirror uses the same 4/16 um devices for the same reason.
@@ -38,3 +38,18 @@ Gate coupling above the plan
 
 Follower headroom at the fast corner
    A DC run of the follower alone at the fast corner leaves 0.87 V across the follower with the gate at 0.4 V, against the 1 V of the headroom budget, because its gate-source voltage falls by 0.27 V from the slow to the fast corner while the window between the two headroom bounds is only 0.15 V. HD3 of that run is still -110 dBc, so the follower is unchanged and the miss stays in ``signoff/pending``.
+
+Noise bench without an operating point
+   The first noise bench at the typical corner stopped at its operating point, because its clocked copy started in hold, where the sampled nodes and the boosted nodes have no DC path. The clocked copy now starts in forced track and leaves it at 2 us, before its clock first rises.
+
+Measures on a differential voltage
+   ngspice rejected ``meas tran ... find v(a, b) at=...`` as bad syntax, so the gate coupling was never computed. The bench now forms the differential voltages with ``let`` and measures those.
+
+Gate coupling read while the switch was still on
+   The first gate coupling reading, 20 ns after the falling clock edge, fell inside the 17 ns aperture of the sine bench, so it mixed the last of the track phase into k. The bench now reads 100 ns after the edge, with a 1 V step 100 ns before it, so the outputs still slew in hold.
+
+Sine record shorter than its window
+   With READY on the 65th edge at 670 us, the 32 sampled periods end at 1015 us, but the sine bench stopped at 1007 us and its post refused the record. The transient now runs to 1016 us.
+
+Aperture sign
+   The sine post first printed the fitted input lag, which reads -17 ns at typical for a switch that opens 17 ns after the clock edge. aperture_ns now gives the sampling instant after the falling edge, positive when the switch opens late, and the post tests check both signs.
