@@ -18,7 +18,7 @@ CLK high is track and its falling edge samples. The SAR may read the outputs fro
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/louvik.toml` of commit ad965ed, on the schematic with estimated wire loads (the core is not drawn yet), at the typical corner (tt, 3.3 V, 27 C, DVDD 1.2 V) unless the row says otherwise. The worst corner of the three is given beside it. The verdict of that run was SIGNOFF OPEN, because the model, the sequencer's bench and its flow are not built yet.
+Every figure below comes from one whole `signoff run signoff/louvik.toml` of commit ad965ed, repeated with the same figures in the CI run of commit 6798fca, on the schematic with estimated wire loads (the core is not drawn yet), at the typical corner (tt, 3.3 V, 27 C, DVDD 1.2 V) unless the row says otherwise. The worst corner of the three is given beside it. The verdict of that run was SIGNOFF OPEN, because the model, the sequencer's bench and its flow are not built yet.
 
 | Figure | Limit | Typical | Worst corner | Bench | Netlist |
 |---|---|---|---|---|---|
