@@ -1,6 +1,7 @@
 """Devices of the hand-written subcircuits"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+import re
 from pathlib import Path
 
 MOS_MODELS = {
@@ -9,7 +10,7 @@ MOS_MODELS = {
     "sg13_lv_nmos": ("n", "lv"),
     "sg13_lv_pmos": ("p", "lv"),
 }
-CAPACITOR_MODELS = {"cap_cmim"}
+CAPACITOR_MODELS = {"cap_cmim", "capacitor"}
 GROUND_NAMES = {"0", "gnd"}
 
 
@@ -23,6 +24,7 @@ class Instance:
     nodes: list
     model: str
     where: str
+    parameters: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -39,6 +41,7 @@ class Device:
     name: str
     model: str
     nets: dict
+    parameters: dict = field(default_factory=dict)
 
     @property
     def polarity(self):
@@ -114,11 +117,15 @@ def read_subcircuits(path, subcircuits=None, seen=None):
             positional = tokens[1:first]
             if len(positional) < 2 or len(keyed) != len(tokens) - first or "=" in tokens[first - 1]:
                 raise NetlistError(f"{where}: unparsed instance line")
+            parameters = dict(token.lower().split("=", 1) for token in tokens[first:])
             current.instances.append(Instance(tokens[0].lower(), [node.lower() for node in positional[:-1]],
-                                              positional[-1].lower(), where))
+                                              positional[-1].lower(), where, parameters))
         elif current is not None and keyword[0] in "cr":
-            if len(tokens) != 4:
+            if len(tokens) != 4 or "=" in text:
                 raise NetlistError(f"{where}: unparsed element line")
+            if keyword[0] == "c":
+                current.instances.append(Instance(tokens[0].lower(), [node.lower() for node in tokens[1:3]],
+                                                  "capacitor", where, {"c": tokens[3].lower()}))
         else:
             raise NetlistError(f"{where}: unparsed line: {text}")
 
@@ -152,11 +159,11 @@ def flatten(subcircuits, name, prefix, connections):
         if instance.model in MOS_MODELS:
             if len(nets) != 4:
                 raise NetlistError(f"{instance.where}: {instance.model} needs four nets")
-            devices.append(Device(path, instance.model, dict(zip("dgsb", nets))))
+            devices.append(Device(path, instance.model, dict(zip("dgsb", nets)), instance.parameters))
         elif instance.model in CAPACITOR_MODELS:
             if len(nets) != 2:
                 raise NetlistError(f"{instance.where}: {instance.model} needs two nets")
-            devices.append(Device(path, instance.model, dict(zip(("plus", "minus"), nets))))
+            devices.append(Device(path, instance.model, dict(zip(("plus", "minus"), nets)), instance.parameters))
         elif instance.model in subcircuits:
             devices += flatten(subcircuits, instance.model, path, nets)
         else:
@@ -187,3 +194,14 @@ def nets_of(devices):
             if net != "0" and net not in nets:
                 nets.append(net)
     return nets
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 12.86u or 9.3e-15."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
+    if not match:
+        raise NetlistError(f"unparsed number {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)

@@ -1,0 +1,60 @@
+Louvik model DC bench
+.include circuits/louvik_analog.sp
+
+* Supplies
+VAVDD avdd 0 {vdd}
+VDVDD dvdd 0 {vddd}
+VBIAS vbias 0 {vdd}
+
+* Reference from a kit NMOS mirror
+* VIB reads the reference current, so the follower current comes from
+* source currents and never from a device probe.
+IREF vbias nref 1u
+XMREF1 nref nref 0 0 sg13_hv_nmos w=4u l=16u
+XMREF2 ibias_m nref 0 0 sg13_hv_nmos w=4u l=16u
+VIB ibias ibias_m 0
+
+* Differential input about 0.9 V, through 1 kOhm a side
+VD vd 0 0
+BINP vin_p 0 V=0.9+0.5*v(vd)
+BINN vin_n 0 V=0.9-0.5*v(vd)
+RSP vin_p inp 1k
+RSN vin_n inn 1k
+
+* Forced track through kit buffers
+VCLK clk_src 0 0
+VEN en_src 0 {vddd}
+VTF tf_src 0 {vddd}
+XBCLK clk clk_src dvdd 0 sg13g2_buf_1
+XBEN en en_src dvdd 0 sg13g2_buf_1
+XBTF tf tf_src dvdd 0 sg13g2_buf_1
+
+* SAR input load, and a small load step on OUTP
+XCLP outp 0 cap_cmim w=18.2u l=18.2u
+XCLN outn 0 cap_cmim w=18.2u l=18.2u
+ISTEP outp 0 0
+
+XDUT inp inn outp outn ibias clk en tf avdd dvdd 0 louvik_analog
+
+.control
+set num_threads=1
+
+* Transfer from -1 to 1 V differential
+dc VD -1 1 0.01
+let vd = v(vd)
+let outp = v(outp)
+let outn = v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata transfer.txt vd outp outn
+destroy all
+
+* Output against a 20 nA step of the load current, at zero input
+dc ISTEP -20n 20n 20n
+
+let outp = v(outp)
+let supply = -i(vavdd)
+let reference = i(vib)
+wrdata load.txt outp supply reference
+.endc
+.end

@@ -1,0 +1,130 @@
+"""Model of errors and noise"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from louvik import model
+from louvik.model import ModelError, Parameters
+
+CASES = Path(__file__).parent / "cases"
+
+
+def parameters(transfer=(0.0, 1.0, 0.0, 0.0, 0.0, 0.0), pedestal=(0.0, 0.0, 0.0, 0.0)):
+    return Parameters(list(transfer), list(pedestal), follower_gm=75e-6, follower_current=2.5e-6,
+                      sampling_capacitance=1.8e-12, load_capacitance=4.0e-12, gate_coupling=0.03,
+                      temperature=27.0, netlist="schematic")
+
+
+def test_ktc_of_one_picofarad():
+    print("model: 2kT/C of 1 pF at 27 C and at 85 C")
+    assert math.sqrt(model.sampling_noise(1e-12, 27.0)) == pytest.approx(91.04e-6, rel=1e-3)
+    assert model.sampling_noise(1e-12, 85.0) == pytest.approx(2 * 4.944e-21 / 1e-12, rel=1e-3)
+
+
+def test_follower_noise_and_slope_factor():
+    print("model: 2nkT/CL and n from gm")
+    assert model.follower_noise(1.5, 3e-12, 27.0) == pytest.approx(1.5 * model.sampling_noise(3e-12, 27.0))
+    thermal_voltage = model.thermal_energy(27.0) / model.ELECTRON
+    assert model.slope_factor(2.5e-6, 2.5e-6 / (1.3 * thermal_voltage), 27.0) == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("c2", [0.01, -0.01])
+def test_harmonics_of_a_polynomial(c2):
+    print(f"model: HD2 and HD3 of a cubic with c2 = {c2}")
+    c1, c3 = 0.98, -0.004
+    assert model.second_harmonic(c1, c2, 1.0) == pytest.approx(c2 / (2 * c1))
+    assert model.third_harmonic(c1, c3, 0.5) == pytest.approx(c3 * 0.25 / (4 * c1))
+
+    # The spectrum of the held record agrees with the formulas
+    terms = model.model_terms(parameters((0.0, c1, c2, c3, 0.0, 0.0)), count=64, signal_bin=3)
+    assert terms["hd2_dbc"] == pytest.approx(20 * math.log10(abs(c2) / (2 * c1)), abs=1e-9)
+    record = model.held_samples(parameters((0.0, c1, c2, c3, 0.0, 0.0)), model.sine_inputs(64, 3))
+    power = model.power_spectrum(record)
+    assert 10 * math.log10(power[6] / power[3]) == pytest.approx(terms["hd2_dbc"], abs=0.05)
+    assert 10 * math.log10(power[9] / power[3]) == pytest.approx(terms["hd3_dbc"], abs=0.05)
+
+
+def test_pedestal_adds_to_the_transfer():
+    print("model: a cubic pedestal moves HD3 and leaves the static term")
+    plain = model.model_terms(parameters((0.0, 1.0, 0.0, -0.001, 0.0, 0.0)))
+    injected = model.model_terms(parameters((0.0, 1.0, 0.0, -0.001, 0.0, 0.0), (1e-3, 0.0, 0.0, -0.003)))
+    assert injected["static_hd3_dbc"] == pytest.approx(plain["static_hd3_dbc"])
+    assert injected["hd3_dbc"] == pytest.approx(plain["hd3_dbc"] + 20 * math.log10(4), abs=1e-6)
+
+
+def test_slew_time_of_a_step():
+    print("model: 1 V at 2.5 uA into 4 pF slews in 1.6 us")
+    assert model.slew_time(1.0, 2.5e-6, 4e-12) == pytest.approx(1.6e-6)
+    assert model.slew_time(-1.0, 2.5e-6, 4e-12) == pytest.approx(1.6e-6)
+    assert model.settling_constant(4e-12, 75e-6) == pytest.approx(53.3e-9, rel=1e-3)
+
+
+def test_settling_residue_grows_with_less_time():
+    print("model: a step that slews leaves more residue than one that does not")
+    slewing = model.settling_residue(1.0, 2.5e-6, 75e-6, 4e-12, time=2.5e-6)
+    linear = model.settling_residue(0.01, 2.5e-6, 75e-6, 4e-12, time=2.5e-6)
+    assert slewing > linear > 0.0
+    assert model.settling_residue(-0.01, 2.5e-6, 75e-6, 4e-12, time=2.5e-6) == pytest.approx(-linear)
+
+
+def test_capacitances_from_the_netlist():
+    print("model: Cs and CL of a small core")
+    sampling, load = model.core_capacitances(CASES / "model_core.sp", "typ")
+    unit = 1.5e-15 * 100 + 40e-18 * 40
+    assert sampling == pytest.approx(2 * unit + 100e-15)
+    assert load == pytest.approx(1.5e-15 * 200 + 40e-18 * 60 + 10e-15 + model.cmim(18.2, 18.2, 1.5e-15))
+    small, _ = model.core_capacitances(CASES / "model_core.sp", "bcs")
+    assert small < sampling
+
+
+def test_unknown_capacitor_corner_fails():
+    print("model: a capacitor corner the kit lacks")
+    with pytest.raises(ModelError):
+        model.core_capacitances(CASES / "model_core.sp", "nokit")
+
+
+def test_missing_noise_result_fails(tmp_path):
+    print("model: a noise log with no track noise, then a garbled one")
+    log = tmp_path / "model_noise.log"
+    log.write_text("hold_v = 5e-05\n")
+    with pytest.raises(ModelError):
+        model.read_echo(log, "track_v")
+    log.write_text("track_v = nan\nhold_v = 5e-05\n")
+    with pytest.raises(ModelError):
+        model.read_echo(log, "track_v")
+    with pytest.raises(ModelError):
+        model.read_echo(tmp_path / "none.log", "track_v")
+
+
+def test_missing_dc_result_fails(tmp_path):
+    print("model: a DC run with no load step")
+    rows = [f"{x:g} {x:g} {1.5 + x / 2:g} {1.5 - x / 2:g}" for x in np.linspace(-1, 1, 9)]
+    (tmp_path / "transfer.txt").write_text("v-sweep vd outp outn\n" + "\n".join(rows) + "\n")
+    with pytest.raises(ValueError):
+        model.dc_results(tmp_path)
+
+
+def clocked_wave(levels=model.LEVELS):
+    time = np.arange(0.0, 560e-6, 10e-9)
+    clock = np.where((time % 10e-6) < 5e-6, 1.2, 0.0)
+    vd = np.zeros_like(time)
+    for index, level in enumerate(levels):
+        start = model.FIRST_LEVEL + index * model.LEVEL_SPACING
+        vd[(time >= start) & (time < start + model.LEVEL_SPACING)] = level
+    output = vd.copy()
+    return {"time": time, "clk": clock, "vd": vd, "output": output, "gate": 0.0 * output}
+
+
+def test_clocked_run_with_wrong_levels_fails():
+    print("model: a clocked run whose levels differ from the model's")
+    with pytest.raises(ModelError):
+        model.clocked_results(clocked_wave(model.LEVELS * 0.5))
+
+
+def test_clocked_run_with_no_coupling_step_fails():
+    print("model: a clocked run whose outputs never move in hold")
+    with pytest.raises(ModelError):
+        model.clocked_results(clocked_wave())
