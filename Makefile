@@ -9,7 +9,7 @@ LAYOUT_GDS = build/gds/louvik_core.gds
 SEQUENCER_SOURCES = rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv \
 	$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
 
-.PHONY: all rtl layout tables pytest signoff test sine layout-rules crossings mismatch-sine clean
+.PHONY: all rtl sequencer layout tables pytest signoff test sine layout-rules crossings mismatch-sine clean
 
 all: rtl layout
 
@@ -27,6 +27,10 @@ $(SEQUENCER_PAIR): rtl/wake_sequencer.sv rtl/wake_sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s wake_sequencer_cosim -P wake_sequencer_cosim.COPIES=2 -o $@ $(SEQUENCER_SOURCES) 2> $@.log \
 		|| { grep -v "sorry: ifnone" $@.log; rm -f $@; exit 1; }
+
+# Sequencer testbenches in Icarus
+sequencer:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m louvik.sequencer build/sequencer
 
 # Drawn core
 # Device cells are made again on every build, so a changed PCell call never
