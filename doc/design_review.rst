@@ -26,12 +26,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Two synchroniser clocks and 64 counted clocks put READY on edge 66 with no margin, and a release inside the first flip-flop's recovery window gives 67.
      - serious
      - READY rises on the 65th rising edge after the release, the 66th at worst.
-     - The wakeup bench releases one macro mid-period and one 0.5 ns before a rising edge. The sequencer's own bench, with releases on both sides of an edge, comes with later work.
+     - The wakeup bench releases one macro mid-period and one 0.5 ns before a rising edge. The sequencer bench releases from 7.5 µs before to 5 µs after a rising edge and on the edge, and accepts the 66th edge only for a release on an edge or at most 1 ns before one.
    * - DR-4
      - Forced track either leaves the boost capacitor's bottom-plate ground device on, which divides the input, or lets the first valid track phase run unboosted, which moves the first sample by 0.55 to 0.7 mV.
      - serious
      - Forced track holds the switch gate statically at AVDD with the bottom-plate device off, and TRACK_FORCE falls one clock before READY, so one normal hold recharges the boost capacitor.
-     - The wakeup bench at +1 V and -1 V differential input, and the transfer bench, which runs in forced track.
+     - The wakeup bench at +1 V and -1 V differential input, the transfer bench, which runs in forced track, and the sequencer bench, which checks that TRACK_FORCE falls one edge before READY.
    * - DR-5
      - A reference that stays on in power-down pulls 1 uA through the parked mirror diode, five times the power-down limit, and a bench whose reference follows PD cannot show it.
      - serious

@@ -52,10 +52,9 @@ module wake_sequencer_tb;
   int         track_fall_edge = -1;
   int         release_at_edge = 0;
 
-  // Events since the last check
+  // Events and outputs since the last check
   bit pending_rise = 1'b0;
   bit pending_pd_rise = 1'b0;
-  logic last_bias = 1'b0;
   logic last_track = 1'b0;
   logic last_ready = 1'b0;
   logic last_gated = 1'b0;
@@ -171,7 +170,6 @@ module wake_sequencer_tb;
         failure($sformatf("TRACK_FORCE fell on edge %0d and READY rose on edge %0d", track_fall_edge, edges));
     end
 
-    last_bias = BIAS_EN;
     last_track = TRACK_FORCE;
     last_ready = READY;
     pending_rise = 1'b0;
@@ -263,7 +261,7 @@ module wake_sequencer_tb;
     // Releases around a rising edge
     $display("sequencer bench: releases around a rising edge");
     foreach (offsets[index]) begin
-      case_name = $sformatf("release %0.3f ns from an edge", offsets[index]);
+      case_name = $sformatf("release %0.3f ns from a rising edge", offsets[index]);
       release_near_edge(offsets[index], 0);
       run_released(67);
       power_down(7500.0);
@@ -320,7 +318,11 @@ module wake_sequencer_tb;
     $display("sequencer bench: PD low for less than a clock");
     foreach (widths[width]) begin
       foreach (offsets[index]) begin
-        case_name = $sformatf("PD low for %0.2f ns from %0.3f ns off an edge", widths[width], offsets[index]);
+        // Leave out a PD rise in the same time step as a rising edge
+        // The order of the two events then decides whether the gate's latch
+        // passes a pulse of zero width, which the zero-delay models cannot
+        // judge.
+        case_name = $sformatf("PD low for %0.2f ns from %0.3f ns off a rising edge", widths[width], offsets[index]);
         if (offsets[index] == 0.0 || offsets[index] + widths[width] == 0.0 || offsets[index] + widths[width] == PERIOD)
           continue;
         release_near_edge(offsets[index], 0);
