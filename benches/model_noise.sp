@@ -49,10 +49,16 @@ set num_threads=1
 * Track noise on the sampled nodes
 noise v(xtrack.xcore.sp, xtrack.xcore.sn) vinpt dec 20 100 10g
 echo "track_v = $&onoise_total"
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata track_density.txt onoise_spectrum
 destroy all
 
 * Hold noise at the outputs
 noise v(outp_h, outn_h) vinph dec 20 100 10g
 echo "hold_v = $&onoise_total"
+setplot noise1
+wrdata hold_density.txt onoise_spectrum
 .endc
 .end

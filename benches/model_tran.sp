@@ -50,7 +50,7 @@ XDUT inp inn outp outn ibias clk en tf avdd dvdd 0 louvik_analog
 .control
 set num_threads=1
 save v(clk) v(vd) v(outp) v(outn) v(xdut.xcore.sp) v(xdut.xcore.sn)
-tran 10n 547u 0 100n
+tran 10n 547u 0 50n
 let clk = v(clk)
 let vd = v(vd)
 let output = v(outp) - v(outn)
