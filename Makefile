@@ -9,7 +9,7 @@ LAYOUT_GDS = build/gds/louvik_core.gds
 SEQUENCER_SOURCES = rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv \
 	$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
 
-.PHONY: all rtl layout tables pytest signoff test sine layout-rules crossings mismatch-sine clean
+.PHONY: all rtl layout tables pytest signoff test sine flow layout-rules crossings mismatch-sine clean
 
 all: rtl layout
 
@@ -62,6 +62,10 @@ test: pytest layout-rules signoff
 # Main job: the sine bench at typical
 sine: rtl
 	signoff sim signoff/louvik.toml sine --corner tt
+
+# Sequencer through the stock OpenROAD flow, slow and fast corners
+flow:
+	flow/run.sh build/flow
 
 # LU.b and the wide metal spacing, measured by the project's own scripts
 # Run both scripts before failing, so that one report shows both rules.
