@@ -89,3 +89,6 @@ READY read during the supply ramp
 
 Inner nets missing on the extracted core
    The first stress post found none of the switches' inner nets once the core was extracted, because the flat extraction names a net x1/n as x1_n, and ngspice drops a save of a net it does not know without a word. The deck now saves both names of each inner net of the core, and the post reads whichever the record holds and fails when it holds neither.
+
+Clock tree skipped behind a port buffer
+   The first run of the stock flow on the sequencer built no clock tree. The tree builder reported "Net CLK_GATED already has clock buffer output4" (CTS-0105) and found no clock net, so the kit's latch gate drove the ten flip-flops and the CLK_GATED port buffer with no tree at all. The flow buffers every output port during global placement, and the tree builder takes any buffer on a clock net for a tree that was built before. The flow now removes the buffer on CLK_GATED just before the tree is built (``flow/pre_cts.tcl``), and a tree of three sg13g2_buf_4 then drives the flip-flops, with the port on its root net (``make flow`` at commit 4bfaaac: no route violation, 0.1195 ns of hold slack at the fast corner).

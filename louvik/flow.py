@@ -6,11 +6,21 @@ import sys
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
-ROUTE_LOG = Path("logs/ihp-sg13g2/wake_sequencer/base/5_2_route.log")
+LOGS = Path("logs/ihp-sg13g2/wake_sequencer/base")
+TREE_LOG = LOGS / "4_1_cts.log"
+ROUTE_LOG = LOGS / "5_2_route.log"
 
 # OpenSTA reports an unconstrained design as a slack of 1e30 s, so a slack
 # this large means that no path was timed.
 LARGEST_SLACK_NS = 1e6
+
+
+def clock_nets(text):
+    """Clock nets that the tree builder found, from its log."""
+    counts = re.findall(r"(?m)^\[INFO CTS-0008\] TritonCTS found (\d+) clock nets\.\s*$", text)
+    if len(counts) != 1:
+        raise ValueError("the clock tree log gives no count of clock nets")
+    return int(counts[0])
 
 
 def route_violations(text):
@@ -52,6 +62,11 @@ def flow_figures(route_text, timing_texts):
 
 def read_run(folder):
     folder = Path(folder)
+
+    # Refuse a run whose registers were timed without a tree
+    if clock_nets((folder / TREE_LOG).read_text()) < 1:
+        raise ValueError("the flow built no clock tree")
+
     route_text = (folder / ROUTE_LOG).read_text()
     timing_texts = []
     for corner in CORNERS:

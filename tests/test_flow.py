@@ -15,6 +15,18 @@ ROUTE_LOG = """\
 """
 
 
+TREE_LOG = """\
+[INFO CTS-0010]  Clock net "CLK_GATED" has 10 sinks.
+[INFO CTS-0008] TritonCTS found 1 clock nets.
+"""
+
+SKIPPED_TREE_LOG = """\
+[WARNING CTS-0105] Net "CLK_GATED" already has clock buffer output4. Skipping...
+[WARNING CTS-0083] No clock nets have been found.
+[INFO CTS-0008] TritonCTS found 0 clock nets.
+"""
+
+
 def timing_log(setup, hold):
     return f"""\
 Warning: There are 2 unconstrained endpoints.
@@ -27,10 +39,11 @@ worst slack min {hold}
 """
 
 
-def write_run(folder, route=ROUTE_LOG, slow=timing_log("7998.5942", "0.3524"), fast=timing_log("7999.2988", "0.1195")):
-    if route is not None:
-        (folder / flow.ROUTE_LOG).parent.mkdir(parents=True)
-        (folder / flow.ROUTE_LOG).write_text(route)
+def write_run(folder, tree=TREE_LOG, route=ROUTE_LOG, slow=timing_log("7998.5942", "0.3524"), fast=timing_log("7999.2988", "0.1195")):
+    (folder / flow.LOGS).mkdir(parents=True)
+    for name, text in ((flow.TREE_LOG, tree), (flow.ROUTE_LOG, route)):
+        if text is not None:
+            (folder / name).write_text(text)
     for corner, text in (("slow", slow), ("fast", fast)):
         if text is not None:
             (folder / f"timing_{corner}.log").write_text(text)
@@ -78,13 +91,22 @@ def test_picks_setup_and_hold_from_different_corners():
     assert (figures["setup_slack_ns"], figures["hold_slack_ns"]) == (5.0, 0.1)
 
 
-@pytest.mark.parametrize("missing", ["route", "slow", "fast"])
+@pytest.mark.parametrize("missing", ["tree", "route", "slow", "fast"])
 def test_missing_report_fails(capsys, tmp_path, missing):
     print(f"checking a run without its {missing} report fails")
     code, figures, error = run(capsys, write_run(tmp_path, **{missing: None}))
     assert code == 1
     assert figures == {}
     assert error.startswith("flow: ")
+
+
+@pytest.mark.parametrize("text", [SKIPPED_TREE_LOG, ""], ids=["no clock net", "empty"])
+def test_run_without_clock_tree_fails(capsys, tmp_path, text):
+    print("checking a run whose tree builder found no clock net fails")
+    code, figures, error = run(capsys, write_run(tmp_path, tree=text))
+    assert code == 1
+    assert figures == {}
+    assert "clock" in error
 
 
 @pytest.mark.parametrize("text", [

@@ -63,6 +63,7 @@ The drawn core is 311.5 by 232.9 um, 72,529 um2 with its substrate ring in the s
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block: bootstrap_switch, cap_array, follower, bias_mirror, clock_driver, level_shifter, and the levels louvik_core, louvik_analog and louvik |
 | rtl/ | The wake-up sequencer in SystemVerilog and its wrapper for ngspice's d_cosim |
+| flow/ | The script, configuration and constraints that take the sequencer through the kit's stock OpenROAD flow and time it at the slow and fast corners |
 | benches/ | Plain ngspice decks: sine, settling, wakeup, noise, transfer, stress and the supply ramp, and `crossings.toml`, the corners of the crossings, which CI does not run |
 | louvik/ | Python code that turns the decks' records into figures (`python3 -m louvik.post BENCH`, `python3 -m louvik.stress`, `python3 -m louvik.ramp`), and the sizing script that builds gm/ID and delay tables |
 | layout/ | The gdstk script that draws louvik_core from the kit's device cells (`louvik_core.py`, with `draw.py` and `cells.py`), the picture script, and the project's own checks of LU.b and the wide-metal spacing rules |
@@ -89,7 +90,7 @@ Run the tests, which are the unit tests, the own layout checks and then the whol
 
     make test
 
-`make tables` rebuilds the sizing tables. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and the supply-ramp bench, and `make mismatch-sine` runs the sine bench with five mismatch samples. Neither is part of `make test`, and their results are in the document Crossings and supply ramps. `signoff sim signoff/louvik.toml BENCH --corner CORNER` runs one bench at one corner while you design.
+`make tables` rebuilds the sizing tables. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and the supply-ramp bench, and `make mismatch-sine` runs the sine bench with five mismatch samples. Neither is part of `make test`, and their results are in the document Crossings and supply ramps. `make flow` takes the sequencer through the stock OpenROAD flow in build/flow and prints its route violations and its worst setup and hold slack over the slow and fast corners, as the flow bench does. `signoff sim signoff/louvik.toml BENCH --corner CORNER` runs one bench at one corner while you design.
 
 ## Limitations
 
