@@ -1,6 +1,8 @@
 """Model of errors and noise"""
 
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -128,3 +130,25 @@ def test_clocked_run_with_no_coupling_step_fails():
     print("model: a clocked run whose outputs never move in hold")
     with pytest.raises(ModelError):
         model.clocked_results(clocked_wave())
+
+
+def test_small_sampling_capacitor_fault_moves_the_ktc_term(tmp_path):
+    print("model: the planted fault of a sampling capacitor at a third of its area, on the schematic")
+    root = Path(__file__).parent.parent
+    copy = tmp_path / "project"
+    shutil.copytree(root / "circuits", copy / "circuits")
+    shutil.copytree(root / "layout", copy / "layout", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-s", "-i", str(root / "tests/faults/small_sampling_capacitor.patch")],
+                   cwd=copy, check=True)
+
+    sound, load = model.core_capacitances(root / "circuits/louvik_core.sp", "typ")
+    faulty, faulty_load = model.core_capacitances(copy / "circuits/louvik_core.sp", "typ")
+    assert faulty_load == pytest.approx(load)
+    assert faulty / sound == pytest.approx(1 / 3, rel=0.02)
+
+    # The kT/C term grows by the square root of three
+    terms = [model.model_terms(Parameters([0.0, 1.0, 0.0, 0.0, 0.0, 0.0], [0.0] * 4, 75e-6, 2.5e-6,
+                                          capacitance, load, 0.03, 27.0, "schematic"))
+             for capacitance in (sound, faulty)]
+    assert terms[1]["ktc_uvrms"] / terms[0]["ktc_uvrms"] == pytest.approx(math.sqrt(3), rel=0.02)
+    assert terms[1]["follower_uvrms"] == pytest.approx(terms[0]["follower_uvrms"])
