@@ -36,6 +36,11 @@ ISTEP outp 0 0
 
 XDUT inp inn outp outn ibias clk en tf avdd dvdd 0 louvik_analog
 
+* Solver setting
+* A 1 TOhm shunt on every node holds the clock driver's stack nodes, which
+* sit between two off devices, for the operating point at -40 C.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 

@@ -32,6 +32,11 @@ XCLN outn 0 cap_cmim w=18.2u l=18.2u
 
 XDUT inp inn outp outn ibias clk en tf avdd dvdd 0 louvik_analog
 
+* Solver setting
+* A 1 TOhm shunt on every node holds the clock driver's stack nodes, which
+* sit between two off devices, for the operating point at -40 C.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 dc VD -1 1 0.01
