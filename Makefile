@@ -9,7 +9,7 @@ LAYOUT_GDS = build/gds/louvik_core.gds
 SEQUENCER_SOURCES = rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv \
 	$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
 
-.PHONY: all rtl sequencer layout tables pytest signoff test sine flow layout-rules crossings mismatch-sine clean
+.PHONY: all rtl sequencer layout tables pytest signoff test sine flow layout-rules crossings mismatch-sine long-spectrum clean
 
 all: rtl layout
 
@@ -109,6 +109,14 @@ mismatch-sine: rtl $(LAYOUT_GDS)
 	@signoff sim $(CROSSINGS) sine --corner tt --samples 5 -j 2 --out build/crossings/runs/sine_mismatch \
 		> build/crossings/logs/sine_mismatch.log 2>&1; status=$$?; \
 	cat build/crossings/logs/sine_mismatch.log; exit $$status
+
+# Long spectrum and full transfer error from the model, outside CI
+# The model bench runs first, so the model's parameters come from its own
+# block runs of the extracted core at the typical corner.
+long-spectrum: $(LAYOUT_GDS)
+	signoff sim signoff/louvik.toml model --corner tt --out build/model
+	$(PYTHON) -m louvik.model long build/model/spec/model/tt/model.json > build/model/long.txt; \
+		status=$$?; cat build/model/long.txt; exit $$status
 
 clean:
 	rm -rf build spec
