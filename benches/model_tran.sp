@@ -44,13 +44,14 @@ XDUT inp inn outp outn ibias clk en tf avdd dvdd 0 louvik_analog
 
 * Solver setting
 * The forced-track exit needs the tighter truncation and pivoting of the
-* stress bench.
+* stress bench. With Cs at a third of its size the run stopped at track
+* entry with a 50 ns largest step, so the step is held to 20 ns.
 .option trtol=1 pivrel=1e-2 pivtol=1e-11
 
 .control
 set num_threads=1
 save v(clk) v(vd) v(outp) v(outn) v(xdut.xcore.sp) v(xdut.xcore.sn)
-tran 10n 547u 0 50n
+tran 10n 547u 0 20n
 let clk = v(clk)
 let vd = v(vd)
 let output = v(outp) - v(outn)

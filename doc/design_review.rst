@@ -41,12 +41,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - At the fast corner the held charge varies as kT(Cs+Cg)/Cs^2 and a floating gate raises the follower noise by 1/(1-k), which the .noise bench hides. With a long follower gate the bench reads 98 uVrms while the held noise is about 130 uVrms.
      - serious
      - Cs of 1.75 pF and CL of 3.5 pF sized at cap_bcs, the follower's gate coupling k kept at 0.05 or less, and the noise bench scales both terms by 1/(1-k)^2 with k measured in a short clocked run.
-     - The noise bench at every corner at 85 C, which prints ``gate_coupling``. In the sign-off run of commit ad965ed it reads 0.08 to 0.10, above the 0.05 of the fix, and the noise row still meets its limit with the scaling. The gate coupling stays open in ``signoff/pending``.
+     - The noise bench at every corner at 85 C, which prints ``gate_coupling``, and the ``gate_coupling`` row of the project's own configuration. In the CI run of commit d8bd960 it reads 0.024 to 0.032 on the extracted core, after the follower resize of RV-1.
    * - DR-7
      - In hold the input keeps moving, and 0.18 fF from an input net to its sampled net uses the whole 0.25 mV settling limit. The schematic cannot show it.
      - serious
      - An off dummy of the switch from the opposite input onto each sampled node, a VSS shield between input and sampled nets, and less than 0.05 fF of coupling per side in the layout.
-     - The settling bench, whose steps change 0.2 us into hold. The layout and its extracted run come with later work.
+     - The settling bench on the extracted core, whose steps change 0.2 us into hold: 0.134 to 0.174 mV in the CI run of commit d8bd960. Note that the extraction gives each sampled node about 1.2 to 1.3 fF to each input, more than the 0.05 fF of the fix, but nearly equal to both inputs, so the opposite input's share cancels it. The imbalance is 0.047 fF on SP and 0.083 fF on SN.
    * - DR-8
      - An HD2 budget of -78 dBc alone caps SFDR at 78 dB, and four HD3 terms in one bin add up to -74.5 to -77.5 dBc.
      - minor
@@ -56,7 +56,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - 36 units in a dummy ring fill the whole planned core.
      - minor
      - A core of about 170 by 150 um for 42 units, and wire-load estimates taken from that floorplan.
-     - The layout's area, with later work. The schematic's wire loads use this floorplan now.
+     - The layout's area, 311.5 by 232.9 um (``make layout`` at commit a337462), larger than both plans. The schematic's wire loads were removed when the core was drawn, and every row simulates the extraction.
    * - DR-10
      - With AVDD up and DVDD down the level shifters settle by mismatch and may bias the followers, and with DVDD first READY can rise before AVDD is valid.
      - minor
@@ -80,18 +80,18 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - RV-3
      - Each input net was kicked by 0.19 to 0.29 V for under 0.1 ns at the sampling edge.
      - minor
-     - The stress bench prints the charge kicked into the 1 kOhm source at the sampling edge as ``kick_fc``. It is not mended, and the figure stands in ``signoff/pending``.
-     - ``kick_fc`` of the stress bench at every corner.
+     - The stress bench prints the charge kicked into the 1 kOhm source at the sampling edge as ``kick_fc``. It is bounded and not mended, because the kick capacitor, the bottom-plate pull-down and the switch's own channel charge set it, and a cure would need a slower edge or a compensating device. The datasheet gives the bound.
+     - ``kick_fc`` of the stress bench at every corner: -18.2 fC at tt, -28.5 fC at slow and 20.4 fC at fast on the extracted core in the CI run of commit d8bd960.
    * - LR-1
      - Once the core has its layout key, a circuit fault that patches only the schematic leaves the extraction unchanged, so the faults check fails on a sound design.
      - serious
-     - The follower-well fault patches the layout script as well as the schematic, and its build remakes the layout.
-     - The ``follower_well_on_avdd`` fault of ``signoff/louvik.toml``, caught by ``hd2_mismatch`` on the extracted core. The sampling-capacitor fault comes with the model.
+     - Both circuit faults patch the layout script as well as the schematic, and their builds remake the layout.
+     - The ``follower_well_on_avdd`` fault of ``signoff/louvik.toml``, caught by ``hd2_mismatch`` on the extracted core, and the ``small_sampling_capacitor`` fault, caught by the noise row (LR1_NOISE). The model bench on the patched copy moves its kT/C term (LR1_MODEL), and a unit test applies the patch to the schematic and checks that the model's kT/C term grows by the square root of three.
    * - LR-2
      - The model would take the follower's gm from an operating point, but the extracted netlist renumbers its devices, so such a probe voids the model bench.
      - serious
-     - The model takes gm from node voltages only.
-     - The model bench on the extracted core, which comes with the model.
+     - The model takes gm from node voltages only, as the output's move under a 20 nA step of the load current in a DC sweep, and the follower's current from the supply and reference currents.
+     - The model bench on the extracted core at tt (gm of 52.1 uS, MODEL_RUN).
    * - LR-3
      - Holding every pair of terminals to AVDD would flag the gate-discharge cascode's drain, which sits at Vin plus AVDD over a bulk at VSS, so a correct switch would fail, and skipping bulk pairs would weaken the rule.
      - serious

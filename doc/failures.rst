@@ -92,3 +92,12 @@ Inner nets missing on the extracted core
 
 Clock tree skipped behind a port buffer
    The first run of the stock flow on the sequencer built no clock tree. The tree builder reported "Net CLK_GATED already has clock buffer output4" (CTS-0105) and found no clock net, so the kit's latch gate drove the ten flip-flops and the CLK_GATED port buffer with no tree at all. The flow buffers every output port during global placement, and the tree builder takes any buffer on a clock net for a tree that was built before. The flow now removes the buffer on CLK_GATED just before the tree is built (``flow/pre_cts.tcl``), and a tree of three sg13g2_buf_4 then drives the flip-flops, with the port on its root net (``make flow`` at commit 4bfaaac: no route violation, 0.1195 ns of hold slack at the fast corner).
+
+Model transient stopped at track entry with a small Cs
+   The model bench's clocked run, with a largest step of 100 ns, stopped with "Timestep too small" at a rising clock edge in the sine part (270 us) on the copy with the sampling capacitor at a third of its area, and again at 310 us with 50 ns. Shorter runs to 320 us tried the solver settings one at a time: a looser reltol stopped at the forced-track exit, a 1 GOhm shunt and a lower integration order stopped at 270 us, and only a largest step of 20 ns passed. The deck now holds the step to 20 ns, which costs about a minute and a half of the bench's run time.
+
+Transfer bench with no operating point at the slow corner
+   ``signoff sim signoff/louvik.toml transfer --corner slow --samples 0`` stopped with no operating point, because the clock driver's stack nodes between two off devices are held by leakage alone at -40 C, as the noise bench found before. CI runs the transfer bench only at tt with mismatch, so the sign-off never met it. The transfer and model DC decks now carry the noise bench's 1 TOhm shunt on every node, and the slow corner then gives HD3 of -113.3 dBc (same command with the decks of commit 3c6366b). At tt the figures did not move.
+
+Follower headroom under the budget at the fast corner
+   The plan keeps at least 1 V across each follower at the bottom of the input range. The transfer bench at the fast corner (``signoff sim signoff/louvik.toml transfer --corner fast --samples 0``, extracted core, design and deck of commit 51c4273) puts the lowest output at 0.871 V with an input side at 0.4 V, because the follower's |Vgs| at 85 C and ff is about 0.47 V. It is not mended. The follower is in weak inversion, where it stays saturated above a few tenths of a volt, and its static HD3 at that corner is -108.1 dBc in the same run, so the shortfall costs no linearity. At the slow corner the load keeps 0.861 V with an input side at 1.4 V (same command at the slow corner with the deck of commit 3c6366b), above the 0.85 V of the budget.
