@@ -124,17 +124,18 @@ def main():
     parser = argparse.ArgumentParser(description="Datasheet curves from the folders of a sign-off run")
     parser.add_argument("spec", type=Path, help="spec folder of a sign-off run of the whole circuit")
     parser.add_argument("model", type=Path, help="run folder of the model bench at tt")
-    parser.add_argument("--source", required=True, help="name of the run, written into each PNG")
+    parser.add_argument("--spec-source", required=True, help="name of the sign-off run, written into its PNGs")
+    parser.add_argument("--model-source", required=True, help="name of the model bench run, written into its PNGs")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     options = parser.parse_args()
     options.out.mkdir(parents=True, exist_ok=True)
 
-    spectrum(options.spec / "sine" / "tt", options.out / "spectrum.png", options.source)
-    transfer_error(options.spec / "transfer" / "tt_sample_1", options.out / "transfer_error.png", options.source)
-    settling(options.spec / "settling" / "tt", options.out / "settling.png", options.source)
-    noise_density(options.model, options.out / "noise_density.png", options.source)
+    spectrum(options.spec / "sine" / "tt", options.out / "spectrum.png", options.spec_source)
+    transfer_error(options.spec / "transfer" / "tt_sample_1", options.out / "transfer_error.png", options.spec_source)
+    settling(options.spec / "settling" / "tt", options.out / "settling.png", options.spec_source)
+    noise_density(options.model, options.out / "noise_density.png", options.model_source)
     parameters = model.Parameters(**json.loads((options.model / "model.json").read_text()))
-    long_spectrum(parameters, options.out / "model_spectrum.png", options.source)
+    long_spectrum(parameters, options.out / "model_spectrum.png", options.model_source)
 
 
 if __name__ == "__main__":
