@@ -86,12 +86,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Once the core has its layout key, a circuit fault that patches only the schematic leaves the extraction unchanged, so the faults check fails on a sound design.
      - serious
      - Both circuit faults patch the layout script as well as the schematic, and their builds remake the layout.
-     - The ``follower_well_on_avdd`` fault of ``signoff/louvik.toml``, caught by ``hd2_mismatch`` on the extracted core, and the ``small_sampling_capacitor`` fault, caught by the noise row (LR1_NOISE). The model bench on the patched copy moves its kT/C term (LR1_MODEL), and a unit test applies the patch to the schematic and checks that the model's kT/C term grows by the square root of three.
+     - The ``follower_well_on_avdd`` fault of ``signoff/louvik.toml``, caught by ``hd2_mismatch`` on the extracted core, and the ``small_sampling_capacitor`` fault, caught by the noise row (144.7 uVrms at the fast corner and 85 C in ``signoff sim signoff/louvik.toml noise --corner fast --at temp=85`` on a copy of commit d55e3ee with the patch applied and the layout remade). The model bench on the patched copy moves its kT/C term from 69.3 to 121.1 uVrms as the Cs that it reads from the extraction falls from 1.80 to 0.63 pF (``signoff sim signoff/louvik.toml model --corner tt`` on the same copy with the model decks of commit 6aca661, against the same command at commit 6aca661), and a unit test applies the patch to the schematic and checks that the model's kT/C term grows by the square root of three.
    * - LR-2
      - The model would take the follower's gm from an operating point, but the extracted netlist renumbers its devices, so such a probe voids the model bench.
      - serious
      - The model takes gm from node voltages only, as the output's move under a 20 nA step of the load current in a DC sweep, and the follower's current from the supply and reference currents.
-     - The model bench on the extracted core at tt (gm of 52.1 uS, MODEL_RUN).
+     - The model bench on the extracted core at tt (gm of 52.1 uS in ``signoff sim signoff/louvik.toml model --corner tt`` at commit 6aca661).
    * - LR-3
      - Holding every pair of terminals to AVDD would flag the gate-discharge cascode's drain, which sits at Vin plus AVDD over a bulk at VSS, so a correct switch would fail, and skipping bulk pairs would weaken the rule.
      - serious
