@@ -18,26 +18,31 @@ CLK high is track and its falling edge samples. The SAR may read the outputs fro
 
 ## Results
 
-Every figure below comes from the CI run of commit a337462 (`.ci/run` on a clean clone, 995 s, verdicts SIGNOFF PASS for louvik_core and SIGNOFF OPEN for louvik), repeated with the same figures and verdicts in the CI run of commit d8bd960 (992 s). The core is the extraction of the drawn layout (netlist "extracted"). In the whole-circuit rows the clock driver, the level shifters and the kit buffers are schematics, which is why `signoff` labels those rows "schematic". The typical corner is tt, 3.3 V, 27 C, DVDD 1.2 V, and the worst of the three corners is given beside it.
+The datasheet (doc/datasheet.rst) is the user guide to the macro. It gives the operation and timing, power-down and wake-up, the results at every corner with the run behind each figure, the figure of merit and its comparison with the reference paper, and the main curves.
 
-| Figure | Limit | Typical | Worst corner | Bench | Netlist |
+The analog figures below come from the CI run of commit d8bd960 (`.ci/run` on a clean clone, 992 s, verdicts SIGNOFF PASS for louvik_core and SIGNOFF OPEN for louvik), in which every row simulated the extraction of the drawn core. The clock driver, the level shifters and the kit's cells are schematics, which is why `signoff` labels the whole-circuit rows "schematic". The typical corner is tt, 3.3 V, 27 C, DVDD 1.2 V, and the worst of the three corners is given beside it.
+
+| Figure | Limit | Typical | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
 | SFDR, 2 Vpp differential at 15/32 fs | at least 74 dB | 82.0 dB | 77.5 dB (slow) | sine | extracted core |
 | Sample error after a fit of gain, offset and delay | at most 2 mV | 0.079 mV | 0.132 mV (slow) | sine | extracted core |
 | Supply power, AVDD and DVDD | at most 60 uW | 21.2 uW | typical only | sine | extracted core |
-| Track-plus-hold output noise at 85 C | at most 120 uVrms | 92.9 uVrms | 97.4 uVrms (fast) | noise | extracted core |
+| Track-plus-hold output noise at 85 C, .noise estimate | at most 120 uVrms | 92.9 uVrms | 97.4 uVrms (fast) | noise | extracted core |
 | Gate coupling k | at most 0.05 | 0.028 | 0.032 (fast) | noise | extracted core |
 | Settling error after alternating +/-1 V steps | at most 0.25 mV | 0.153 mV | 0.174 mV (fast) | settling | extracted core |
 | HD2 of the DC transfer, worst of 30 mismatch samples | at most -74 dBc | -149.0 dBc | typical only | transfer | extracted core |
 | Output offset, 3 sigma of 30 mismatch samples | reported | -2.0 to 2.5 mV | typical only | transfer | extracted core |
-| Power-down current (sequencer as RTL) | at most 200 nA at fast | | 33.1 nA (fast) | wakeup | extracted core |
-| Clocks from release to READY | at most 66 | 65 | 65 | wakeup | extracted core |
-| First sample after READY against the 20th | at most 0.5 mV | 0.154 mV | 0.174 mV (fast) | wakeup | extracted core |
+POWERDOWN_ROWS
 | Largest excess over AVDD of any device | at most 0 mV | 371 mV | 384 mV (fast), open | stress | extracted core |
 | Largest junction or n-well reverse bias | at most 6.0 V | 4.59 V | 4.80 V (fast) | stress | extracted core |
 | Lowest node below VSS | at least -300 mV | -360 mV | -360 mV (tt), open | stress | extracted core |
 | Drawn core DRC, LVS, extraction | zero errors, match | pass | | louvik_core | layout |
-| Model SNDR against transistor SNDR | at most 3 dB | not built | | model | |
+| Model SNDR against transistor SNDR | at most 3 dB | 0.60 dB | typical only | model | model, parameters from the extracted core (1) |
+| Model SNDR, stretch | at least 74 dB | 76.2 dB | typical only | model | model (1) |
+| Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | no corners | sequencer | RTL in Icarus (2) |
+| Sequencer route violations, setup and hold slack | 0, at least 0 ns | 0, 7998.6 ns, 0.12 ns | slow and fast Liberty | flow | stock OpenROAD flow (3) |
+
+(1) `signoff sim signoff/louvik.toml model --corner tt` at commit 6aca661. (2) `signoff sim signoff/louvik.toml sequencer --corner tt` at commit 695ec6e. (3) `signoff sim signoff/louvik.toml flow --corner tt` at commit 37ca6cb.
 
 The drawn core is 311.5 by 232.9 um, 72,529 um2 with its substrate ring in the same run. Its own sign-off (`signoff run signoff/louvik_core.toml`) passes DRC, LVS, extraction, the noise row and the planted layout fault, and the project's own LU.b and wide-metal spacing checks count no violation. The overstress and undershoot rows stay open in `signoff/pending` after three recorded attempts, as the design failures describe. The crossings of the specification's ranges, the supply ramps of DR-10 and a five-seed sine run are in the document Crossings and supply ramps, outside CI.
 
@@ -64,17 +69,17 @@ The drawn core is 311.5 by 232.9 um, 72,529 um2 with its substrate ring in the s
 | circuits/ | One hand-written SPICE subcircuit a block: bootstrap_switch, cap_array, follower, bias_mirror, clock_driver, level_shifter, and the levels louvik_core, louvik_analog and louvik |
 | rtl/ | The wake-up sequencer in SystemVerilog and its wrapper for ngspice's d_cosim |
 | flow/ | The script, configuration and constraints that take the sequencer through the kit's stock OpenROAD flow and time it at the slow and fast corners |
-| benches/ | Plain ngspice decks: sine, settling, wakeup, noise, transfer, stress and the supply ramp, and `crossings.toml`, the corners of the crossings, which CI does not run |
-| louvik/ | Python code that turns the decks' records into figures (`python3 -m louvik.post BENCH`, `python3 -m louvik.stress`, `python3 -m louvik.ramp`), the sequencer bench's runner (`python3 -m louvik.sequencer`), and the sizing script that builds gm/ID and delay tables |
+| benches/ | Plain ngspice decks: sine, settling, wakeup, noise, transfer, stress, the supply ramp, and the model's DC, noise and clocked runs, and `crossings.toml`, the corners of the crossings, which CI does not run |
+| louvik/ | Python code that turns the decks' records into figures (`python3 -m louvik.post BENCH`, `python3 -m louvik.stress`, `python3 -m louvik.ramp`), the sequencer bench's runner (`python3 -m louvik.sequencer`), the model of errors and noise (`python3 -m louvik.model`), the FOM (`python3 -m louvik.fom`), the datasheet's plots (`python3 -m louvik.plots`), and the sizing script that builds gm/ID and delay tables |
 | layout/ | The gdstk script that draws louvik_core from the kit's device cells (`louvik_core.py`, with `draw.py` and `cells.py`), the picture script, and the project's own checks of LU.b and the wide-metal spacing rules |
 | tables/ | gm/ID and delay tables, generated by `make tables` from ngspice sweeps of the kit's devices |
 | tests/ | pytest tests of the Python code and the layout checks, their own small cases in tests/cases/, the sequencer's Icarus testbench and reset test in tests/sequencer/, and the planted faults in tests/faults/ |
 | signoff/ | The sign-off configurations of the whole circuit (louvik.toml) and of the drawn core (louvik_core.toml), the locked limits and the list of open items |
-| doc/ | The design review, the design failures met, the crossings and supply ramps, and the layout picture |
+| doc/ | The datasheet and its curves (doc/plots/), the design review, the design failures met, the crossings and supply ramps, and the layout picture |
 
 ## Tools
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with its XSPICE code models and Icarus support (`ivlng`), Icarus Verilog, Python 3 with numpy, pytest, gdstk and klayout (`requirements.txt`), GNU make, and `signoff`, the project's sign-off command. `signoff` runs every bench at the typical, slow and fast corners, with a fixed-seed mismatch run where matching matters, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with its XSPICE code models and Icarus support (`ivlng`), Icarus Verilog, Yosys, OpenROAD and OpenSTA with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with numpy, pytest, gdstk, klayout and matplotlib (`requirements.txt`), GNU make and patch, and `signoff`, the project's sign-off command. `signoff` runs every bench at the typical, slow and fast corners, with a fixed-seed mismatch run where matching matters, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 ## Use
 
@@ -90,7 +95,7 @@ Run the tests, which are the unit tests, the own layout checks and then the whol
 
     make test
 
-`make sequencer` runs the sequencer's self-checking testbench and its reset test in Icarus (logs in build/sequencer/). `make tables` rebuilds the sizing tables. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and the supply-ramp bench, and `make mismatch-sine` runs the sine bench with five mismatch samples. Neither is part of `make test`, and their results are in the document Crossings and supply ramps. `make flow` takes the sequencer through the stock OpenROAD flow in build/flow and prints its route violations and its worst setup and hold slack over the slow and fast corners, as the flow bench does. `signoff sim signoff/louvik.toml BENCH --corner CORNER` runs one bench at one corner while you design.
+`make sequencer` runs the sequencer's self-checking testbench and its reset test in Icarus (logs in build/sequencer/). `make tables` rebuilds the sizing tables. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and the supply-ramp bench, and `make mismatch-sine` runs the sine bench with five mismatch samples. Neither is part of `make test`, and their results are in the document Crossings and supply ramps. `make long-spectrum` runs the model bench at tt and computes the model's 4096-point spectrum and full transfer error into build/model/long.txt. `make flow` takes the sequencer through the stock OpenROAD flow in build/flow and prints its route violations and its worst setup and hold slack over the slow and fast corners, as the flow bench does. `signoff sim signoff/louvik.toml BENCH --corner CORNER` runs one bench at one corner while you design.
 
 ## Limitations
 
