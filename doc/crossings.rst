@@ -108,6 +108,68 @@ To repeat one run, call ``signoff sim`` with the same arguments, for example:
 Results
 -------
 
+The crossings ran again with ``make crossings`` on a clean clone of commit 4d66a24, whose circuit is the one that the CI run of commit d8bd960 signed, with the transfer bench's 1 TOhm shunt added. The table gives the figure of each bench at each crossing, on the extracted core. Every bench ran to its end, except the settling bench at two crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 10 12 14 16
+
+   * - Crossing
+     - HD3 (DC, no mismatch)
+     - Noise at 85 C
+     - k
+     - Settling error
+     - Overstress, undershoot
+     - Junction, kick
+   * - ``slow``
+     - -113.3 dBc
+     - 89.2 uVrms
+     - 0.024
+     - 0.134 mV
+     - 359 mV, -351 mV
+     - 4.37 V, -28.5 fC
+   * - ``fast_3v0``
+     - -107.5 dBc
+     - 97.8 uVrms
+     - 0.032
+     - 0.210 mV
+     - 323 mV, -323 mV
+     - 4.19 V, -23.9 fC
+   * - ``slow_3v6``
+     - -115.8 dBc
+     - 88.8 uVrms
+     - 0.024
+     - 0.124 mV
+     - 414 mV, -390 mV
+     - 4.97 V, 18.7 fC
+   * - ``fast_cold``
+     - -114.6 dBc
+     - 97.4 uVrms
+     - 0.030
+     - no value
+     - 385 mV, -358 mV
+     - 4.85 V, 16.9 fC
+   * - ``slow_small_passives``
+     - -113.3 dBc
+     - 98.2 uVrms
+     - 0.029
+     - 0.176 mV
+     - 350 mV, -350 mV
+     - 4.29 V, -27.4 fC
+   * - ``fast_large_passives``
+     - -108.1 dBc
+     - 88.4 uVrms
+     - 0.027
+     - no value
+     - 413 mV, -362 mV
+     - 4.91 V, 21.6 fC
+
+The noise bench now finds its operating point at every crossing and measures the gate coupling at -40 C, which the shunt and solver settings of commits 462259e and a337462 made possible. HD2 without mismatch lies at -168 to -190 dBc at every crossing, so the offsets of the two sides at the ss crossings of commit 37d09cf do not come back. The settling bench gave no value at ``fast_cold`` and ``fast_large_passives`` for the reason found before, a time reversal in the Icarus shim of the co-simulated sequencer at 1.00 us, and the other four use up to 84 % of the limit (``fast_3v0``). The stress rows miss at every crossing, by as much as at the sign-off corners and by most at ``slow_3v6``.
+
+In the supply ramps of the same run, READY rose on the 65th clock in both orders at all eight corners, and the AVDD current in power-down was 1.0 to 1.6 nA. With AVDD up and DVDD at 0 V the macro drew 1.9 to 9.5 nA at tt and the ss corners, and 185 nA (``fast_3v0``), 265 nA (``fast_cold``), 405 nA (``fast_large_passives``) and 1.47 uA (``fast``) at the ff corners, as at commit 37d09cf. At ``fast``, ``fast_3v0`` and ``fast_large_passives`` the BIAS_EN level shifter passed the co-simulated sequencer's unknown state to AVDD for 0.7 to 5.1 us during the DVDD ramp. The ramp with five mismatch samples at tt finished every sample, and in each of them one macro's READY never rose (macro B in sample 1, macro A in samples 2 to 5), so the ramp_mismatch row was not measured. Without mismatch both macros rose at every corner. The cause was not found in this run.
+
+The paragraphs below keep the record of commit 37d09cf.
+
 Every figure below comes from ``make crossings`` at commit 37d09cf, the switch with the clock phases KICK, TRKE and TRKY and the bottom-plate pull-downs. Commit 462259e, which followed, added two minimum NMOS on FRC that hold two inner nodes of each switch (NG1 and NK1) in forced track, and a solver shunt in the noise bench, and commit a337462 gave the noise bench the stress bench's truncation and pivoting settings. The crossings have not been run again on either, so the noise bench's failures below may not hold there. A verdict is against the limit of the row, as printed by ``signoff sim``.
 
 .. list-table::
@@ -430,12 +492,10 @@ HD3 of the switch sets the SFDR in every sample, and mismatch moves it by under 
 Open items
 ----------
 
-The run of commit 37d09cf leaves these items for the design:
+The run of commit 4d66a24 leaves these items for the design:
 
-- The stress bench misses the overstress row at every crossing (460 to 577 mV over AVDD, on ``xswp.xmtg`` at forced-track entry) and the undershoot row too (-342 to -415 mV, on ``xswp.chg`` or ``xswp.nc1`` at track entry), worst at ``slow_3v6``.
-- The gate coupling k is not measured at the four crossings at -40 C. The noise bench finds no operating point at ``slow``, ``slow_3v6`` and ``slow_small_passives``, and its clocked copy stops with "Timestep too small" at ``nref_c`` at ``fast_cold``.
-- Settling gives no value at ``fast_cold`` and ``fast_large_passives``, because ngspice reports a time reversal in the Icarus shim of the co-simulated sequencer. The other crossings use up to 85 % of the limit.
-- Without mismatch HD2 reads -104.2 dBc at ``slow_3v6`` and -120.4 dBc at ``slow``, where the two sides should match exactly.
-- With AVDD up and DVDD at 0 V, the macro draws up to 1.47 µA from AVDD (at ``fast``), against 1.0 to 1.6 nA in power-down.
-- At fast and hot, the BIAS_EN level shifter passes a DVDD-domain high of about 0.5 V during the DVDD ramp, which biases the followers for up to 5.1 µs in this bench. The sequencer's behaviour over that part of the ramp needs the kit-cell sequencer to be shown.
-- One macro's READY never rose in each of the three finished mismatch samples of the ramp bench, the pattern that pointed to the co-simulation at commit fe0494c. Samples 4 and 5 of that run were not run to the end.
+- The stress bench misses the overstress row (323 to 414 mV over AVDD) and the undershoot row (-323 to -390 mV) at every crossing, worst at ``slow_3v6``, as at the sign-off corners.
+- Settling gives no value at ``fast_cold`` and ``fast_large_passives``, because ngspice reports a time reversal in the Icarus shim of the co-simulated sequencer. The other crossings use up to 84 % of the limit.
+- With AVDD up and DVDD at 0 V, the macro draws up to 1.47 uA from AVDD (at ``fast``), against 1.0 to 1.6 nA in power-down. Which node carries the current was not read.
+- At fast and hot, the BIAS_EN level shifter passes the co-simulated sequencer's unknown state during the DVDD ramp for up to 5.1 us. A ramp bench with the sequencer as kit cells would show what the logic does there.
+- One macro's READY never rose in every sample of the ramp bench with mismatch, while it rose at every corner without mismatch. At commit fe0494c the same pattern pointed to the co-simulation, but this run does not show whether the cause lies there or in the circuit.
