@@ -3,8 +3,12 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER = build/rtl/wake_sequencer.vvp
 SEQUENCER_PAIR = build/rtl/wake_sequencer_pair.vvp
+GATES_NETLIST = build/rtl/wake_sequencer_gates.v
+GATES_SPICE = build/rtl/wake_sequencer_gates.sp
 LAYOUT_GDS = build/gds/louvik_core.gds
 SEQUENCER_SOURCES = rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv \
 	$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
@@ -13,20 +17,30 @@ SEQUENCER_SOURCES = rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv \
 
 all: rtl layout
 
-# Sequencer for d_cosim
+# Sequencer for d_cosim, and as kit cells for the wakeup bench
 # The kit's cell models draw many "sorry: ifnone" warnings from iverilog.
-rtl: $(SEQUENCER) $(SEQUENCER_PAIR)
+rtl: $(SEQUENCER) $(SEQUENCER_PAIR) $(GATES_SPICE)
 
 $(SEQUENCER): rtl/wake_sequencer.sv rtl/wake_sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s wake_sequencer_cosim -o $@ $(SEQUENCER_SOURCES) 2> $@.log \
 		|| { grep -v "sorry: ifnone" $@.log; rm -f $@; exit 1; }
 
-# Both wakeup macros share one d_cosim instance
+# Both macros of the ramp bench share one d_cosim instance
 $(SEQUENCER_PAIR): rtl/wake_sequencer.sv rtl/wake_sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s wake_sequencer_cosim -P wake_sequencer_cosim.COPIES=2 -o $@ $(SEQUENCER_SOURCES) 2> $@.log \
 		|| { grep -v "sorry: ifnone" $@.log; rm -f $@; exit 1; }
+
+# Gate-level sequencer and its SPICE subcircuit
+# abc writes its scratch files under TMPDIR.
+$(GATES_NETLIST): rtl/wake_sequencer.sv rtl/synth.tcl
+	mkdir -p build/rtl
+	TMPDIR=/tmp LIBERTY=$(KIT_LIBERTY) GATES_NETLIST=$@ yosys -q -l $@.log -c rtl/synth.tcl \
+		|| { tail -20 $@.log; rm -f $@; exit 1; }
+
+$(GATES_SPICE): $(GATES_NETLIST) louvik/gates.py
+	$(PYTHON) -m louvik.gates --cells $(KIT_SPICE) $< $@
 
 # Drawn core
 # Device cells are made again on every build, so a changed PCell call never

@@ -4,8 +4,9 @@
 .subckt louvik INP INN OUTP OUTN IBIAS CLK PD READY AVDD DVDD VSS
 
 * Wake-up sequencer
-* The sequencer runs as RTL in Icarus through d_cosim until its synthesised
-* netlist is simulated here, so its own supply current is not in this level.
+* The sequencer runs as RTL in Icarus through d_cosim, so its own supply
+* current is not in this level. louvik_cells holds the synthesised sequencer
+* as kit cells for the wakeup bench.
 * The vectors of d_cosim list the most significant bit first.
 ADIN [PD CLK] [pd_d clk_d] louvik_bridge_in
 ASEQ [pd_d clk_d] [ready_d track_force_d bias_en_d clk_gated_d] null wake_sequencer

@@ -1,0 +1,7 @@
+* Kit cell headers for the gates writer
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_nand2_1 Y A B VDD VSS
+.ends
+.SUBCKT sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ENDS
