@@ -5,8 +5,8 @@
 
 * Wake-up sequencer
 * The sequencer runs as RTL in Icarus through d_cosim, so its own supply
-* current is not in this level. louvik_cells holds the synthesised sequencer
-* as kit cells for the wakeup bench.
+* current is not in this level. The wakeup bench adds that of the
+* synthesised sequencer as kit cells.
 * The vectors of d_cosim list the most significant bit first.
 ADIN [PD CLK] [pd_d clk_d] louvik_bridge_in
 ASEQ [pd_d clk_d] [ready_d track_force_d bias_en_d clk_gated_d] null wake_sequencer
