@@ -71,7 +71,7 @@ Ports
 Operation
 ---------
 
-While CLK is high the switches track the inputs and the followers drive the outputs. The falling edge of CLK opens the switches and freezes the sample on the sampling capacitors. The fitted sampling instant lies 16.6 to 17.7 ns after the falling edge at the three corners, and it is the same for every input level within the sample error below. The outputs settle within 1 us, and your SAR reads them from then until CLK rises. Each output must see no more than the 0.5 pF of a SAR input, which every testbench places on it.
+While CLK is high the switches track the inputs and the followers drive the outputs. The falling edge of CLK opens the switches and freezes the sample on the sampling capacitors. The sampling instant, fitted to a sine near Nyquist, lies 16.6 to 17.7 ns after the falling edge at the three corners. The outputs settle within 1 us, and your SAR reads them from then until CLK rises. Each output must see no more than the 0.5 pF of a SAR input, which every testbench places on it.
 
 .. list-table::
    :header-rows: 1
@@ -88,12 +88,12 @@ While CLK is high the switches track the inputs and the followers drive the outp
    * - Wake-up
      - READY on the 65th rising edge of CLK after PD falls, the 66th at worst
 
-The switch is bootstrapped, so its gate follows the input at one AVDD above it during track, and its resistance does not change with the signal. A cross-coupled off dummy on each sampled node cancels the feedthrough from the moving input in hold. Each input sees a kick of at most 28.5 fC at the sampling edge (``kick_fc`` of the stress bench at the slow corner), which decays through the source impedance within a few nanoseconds and does not reach the held sample.
+The switch is bootstrapped, so its gate follows the input at one AVDD above it during track, and its resistance does not change with the signal. A cross-coupled off dummy on each sampled node cancels the feedthrough from the moving input in hold. At the sampling edge each input takes a kick of at most 28.5 fC (``kick_fc`` of the stress bench at the slow corner, CI run of commit d8bd960), which your driver must absorb.
 
 Power-down and wake-up
 ----------------------
 
-With PD high the sequencer gates CLK, the level shifters hold BIAS_EN and TRACK_FORCE low, and the core parks every bias gate at a rail and opens the IBIAS pin. The macro then draws at most 200 nA from AVDD and DVDD together at 3.6 V and 85 C.
+With PD high the sequencer gates CLK, the level shifters hold BIAS_EN and TRACK_FORCE low, and the core parks every bias gate at a rail and opens the IBIAS pin. The analog part then draws 33 nA from AVDD and DVDD at 3.6 V and 85 C at the fast corner. The sequencer's kit cells add 306 nA there, because each of its ten flip-flops leaks about 21 nA and its clock gate 18 nA at that corner, so the macro draws 339 nA and misses the specification's 200 nA. At tt and 27 C the leakage is far lower, but the specification sets the limit at the fast corner.
 
 When PD falls, the sequencer synchronises the release on two clock edges, enables the bias and holds the switches in forced track, with each switch's gate held statically at AVDD. Forced track ends one clock before READY, so one normal hold recharges the boost capacitors before the first valid sample. READY rises on the 65th rising edge of CLK after the release, or on the 66th when the release falls on an edge or at most 1 ns before one. The first sample after READY lies within 0.5 mV of the settled value.
 
@@ -168,24 +168,24 @@ The table gives every figure of the specification at the three corners. The corn
      -
      -
      - transfer bench, extracted core
-   * - Power-down current, AVDD and DVDD
+   * - Power-down current, AVDD and DVDD, with the sequencer as kit cells
      - at most 200 nA at fast
-     - POWERDOWN_TT
-     - POWERDOWN_SLOW
-     - POWERDOWN_FAST
-     - wakeup bench, extracted core, sequencer as kit transistors (WAKEUP_RUN)
+     -
+     -
+     - 339 nA, missed
+     - wakeup bench, extracted core (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit 40d51fb)
    * - Clocks from release to READY
      - at most 66
-     - READY_TT
-     - READY_SLOW
-     - READY_FAST
-     - wakeup bench, as above
+     - 65
+     - 65
+     - 65
+     - wakeup bench, extracted core, sequencer as RTL (tt and slow from the CI run, fast from the run above)
    * - First sample after READY against the 20th
      - at most 0.5 mV
-     - FIRST_TT
-     - FIRST_SLOW
-     - FIRST_FAST
-     - wakeup bench, as above
+     - 0.154 mV
+     - 0.141 mV
+     - 0.173 mV
+     - as above
    * - SNDR of the model, noise included
      - at least 74 dB (stretch)
      - 76.2 dB

@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The sequencer's flip-flops, their clock energy and decap fill exceed the 200 nA power-down limit, while the RTL in d_cosim draws nothing, so ``powerdown_na`` passes on a macro that fails.
      - serious
      - CLK is gated by PD ahead of its level shifter and the flip-flops, the sequencer has about ten flip-flops, the flow's fill has no decap cells, and the power-down window must run the synthesised sequencer as kit transistors.
-     - The wakeup bench at the fast corner. It runs the RTL for now, so ``powerdown_current`` stays pending until the synthesised sequencer runs as transistors. The flow's fill setting comes with the flow.
+     - The wakeup bench at the fast corner, which adds the current of the synthesised sequencer as kit cells, held in power-down with the clock running, to that of each macro over its window, and the flow's fill setting (fill cells alone). The bench reads 339 nA, of which the logic draws 306 nA (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit 40d51fb), so the case the reviewers found stands: at ff and 85 C each flip-flop leaks about 21 nA, not the 2.4 nA of the slow Liberty at 125 C that the plan took. ``powerdown_current`` is open in ``signoff/pending``.
    * - DR-3
      - Two synchroniser clocks and 64 counted clocks put READY on edge 66 with no margin, and a release inside the first flip-flop's recovery window gives 67.
      - serious

@@ -101,3 +101,9 @@ Transfer bench with no operating point at the slow corner
 
 Follower headroom under the budget at the fast corner
    The plan keeps at least 1 V across each follower at the bottom of the input range. The transfer bench at the fast corner (``signoff sim signoff/louvik.toml transfer --corner fast --samples 0``, extracted core, design and deck of commit 51c4273) puts the lowest output at 0.871 V with an input side at 0.4 V, because the follower's |Vgs| at 85 C and ff is about 0.47 V. It is not mended. The follower is in weak inversion, where it stays saturated above a few tenths of a volt, and its static HD3 at that corner is -108.1 dBc in the same run, so the shortfall costs no linearity. At the slow corner the load keeps 0.861 V with an input side at 1.4 V (same command at the slow corner with the deck of commit 3c6366b), above the 0.85 V of the budget.
+
+Logic leakage in power-down
+   With the synthesised sequencer as kit cells (ten flip-flops, a latch clock gate and 22 gates), held in power-down with the clock running, the logic draws 306 nA from DVDD at the fast corner, and the macro 339 nA against the 200 nA of the specification (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit 40d51fb). The plan took 2.4 nA a flip-flop from the slow Liberty at 125 C, but at ff and 85 C a hand-run ngspice deck of single cells gives 21 nA for sg13g2_dfrbpq_1 held in reset, 18 nA for sg13g2_lgcp_1 and 1.4 nA for sg13g2_inv_1. It is not mended. Fewer flip-flops cannot reach the limit, because eight would still leak about 170 nA with the clock gate. The cure is a header switch on the logic's supply, opened by PD, with clamps that hold its outputs low and a reset that outlasts its power-up.
+
+Kit-cell wake-up too slow for CI
+   A wakeup bench whose two macros had their sequencers as kit cells ran for about half an hour at the fast corner, against about 9 minutes with the RTL in the CI run of commit d8bd960, and a variant with a third, kit-cell macro held in power-down had run 20 minutes when it was stopped. The bench keeps the RTL for the wake-up and adds a lone copy of the kit-cell sequencer, held in power-down, whose current is added to each macro's. That took 19 minutes at the fast corner (commit 40d51fb), so its clock now stops after the two power-down windows.

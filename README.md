@@ -32,7 +32,9 @@ The analog figures below come from the CI run of commit d8bd960 (`.ci/run` on a 
 | Settling error after alternating +/-1 V steps | at most 0.25 mV | 0.153 mV | 0.174 mV (fast) | settling | extracted core |
 | HD2 of the DC transfer, worst of 30 mismatch samples | at most -74 dBc | -149.0 dBc | typical only | transfer | extracted core |
 | Output offset, 3 sigma of 30 mismatch samples | reported | -2.0 to 2.5 mV | typical only | transfer | extracted core |
-POWERDOWN_ROWS
+| Power-down current, sequencer as kit cells | at most 200 nA at fast | | 339 nA (fast), open | wakeup | extracted core (4) |
+| Clocks from release to READY | at most 66 | 65 | 65 | wakeup | extracted core |
+| First sample after READY against the 20th | at most 0.5 mV | 0.154 mV | 0.174 mV (fast) | wakeup | extracted core |
 | Largest excess over AVDD of any device | at most 0 mV | 371 mV | 384 mV (fast), open | stress | extracted core |
 | Largest junction or n-well reverse bias | at most 6.0 V | 4.59 V | 4.80 V (fast) | stress | extracted core |
 | Lowest node below VSS | at least -300 mV | -360 mV | -360 mV (tt), open | stress | extracted core |
@@ -42,9 +44,9 @@ POWERDOWN_ROWS
 | Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | no corners | sequencer | RTL in Icarus (2) |
 | Sequencer route violations, setup and hold slack | 0, at least 0 ns | 0, 7998.6 ns, 0.12 ns | slow and fast Liberty | flow | stock OpenROAD flow (3) |
 
-(1) `signoff sim signoff/louvik.toml model --corner tt` at commit 6aca661. (2) `signoff sim signoff/louvik.toml sequencer --corner tt` at commit 695ec6e. (3) `signoff sim signoff/louvik.toml flow --corner tt` at commit 37ca6cb.
+(1) `signoff sim signoff/louvik.toml model --corner tt` at commit 6aca661. (2) `signoff sim signoff/louvik.toml sequencer --corner tt` at commit 695ec6e. (3) `signoff sim signoff/louvik.toml flow --corner tt` at commit 37ca6cb. (4) `signoff sim signoff/louvik.toml wakeup --corner fast` at commit 40d51fb. The kit-cell sequencer draws 306 nA of it.
 
-The drawn core is 311.5 by 232.9 um, 72,529 um2 with its substrate ring in the same run. Its own sign-off (`signoff run signoff/louvik_core.toml`) passes DRC, LVS, extraction, the noise row and the planted layout fault, and the project's own LU.b and wide-metal spacing checks count no violation. The overstress and undershoot rows stay open in `signoff/pending` after three recorded attempts, as the design failures describe. The crossings of the specification's ranges, the supply ramps of DR-10 and a five-seed sine run are in the document Crossings and supply ramps, outside CI.
+The drawn core is 311.5 by 232.9 um, 72,529 um2 with its substrate ring in the same run. Its own sign-off (`signoff run signoff/louvik_core.toml`) passes DRC, LVS, extraction, the noise row and the planted layout fault, and the project's own LU.b and wide-metal spacing checks count no violation. The overstress and undershoot rows stay open in `signoff/pending` after three recorded attempts, as the design failures describe. The power-down row, met while the sequencer ran as RTL, is missed now that the wakeup bench counts the sequencer's kit cells, and it stays open with no mend tried yet. The crossings of the specification's ranges, the supply ramps of DR-10 and a five-seed sine run are in the document Crossings and supply ramps, outside CI.
 
 ![louvik_core, drawn by layout/louvik_core.py](doc/layout.png)
 
@@ -99,4 +101,4 @@ Run the tests, which are the unit tests, the own layout checks and then the whol
 
 ## Limitations
 
-The sequencer runs as RTL in Icarus through d_cosim, so the power-down current leaves out the logic's own leakage. The noise figures are estimates from .noise, because ngspice has no periodic noise analysis, and the hold part is scaled by the gate coupling measured in a short clocked run. The clock driver, the level shifters and the sequencer are not drawn, so their wiring is not in the figures. The open items are listed in `signoff/pending`.
+The sequencer runs as RTL in Icarus through d_cosim in the whole-circuit benches, and the wakeup bench adds the power-down current of a copy of the synthesised sequencer as kit cells, which never wakes up. The noise figures are estimates from .noise, because ngspice has no periodic noise analysis, and the hold part is scaled by the gate coupling measured in a short clocked run. The clock driver, the level shifters and the sequencer are not drawn, so their wiring is not in the figures. The open items are listed in `signoff/pending`.
