@@ -57,18 +57,14 @@ XCLNB outn_b 0 cap_cmim w=18.2u l=18.2u
 * Sequencer as kit cells, held in power-down
 * The RTL in d_cosim draws no current, so this copy of the synthesised
 * sequencer, typed out as kit cells, adds the logic's own leakage and clock
-* load to the power-down current of macros A and B. It takes the clock
-* through a buffer of its own and never leaves power-down, because a
-* wake-up of kit cells in ngspice takes longer than CI allows. In
-* power-down its outputs are low, as the RTL's are, so the macros' buffers
-* draw the same either way. Its clock stops at 45 us, after both windows,
-* to save run time.
+* load to the power-down current of macros A and B. It sees the same clock
+* and never leaves power-down, because a wake-up of kit cells in ngspice
+* takes longer than CI allows. In power-down its outputs are low, as the
+* RTL's are, so the macros' buffers draw the same either way.
 VDVDDC dvdd_c 0 PWL(0 0 2u {vddd})
 VPDC pd_c_src 0 {vddd}
-BCLKC clk_c_src 0 V=(time < 45u) ? v(clk_src) : 0
-XBCLKC clk_c clk_c_src vbench 0 sg13g2_buf_2
 XBPDC pd_c pd_c_src vbench 0 sg13g2_buf_1
-XSEQC clk_c pd_c clk_gated_c bias_en_c track_force_c ready_c dvdd_c 0 wake_sequencer_gates
+XSEQC clk pd_c clk_gated_c bias_en_c track_force_c ready_c dvdd_c 0 wake_sequencer_gates
 
 ADIN [pd_b clk pd_a clk] [pd_b_d clk_b_d pd_a_d clk_a_d] louvik_bridge_in
 ASEQ [pd_b_d clk_b_d pd_a_d clk_a_d] [ready_b_d track_force_b_d bias_en_b_d clk_gated_b_d

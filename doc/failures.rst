@@ -106,4 +106,4 @@ Logic leakage in power-down
    With the synthesised sequencer as kit cells (ten flip-flops, a latch clock gate and 22 gates), held in power-down with the clock running, the logic draws 306 nA from DVDD at the fast corner, and the macro 339 nA against the 200 nA of the specification (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit 40d51fb). The plan took 2.4 nA a flip-flop from the slow Liberty at 125 C, but at ff and 85 C a hand-run ngspice deck of single cells gives 21 nA for sg13g2_dfrbpq_1 held in reset, 18 nA for sg13g2_lgcp_1 and 1.4 nA for sg13g2_inv_1. It is not mended. Fewer flip-flops cannot reach the limit, because eight would still leak about 170 nA with the clock gate. The cure is a header switch on the logic's supply, opened by PD, with clamps that hold its outputs low and a reset that outlasts its power-up.
 
 Kit-cell wake-up too slow for CI
-   A wakeup bench whose two macros had their sequencers as kit cells ran for about half an hour at the fast corner, against about 9 minutes with the RTL in the CI run of commit d8bd960, and a variant with a third, kit-cell macro held in power-down had run 20 minutes when it was stopped. The bench keeps the RTL for the wake-up and adds a lone copy of the kit-cell sequencer, held in power-down, whose current is added to each macro's. That took 19 minutes at the fast corner (commit 40d51fb), so its clock now stops after the two power-down windows.
+   A wakeup bench whose two macros had their sequencers as kit cells ran for about half an hour at the fast corner, against about 9 minutes with the RTL in the CI run of commit d8bd960, and a variant with a third, kit-cell macro held in power-down had run 20 minutes when it was stopped. The bench keeps the RTL for the wake-up and adds a lone copy of the kit-cell sequencer, held in power-down, whose current is added to each macro's. That took 19 minutes at the fast corner (commit 40d51fb). Stopping the copy's clock after the two windows, through a behavioural source ahead of a kit buffer, made the run stop with "Timestep too small" at 0.73 us during the supply ramp (commit 321e12d), so the clock runs to the end.
