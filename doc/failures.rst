@@ -107,3 +107,6 @@ Logic leakage in power-down
 
 Kit-cell wake-up too slow for CI
    A wakeup bench whose two macros had their sequencers as kit cells ran for about half an hour at the fast corner, against about 9 minutes with the RTL in the CI run of commit d8bd960, and a variant with a third, kit-cell macro held in power-down had run 20 minutes when it was stopped. The bench keeps the RTL for the wake-up and adds a lone copy of the kit-cell sequencer, held in power-down, whose current is added to each macro's. That took 19 minutes at the fast corner (commit 40d51fb). Stopping the copy's clock after the two windows, through a behavioural source ahead of a kit buffer, made the run stop with "Timestep too small" at 0.73 us during the supply ramp (commit 321e12d), so the clock runs to the end.
+
+Two layout builds at once in the faults check
+   The first CI run with two circuit faults (commit 4a40a47) stopped the small-capacitor fault in its build, which is no catch. The kit's PCell library writes a preprocessed module to a fixed name under TMPDIR (via_stack_code_pre.py) and removes it after loading, and the two faults' ``make layout`` ran at once, so one build removed the other's file. ``layout/draw.py`` now gives each PCell call a scratch TMPDIR of its own.

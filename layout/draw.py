@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -124,7 +125,11 @@ def kit_cell(pcell, **parameters):
         python = os.environ.get("PYTHON_EXE", "python3")
         command = [python, str(ROOT / "layout" / "cells.py"), str(path), pcell]
         command += [f"{key}={value}" for key, value in parameters.items()]
-        subprocess.run(command, check=True, stdout=sys.stderr)
+        # Give the kit's PCell library a scratch folder of its own
+        # It writes and removes a fixed file name under TMPDIR, so two layout
+        # builds at once, as in the faults check, remove each other's file.
+        with tempfile.TemporaryDirectory() as scratch:
+            subprocess.run(command, check=True, stdout=sys.stderr, env={**os.environ, "TMPDIR": scratch})
     library = gdstk.read_gds(str(path))
     source = {cell.name: cell for cell in library.cells}[name]
     cell = gdstk.Cell(name)
