@@ -44,7 +44,7 @@ The analog figures below come from the CI run of commit d8bd960 (`.ci/run` on a 
 | Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | no corners | sequencer | RTL in Icarus (2) |
 | Sequencer route violations, setup and hold slack | 0, at least 0 ns | 0, 7998.6 ns, 0.12 ns | slow and fast Liberty | flow | stock OpenROAD flow (3) |
 
-(1) `signoff sim signoff/louvik.toml model --corner tt` at commit 6aca661. (2) `signoff sim signoff/louvik.toml sequencer --corner tt` at commit 695ec6e. (3) `signoff sim signoff/louvik.toml flow --corner tt` at commit 37ca6cb. (4) `signoff sim signoff/louvik.toml wakeup --corner fast` at commit 40d51fb. The kit-cell sequencer draws 306 nA of it.
+The last CI run, of commit 1fbaa8d on a clean clone with an empty HOME (1699 s, SIGNOFF PASS for louvik_core, SIGNOFF OPEN for louvik, all three faults of louvik and the layout fault of louvik_core caught), gave every figure of this table again, and the model, sequencer, flow and kit-cell power-down rows as below. (1) `signoff sim signoff/louvik.toml model --corner tt` at commit 6aca661. (2) `signoff sim signoff/louvik.toml sequencer --corner tt` at commit 695ec6e. (3) `signoff sim signoff/louvik.toml flow --corner tt` at commit 37ca6cb. (4) `signoff sim signoff/louvik.toml wakeup --corner fast` at commit 40d51fb. The kit-cell sequencer draws 306 nA of it.
 
 The drawn core is 311.5 by 232.9 um, 72,529 um2 with its substrate ring in the same run. Its own sign-off (`signoff run signoff/louvik_core.toml`) passes DRC, LVS, extraction, the noise row and the planted layout fault, and the project's own LU.b and wide-metal spacing checks count no violation. The overstress and undershoot rows stay open in `signoff/pending` after three recorded attempts, as the design failures describe. The power-down row, met while the sequencer ran as RTL, is missed now that the wakeup bench counts the sequencer's kit cells, and it stays open with no mend tried yet. The crossings of the specification's ranges, the supply ramps of DR-10 and a five-seed sine run are in the document Crossings and supply ramps, outside CI.
 
