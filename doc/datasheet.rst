@@ -102,7 +102,7 @@ PD may rise at any time, in track or in hold. BIAS_EN, TRACK_FORCE and READY fal
 Results
 -------
 
-The table gives every figure of the specification at the three corners. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow (ss, 3.0 V, -40 C, DVDD 1.08 V, capacitors and resistors at their worst case) and fast (ff, 3.6 V, 85 C, DVDD 1.32 V, capacitors and resistors at their best case). The noise row runs at 85 C at every corner. Unless a row says otherwise, a figure comes from the CI run of commit d8bd960 on a clean clone, in which every row simulated the extraction of the drawn core, with the clock driver, the level shifters and the kit's cells as schematics. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
+The table gives every figure of the specification at the three corners. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow (ss, 3.0 V, -40 C, DVDD 1.08 V, capacitors and resistors at their worst case) and fast (ff, 3.6 V, 85 C, DVDD 1.32 V, capacitors and resistors at their best case). The noise row runs at 85 C at every corner. Unless a row says otherwise, a figure comes from the CI run of commit d8bd960 on a clean clone, in which every row simulated the extraction of the drawn core, with the clock driver, the level shifters and the kit's cells as schematics. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The last CI run, of commit 1fbaa8d, gave the same value for every row of this table, on the same netlists.
 
 .. list-table::
    :header-rows: 1
