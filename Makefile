@@ -44,7 +44,7 @@ $(GATES_NETLIST): rtl/wake_sequencer.sv rtl/synth.tcl
 		|| { tail -20 $@.log; rm -f $@; exit 1; }
 
 $(GATES_SPICE): $(GATES_NETLIST) louvik/gates.py
-	$(PYTHON) -m louvik.gates --cells $(KIT_SPICE) $< $@
+	$(PYTHON) -m louvik.gates --cells $(KIT_SPICE) --switched VDDL --always-on clock_gate $< $@
 
 # Drawn core
 # Device cells are made again on every build, so a changed PCell call never

@@ -1,6 +1,5 @@
 Louvik wake-up bench
 .include circuits/louvik.sp
-.include build/rtl/wake_sequencer_gates.sp
 
 * Two sequencers in one d_cosim instance
 * ngspice loads the Icarus runtime once a process, so this bench holds both
@@ -54,18 +53,6 @@ XCLNA outn_a 0 cap_cmim w=18.2u l=18.2u
 XCLPB outp_b 0 cap_cmim w=18.2u l=18.2u
 XCLNB outn_b 0 cap_cmim w=18.2u l=18.2u
 
-* Sequencer as kit cells, held in power-down
-* The RTL in d_cosim draws no current, so this copy of the synthesised
-* sequencer, typed out as kit cells, adds the logic's own leakage and clock
-* load to the power-down current of macros A and B. It sees the same clock
-* and never leaves power-down, because a wake-up of kit cells in ngspice
-* takes longer than CI allows. In power-down its outputs are low, as the
-* RTL's are, so the macros' buffers draw the same either way.
-VDVDDC dvdd_c 0 PWL(0 0 2u {vddd})
-VPDC pd_c_src 0 {vddd}
-XBPDC pd_c pd_c_src vbench 0 sg13g2_buf_1
-XSEQC clk pd_c clk_gated_c bias_en_c track_force_c ready_c dvdd_c 0 wake_sequencer_gates
-
 ADIN [pd_b clk pd_a clk] [pd_b_d clk_b_d pd_a_d clk_a_d] louvik_bridge_in
 ASEQ [pd_b_d clk_b_d pd_a_d clk_a_d] [ready_b_d track_force_b_d bias_en_b_d clk_gated_b_d
 + ready_a_d track_force_a_d bias_en_a_d clk_gated_a_d] null wake_sequencer_pair
@@ -77,7 +64,7 @@ XDUTB inp_b inn_b outp_b outn_b ibias_b ready_b_a track_force_b_a bias_en_b_a cl
 .control
 set num_threads=1
 save v(clk) v(pd_a) v(pd_b) v(ready_a) v(ready_b) v(outp_a) v(outn_a) v(outp_b) v(outn_b)
-+ i(vavdda) i(vdvdda) i(vavddb) i(vdvddb) i(vdvddc)
++ i(vavdda) i(vdvdda) i(vavddb) i(vdvddb)
 tran 10n 907u 0 100n
 let clk = v(clk)
 let pd_a = v(pd_a)
@@ -90,9 +77,8 @@ let outp_b = v(outp_b)
 let outn_b = v(outn_b)
 let i_a = -i(vavdda) - i(vdvdda)
 let i_b = -i(vavddb) - i(vdvddb)
-let i_c = -i(vdvddc)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt clk pd_a pd_b ready_a ready_b outp_a outn_a outp_b outn_b i_a i_b i_c
+wrdata wave.txt clk pd_a pd_b ready_a ready_b outp_a outn_a outp_b outn_b i_a i_b
 .endc
 .end

@@ -5,8 +5,9 @@
 
 * Wake-up sequencer
 * The sequencer runs as RTL in Icarus through d_cosim, so its own supply
-* current is not in this level. The wakeup bench adds that of the
-* synthesised sequencer as kit cells.
+* current and its switched supply are not in this level. louvik_gates is
+* the transistor view, with the synthesised sequencer as kit cells, and the
+* wakeup bench's power-down deck runs it.
 * The vectors of d_cosim list the most significant bit first.
 ADIN [PD CLK] [pd_d clk_d] louvik_bridge_in
 ASEQ [pd_d clk_d] [ready_d track_force_d bias_en_d clk_gated_d] null wake_sequencer

@@ -255,9 +255,13 @@ def resolve_nets(module):
     return nodes
 
 
-def instance_lines(module, cells, supplies):
+def instance_lines(module, cells, supplies, switched=None, always_on=()):
+    """One line a cell; with a switched supply, every cell but those in always_on sits on it."""
     nodes = resolve_nets(module)
     supply_nodes = dict(zip(KIT_SUPPLIES, supplies))
+    unknown = set(always_on) - {name for _, name, _ in module.instances}
+    if unknown:
+        raise GatesError(f"no instance {sorted(unknown)[0]} to keep on the main supply")
     lines = []
     touches = {}
     names = set()
@@ -270,10 +274,11 @@ def instance_lines(module, cells, supplies):
                 raise GatesError(f"{name}: {cell} has no signal pin {pin}")
 
         # Every signal pin, in the kit's order
+        power = supplies[0] if switched is None or name in always_on else switched
         connected = []
         for pin in order:
             if pin in supply_nodes:
-                connected.append(supply_nodes[pin])
+                connected.append(power if pin == KIT_SUPPLIES[0] else supply_nodes[pin])
                 continue
             if pins.get(pin) is None:
                 raise GatesError(f"{name}: pin {pin} of {cell} is unconnected")
@@ -298,12 +303,16 @@ def instance_lines(module, cells, supplies):
     return lines
 
 
-def write_subcircuit(module, cells, name, supplies, source):
-    ports = [spice_name(port) for port in module.ports()] + list(supplies)
+def write_subcircuit(module, cells, name, supplies, source, switched=None, always_on=()):
+    power, ground = supplies
+    ports = [spice_name(port) for port in module.ports()] + [power] + ([switched] if switched else []) + [ground]
     lines = [f"* {module.name} in kit standard cells",
-             f"* Written by louvik/gates.py from {Path(source).name}",
-             f".subckt {name} {' '.join(ports)}"]
-    lines += instance_lines(module, cells, supplies)
+             f"* Written by louvik/gates.py from {Path(source).name}"]
+    if switched:
+        kept = ", ".join(sorted(always_on)) or "no cell"
+        lines.append(f"* Every cell sits on {switched}, the switched supply, but {kept} on {power}")
+    lines.append(f".subckt {name} {' '.join(ports)}")
+    lines += instance_lines(module, cells, supplies, switched, always_on)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -315,13 +324,19 @@ def main(arguments=None):
     parser.add_argument("--subckt", help="subcircuit name, the module's name with _gates by default")
     parser.add_argument("--cells", type=Path, default=None, help="SPICE file with the kit's cell subcircuits")
     parser.add_argument("--supplies", nargs=2, default=("DVDD", "VSS"), metavar=("POWER", "GROUND"))
+    parser.add_argument("--switched", metavar="NET", help="a switched supply port that every cell sits on")
+    parser.add_argument("--always-on", action="append", default=[], metavar="INSTANCE",
+                        help="an instance that stays on POWER with --switched (repeat for more)")
     options = parser.parse_args(arguments)
+    if options.always_on and not options.switched:
+        parser.error("--always-on needs --switched")
 
     try:
         cells = read_cell_pins(options.cells or kit_cell_path())
         module = read_netlist(options.netlist)
         name = options.subckt or f"{module.name}_gates"
-        text = write_subcircuit(module, cells, name, options.supplies, options.netlist)
+        text = write_subcircuit(module, cells, name, options.supplies, options.netlist,
+                                options.switched, options.always_on)
     except (GatesError, OSError) as error:
         print(f"gates: {error}", file=sys.stderr)
         return 1

@@ -4,13 +4,13 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
+from louvik.decks import DeckError, assemble, simulate
 from louvik.netlist import CAPACITOR_MODELS, NetlistError, flatten, read_subcircuits, spice_number
 from louvik.spectrum import harmonic_bin, power_spectrum
 from louvik.waves import read_wave
@@ -41,7 +41,6 @@ COUPLING_EDGE = 204.95e-6
 SINE_START = 212e-6
 WARM_UP = 2
 
-ROOT = Path(__file__).resolve().parent.parent
 DECKS = ("model_dc", "model_noise", "model_tran")
 
 
@@ -339,44 +338,11 @@ def netlist_kind(netlist):
 
 # Block simulations
 
-def write_deck(name, folder, header, netlist):
-    """A bench of benches/ with the analog level, the sign-off header and netlist, and the kit's cells."""
-    body = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    analog = [line for line in (ROOT / "circuits" / "louvik_analog.sp").read_text().splitlines()
-              if not line.lower().startswith(".include")]
-    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    lines = [body[0], f".include {header}", f".include {netlist}", f".include {cells}"]
-    for line in body[1:]:
-        if line.strip() == ".include circuits/louvik_analog.sp":
-            lines += analog
-        else:
-            lines.append(line)
-    _require(len(lines) > len(body) + 3, f"{name}: no .include of the analog level")
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
-
-
-def simulate(deck):
-    """Run ngspice in the deck's folder; any error line fails the run."""
-    log = deck.with_suffix(".log")
-    print(f"model: running {deck.name}", flush=True)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
-                              stderr=subprocess.STDOUT)
-    text = log.read_text()
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|no such command",
-                        line, re.I)]
-    _require(done.returncode == 0 and not bad, f"{deck.name} failed: {(bad or ['exit code'])[0]}")
-    return log
-
-
 def run_blocks(folder):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     _require(header and netlist, "SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     for name in DECKS:
-        simulate(write_deck(name, folder, header, netlist))
+        simulate(assemble(name, folder, header, netlist), "model")
 
     # Read every block result
     transfer, gm, current = dc_results(folder)
@@ -457,7 +423,7 @@ def main(arguments=None):
         else:
             print("usage: python3 -m louvik.model [long MODEL_JSON]", file=sys.stderr)
             return 2
-    except (ModelError, NetlistError, ValueError, OSError, KeyError, TypeError) as error:
+    except (ModelError, DeckError, NetlistError, ValueError, OSError, KeyError, TypeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -153,22 +153,15 @@ def wakeup_macro(wave, suffix, threshold, period):
 
 
 def wakeup_bench(folder):
+    """Figures of the wake-up with the RTL sequencer, the larger of the two macros."""
     wave = read_wave(folder / "wave.txt", ["time", "clk", "pd_a", "pd_b", "ready_a", "ready_b",
-                                           "outp_a", "outn_a", "outp_b", "outn_b", "i_a", "i_b", "i_c"])
+                                           "outp_a", "outn_a", "outp_b", "outn_b", "i_a", "i_b"])
     threshold = logic_threshold(wave)
     rising = crossings(wave["time"], wave["clk"], threshold, +1)
     period = clock_period(rising[rising > SUPPLY_SETTLED])
     macros = [wakeup_macro(wave, suffix, threshold, period) for suffix in ("a", "b")]
-    figures = {name: max(macro[name] for macro in macros) for name in ("ready_clocks", "first_sample_error_mv")}
-
-    # Add the current of the sequencer as kit cells over each macro's window
-    # The RTL draws nothing, and the kit-cell copy stays in power-down.
-    logic = [window_mean(wave["time"], wave["i_c"], macro["release"] - 2.0 * period, macro["release"]) * 1e9
-             for macro in macros]
-    figures["powerdown_na"] = max(macro["powerdown_rtl_na"] + extra for macro, extra in zip(macros, logic))
-    figures["powerdown_rtl_na"] = max(macro["powerdown_rtl_na"] for macro in macros)
-    figures["powerdown_logic_na"] = max(logic)
-    return figures
+    return {name: max(macro[name] for macro in macros)
+            for name in ("ready_clocks", "first_sample_error_mv", "powerdown_rtl_na")}
 
 
 def transfer_bench(folder):

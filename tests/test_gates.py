@@ -91,3 +91,19 @@ def test_kit_headers_give_the_flip_flop_pins():
     cells = read_cell_pins(kit_cell_path())
     assert cells["sg13g2_dfrbpq_1"] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
     assert cells["sg13g2_lgcp_1"] == ["GCLK", "CLK", "GATE", "VDD", "VSS"]
+
+
+def test_switched_supply_keeps_named_cells_on_the_main_supply(tmp_path):
+    print("gates: every cell on the switched supply but the one named")
+    output = tmp_path / "toggle.sp"
+    assert main(["--cells", str(CELLS), "--switched", "VDDL", "--always-on", "_1_",
+                 str(NETLIST), str(output)]) == 0
+    assert output.read_text() == (CASES / "gates_small_switched.sp").read_text()
+
+
+def test_switched_supply_with_an_unknown_instance_fails(tmp_path, capsys):
+    print("gates: an always-on instance that the netlist does not have")
+    assert main(["--cells", str(CELLS), "--switched", "VDDL", "--always-on", "nokeeper",
+                 str(NETLIST), str(tmp_path / "toggle.sp")]) == 1
+    assert "no instance nokeeper" in capsys.readouterr().err
+    assert not (tmp_path / "toggle.sp").exists()

@@ -88,7 +88,7 @@ def test_settling_bench_reports_worse_level(capsys, tmp_path, errors):
     assert figures["error_mv"] == pytest.approx(max(errors) * 1e3, rel=1e-6)
 
 
-def wakeup_wave(folder, releases, currents, first_errors, cell_currents=(150e-9, 90e-9)):
+def wakeup_wave(folder, releases, currents, first_errors):
     stop = 1000e-6
     grid = time_grid(stop, extra=[r + d for r in releases for d in (-1e-9, 1e-9)])
     fall = np.arange(0.0, stop, PERIOD) + PERIOD / 2
@@ -103,43 +103,26 @@ def wakeup_wave(folder, releases, currents, first_errors, cell_currents=(150e-9,
         columns[f"outp_{suffix}"] = 1.2 + out / 2
         columns[f"outn_{suffix}"] = 1.2 - out / 2
         columns[f"i_{suffix}"] = np.where(grid < release + PERIOD, current, 50e-6)
-
-    # The sequencer of kit cells draws a known current before each release
-    first, second = sorted(zip(releases, cell_currents))
-    columns["i_c"] = np.where(grid < first[0], first[1], second[1])
     write_wave(folder / "wave.txt", {name: columns[name] for name in
                ["time", "clk", "pd_a", "pd_b", "ready_a", "ready_b", "outp_a", "outn_a", "outp_b", "outn_b",
-                "i_a", "i_b", "i_c"]})
+                "i_a", "i_b"]})
     return folder
 
 
 @pytest.mark.parametrize("swap", [False, True], ids=["a worse", "b worse"])
 def test_wakeup_bench_reports_worse_macro(capsys, tmp_path, swap):
-    print("checking each wakeup figure is the larger of the two macros")
+    print("checking each wakeup figure of the RTL run is the larger of the two macros")
     releases = [35e-6, 30e-6 - 0.5e-9]
     currents = [120e-9, 80e-9]
     first_errors = [0.2e-3, 0.4e-3]
     if swap:
         releases, currents, first_errors = releases[::-1], currents[::-1], first_errors[::-1]
-    code, figures, _ = run(capsys, "wakeup", wakeup_wave(tmp_path, releases, currents, first_errors, (150e-9, 150e-9)))
+    code, figures, _ = run(capsys, "wakeup", wakeup_wave(tmp_path, releases, currents, first_errors))
     assert code == 0
     assert figures["powerdown_rtl_na"] == pytest.approx(120.0, rel=1e-6)
-    assert figures["powerdown_na"] == pytest.approx(270.0, rel=1e-6)
+    assert "powerdown_na" not in figures
     assert figures["ready_clocks"] == 65
     assert figures["first_sample_error_mv"] == pytest.approx(0.4, rel=1e-6)
-
-
-@pytest.mark.parametrize("cell_currents", [(150e-9, 90e-9), (90e-9, 150e-9)], ids=["a window", "b window"])
-def test_wakeup_powerdown_adds_the_kit_cell_sequencer(capsys, tmp_path, cell_currents):
-    print(f"checking powerdown_na adds the kit-cell sequencer's current in each macro's window, {cell_currents}")
-    code, figures, _ = run(capsys, "wakeup", wakeup_wave(tmp_path, [35e-6, 60e-6 - 0.5e-9], [20e-9, 10e-9],
-                                                          [0.1e-3, 0.1e-3], cell_currents))
-    assert code == 0
-    # Macro A draws 20 nA and macro B 10 nA with the RTL
-    expected = max(20.0 + cell_currents[0] * 1e9, 10.0 + cell_currents[1] * 1e9)
-    assert figures["powerdown_na"] == pytest.approx(expected, rel=1e-4)
-    assert figures["powerdown_rtl_na"] == pytest.approx(20.0, rel=1e-4)
-    assert figures["powerdown_logic_na"] == pytest.approx(150.0, rel=1e-4)
 
 
 def test_transfer_bench_reads_sweep(capsys, tmp_path):

@@ -1,0 +1,68 @@
+# Power-down figures of the kit-cell deck
+
+import numpy as np
+import pytest
+
+from conftest import DVDD, PERIOD, clock_level, step_level, time_grid, write_wave
+from louvik import wakeup
+from louvik.wakeup import COLUMNS, powerdown_figures
+
+RELEASE = 33e-6
+STOP = 51e-6
+
+
+def powerdown_wave(folder, current=70e-9, logic=60e-9, bias_edge=50e-6, pulse_at=None, parked=0.0, ready_at=None):
+    """A kit-cell record: PD falls mid-period, VDDL rises, bias and forced track rise on bias_edge."""
+    grid = time_grid(STOP, extra=[RELEASE + d for d in (-1e-9, 1e-9, 20e-9)])
+    columns = {"time": grid, "clk": clock_level(grid, STOP)}
+    columns["pd_a"] = step_level(grid, RELEASE, DVDD, 0.0)
+    columns["pdl_a"] = step_level(grid, RELEASE + 10e-9, DVDD, 0.0)
+    columns["vddl_a"] = step_level(grid, RELEASE + 5e-9, parked, DVDD, ramp=10e-9)
+    columns["bias_en_a"] = step_level(grid, bias_edge + 2e-9, 0.0, DVDD)
+    columns["track_force_a"] = step_level(grid, bias_edge + 2e-9, 0.0, DVDD)
+    columns["ready_a"] = np.zeros_like(grid) if ready_at is None else step_level(grid, ready_at, 0.0, DVDD)
+    gated = np.where(grid > RELEASE, columns["clk"], 0.0)
+    if pulse_at is not None:
+        gated = np.where(np.abs(grid - pulse_at) < 1e-6, DVDD, gated)
+    columns["clk_gated_a"] = gated
+    columns["i_a"] = np.where(grid < RELEASE + 20e-9, current, 20e-6)
+    columns["id_a"] = np.where(grid < RELEASE + 20e-9, logic, 5e-6)
+    write_wave(folder / "powerdown.txt", {name: columns[name] for name in COLUMNS})
+    return folder
+
+
+def test_powerdown_figures_of_a_clean_record(tmp_path):
+    print("wakeup: the current over the two periods before the release, and the release clock")
+    figures = powerdown_figures(powerdown_wave(tmp_path))
+    assert figures["powerdown_na"] == pytest.approx(70.0, rel=1e-6)
+    assert figures["powerdown_dvdd_na"] == pytest.approx(60.0, rel=1e-6)
+    assert figures["release_clocks"] == 2
+    assert figures["switched_supply_v"] == pytest.approx(DVDD, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, options, message", [
+    ("a gated clock pulse in power-down", {"pulse_at": 3e-6}, "passes a clock in power-down"),
+    ("VDDL left up in power-down", {"parked": 0.3}, "rises above"),
+    ("bias released one clock early", {"bias_edge": 50e-6 - PERIOD}, "1 clocks after the release"),
+    ("READY before the end of the deck", {"ready_at": 45e-6}, "ready_a rises"),
+], ids=lambda value: value if isinstance(value, str) else "")
+def test_powerdown_record_that_differs_from_the_rtl_fails(tmp_path, case, options, message):
+    print(f"wakeup: {case} fails the bench")
+    with pytest.raises(ValueError, match=message):
+        powerdown_figures(powerdown_wave(tmp_path, **options))
+
+
+def test_missing_record_fails_the_command(tmp_path, monkeypatch, capsys):
+    print("wakeup: 'figures' on a folder with no records exits 1")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert wakeup.main(["figures"]) == 1
+    assert "powerdown.txt" in capsys.readouterr().err
+
+
+def test_command_without_the_sign_off_netlist_fails(tmp_path, monkeypatch, capsys):
+    print("wakeup: the bench outside signoff, with no header or netlist, exits 1")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert wakeup.main([]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
