@@ -10,9 +10,10 @@ Louvik power-down bench
 * power-down current includes the logic's own. Macro B of the wake-up deck
 * differs only in the input's sign, which swaps the two sides, and drew the
 * same current within 0.1 % at the fast corner, so it is left out here. The
-* run stops just past the clock that releases the bias, because a whole
-* wake-up of kit cells takes longer than CI allows; the wake-up deck takes
-* both macros on to READY with the RTL.
+* bias is released on the second clock, and PD rises again 2 us into the
+* next high phase of CLK, where the gated clock must finish its pulse. The
+* run stops there, because a whole wake-up of kit cells takes longer than CI
+* allows; the wake-up deck takes both macros on to READY with the RTL.
 
 * Supplies, ramped as in the wake-up deck
 VAVDDA avdd_a 0 PWL(0 0 2u {vdd})
@@ -31,9 +32,9 @@ VINNA vin_na 0 0.4
 RSPA vin_pa inp_a 1k
 RSNA vin_na inn_a 1k
 
-* Clock and the release, mid-period, through kit buffers
+* Clock, the release mid-period and PD again in a high phase, through kit buffers
 VCLK clk_src 0 PULSE(0 {vddd} 0 2n 2n 4.998u 10u)
-VPDA pd_a_src 0 PWL(0 {vddd} 33u {vddd} 33.002u 0)
+VPDA pd_a_src 0 PWL(0 {vddd} 33u {vddd} 33.002u 0 52u 0 52.002u {vddd})
 XBCLK clk clk_src vbench 0 sg13g2_buf_2
 XBPDA pd_a pd_a_src vbench 0 sg13g2_buf_1
 
@@ -43,12 +44,14 @@ XCLNA outn_a 0 cap_cmim w=18.2u l=18.2u
 
 * Solver
 * With the kit's logic cells as transistors, ngspice stopped with a time step
-* too small where a bench edge crossed a cell's threshold (at 33.0006 us, or
-* 0.6 ns into a 2 ns edge), with 1 fF on every node and with other tolerances
-* too. 10 fF on every node with trtol=1 passes. The figures of this deck are
-* the power-down current, which is static, and the clock on which the logic
-* releases, which the extra node capacitance does not move.
-.option cshunt=1e-14 trtol=1
+* too small where a bench edge crossed a cell's threshold, 0.6 ns into a 2 ns
+* edge, whatever node it named, as if a device gave no answer at one bias.
+* A charge tolerance of 0.1 fC, in place of the default 10 fC that is ten
+* times the charge of a logic node, with 10 fF on every node and trtol=1,
+* runs to the end at the three corners; fewer of these settings did not
+* (Design failures, kit-cell power-down deck stopped by the solver). The 10 fF on the nodes that the
+* clock moves adds a few nA of clock current, so the figure is pessimistic.
+.option chgtol=1e-16 cshunt=1e-14 trtol=1
 
 XDUTA inp_a inn_a outp_a outn_a ibias_a clk pd_a ready_a avdd_a dvdd_a 0 louvik_gates
 
@@ -56,7 +59,7 @@ XDUTA inp_a inn_a outp_a outn_a ibias_a clk pd_a ready_a avdd_a dvdd_a 0 louvik_
 set num_threads=1
 save v(clk) v(pd_a) v(ready_a) v(xduta.clk_gated) v(xduta.bias_en) v(xduta.track_force)
 + v(xduta.xseq.vddl) v(xduta.xseq.pdl) i(vavdda) i(vdvdda)
-tran 10n 51u 0 100n
+tran 10n 58u 0 100n
 let clk = v(clk)
 let pd_a = v(pd_a)
 let ready_a = v(ready_a)

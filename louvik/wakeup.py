@@ -2,8 +2,8 @@
 
 Two decks run one after the other in the run's folder. benches/powerdown.sp
 holds a macro whose sequencer is the synthesised kit cells on its switched
-supply, from the supply ramp through power-down to the clock that releases
-its bias, and gives the power-down current. benches/wakeup.sp takes two macros
+supply, from the supply ramp through power-down and the release to PD rising
+again inside a clock pulse, and gives the power-down current. benches/wakeup.sp takes two macros
 with the RTL sequencer on to READY and the first samples, because a
 wake-up of kit cells takes longer than CI allows.
 """
@@ -27,6 +27,8 @@ COLUMNS = ["time", "clk", "pd_a", "ready_a", "clk_gated_a", "bias_en_a", "track_
 PARKED_VDDL = 0.05
 RISEN_VDDL = 0.95
 EDGE_LEAD = 0.1e-6
+# An output follows PD, or CLK_GATED follows CLK, within a few gate delays
+OUTPUT_DELAY = 20e-9
 # The RTL releases the bias on the second rising edge after PD falls, or the
 # third when PD falls inside the first flip-flop's recovery window
 RELEASE_CLOCKS = (2, 3)
@@ -42,10 +44,8 @@ def powerdown_macro(wave, suffix, threshold, period):
         raise ValueError(f"pd_{suffix} falls too early for a two-period power-down window")
     window = (time >= start) & (time <= release)
 
-    # No gated clock from the supply ramp on, and parked before the release
-    if np.max(wave[f"clk_gated_{suffix}"][time < release]) > threshold:
-        raise ValueError(f"clk_gated_{suffix} passes a clock in power-down")
-    for name in ("bias_en", "track_force", "ready"):
+    # Parked, with no gated clock, before the release
+    for name in ("clk_gated", "bias_en", "track_force", "ready"):
         if np.max(wave[f"{name}_{suffix}"][window]) > threshold:
             raise ValueError(f"{name}_{suffix} is high in power-down")
     if np.max(wave[f"vddl_{suffix}"][window]) > PARKED_VDDL:
@@ -63,11 +63,25 @@ def powerdown_macro(wave, suffix, threshold, period):
         raise ValueError(f"track_force_{suffix} and bias_en_{suffix} rise on different clocks")
     if np.max(wave[f"ready_{suffix}"][time > release]) > threshold:
         raise ValueError(f"ready_{suffix} rises before the end of the power-down deck")
+
+    # PD again inside a clock pulse: the outputs fall at once, the pulse ends with CLK, VDDL parks
+    entry = first_crossing(time, wave[f"pd_{suffix}"], threshold, +1, f"pd_{suffix}", bias)
+    for name in ("bias_en", "track_force"):
+        fall = first_crossing(time, wave[f"{name}_{suffix}"], threshold, -1, f"{name}_{suffix}", bias)
+        if not entry <= fall <= entry + OUTPUT_DELAY:
+            raise ValueError(f"{name}_{suffix} does not fall within {OUTPUT_DELAY * 1e9:.0f} ns of PD rising")
+    clock_end = first_crossing(time, wave["clk"], threshold, -1, "clk", entry)
+    gated_end = first_crossing(time, wave[f"clk_gated_{suffix}"], threshold, -1, f"clk_gated_{suffix}", bias)
+    if abs(gated_end - clock_end) > OUTPUT_DELAY:
+        raise ValueError(f"clk_gated_{suffix} ends {(gated_end - entry) * 1e9:.1f} ns after PD rises, "
+                         f"not with the clock pulse")
+    if wave[f"vddl_{suffix}"][-1] > PARKED_VDDL:
+        raise ValueError(f"vddl_{suffix} is not parked at the end of the power-down deck")
     # The switched supply as each later clock edge arrives
     # Between edges VDDL droops for a few ns, deeper than in silicon because
     # of the deck's 10 fF on every node, so it is read just before the edges.
     edges = np.concatenate([rising, crossings(time, wave["clk"], threshold, -1)])
-    edges = edges[edges > release + 0.5 * period] - EDGE_LEAD
+    edges = edges[(edges > release + 0.5 * period) & (edges < entry)] - EDGE_LEAD
     if len(edges) == 0:
         raise ValueError(f"no clock edge after the release of macro {suffix}")
     supply = float(np.min(np.interp(edges, time, wave[f"vddl_{suffix}"])))

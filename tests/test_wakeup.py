@@ -8,20 +8,25 @@ from louvik import wakeup
 from louvik.wakeup import COLUMNS, powerdown_figures
 
 RELEASE = 33e-6
-STOP = 51e-6
+ENTRY = 52e-6
+CLOCK_END = 55e-6
+STOP = 58e-6
 
 
-def powerdown_wave(folder, current=70e-9, logic=60e-9, bias_edge=50e-6, pulse_at=None, parked=0.0, ready_at=None):
-    """A kit-cell record: PD falls mid-period, VDDL rises, bias and forced track rise on bias_edge."""
-    grid = time_grid(STOP, extra=[RELEASE + d for d in (-1e-9, 1e-9, 20e-9)])
+def powerdown_wave(folder, current=70e-9, logic=60e-9, bias_edge=50e-6, pulse_at=None, parked=0.0, ready_at=None,
+                   gated_end=CLOCK_END, parked_end=0.0):
+    """A kit-cell record: PD falls mid-period, VDDL rises, bias and forced track rise on bias_edge, and PD
+    rises again 2 us into a clock pulse, which ends with CLK."""
+    grid = time_grid(STOP, extra=[t + d for t in (RELEASE, ENTRY, gated_end) for d in (-1e-9, 1e-9, 20e-9)])
     columns = {"time": grid, "clk": clock_level(grid, STOP)}
-    columns["pd_a"] = step_level(grid, RELEASE, DVDD, 0.0)
-    columns["pdl_a"] = step_level(grid, RELEASE + 10e-9, DVDD, 0.0)
-    columns["vddl_a"] = step_level(grid, RELEASE + 5e-9, parked, DVDD, ramp=10e-9)
-    columns["bias_en_a"] = step_level(grid, bias_edge + 2e-9, 0.0, DVDD)
-    columns["track_force_a"] = step_level(grid, bias_edge + 2e-9, 0.0, DVDD)
+    columns["pd_a"] = step_level(grid, RELEASE, DVDD, 0.0) + step_level(grid, ENTRY, 0.0, DVDD)
+    columns["pdl_a"] = step_level(grid, RELEASE + 10e-9, DVDD, 0.0) + step_level(grid, ENTRY + 1e-9, 0.0, DVDD)
+    columns["vddl_a"] = (step_level(grid, RELEASE + 5e-9, parked, DVDD, ramp=10e-9)
+                         - step_level(grid, gated_end + 50e-9, 0.0, DVDD - parked_end, ramp=20e-9))
+    for name in ("bias_en_a", "track_force_a"):
+        columns[name] = step_level(grid, bias_edge + 2e-9, 0.0, DVDD) - step_level(grid, ENTRY + 3e-9, 0.0, DVDD)
     columns["ready_a"] = np.zeros_like(grid) if ready_at is None else step_level(grid, ready_at, 0.0, DVDD)
-    gated = np.where(grid > RELEASE, columns["clk"], 0.0)
+    gated = np.where((grid > RELEASE) & (grid < gated_end + 1e-9), columns["clk"], 0.0)
     if pulse_at is not None:
         gated = np.where(np.abs(grid - pulse_at) < 1e-6, DVDD, gated)
     columns["clk_gated_a"] = gated
@@ -41,10 +46,12 @@ def test_powerdown_figures_of_a_clean_record(tmp_path):
 
 
 @pytest.mark.parametrize("case, options, message", [
-    ("a gated clock pulse in power-down", {"pulse_at": 3e-6}, "passes a clock in power-down"),
+    ("a gated clock pulse in power-down", {"pulse_at": 20e-6}, "clk_gated_a is high in power-down"),
     ("VDDL left up in power-down", {"parked": 0.3}, "rises above"),
     ("bias released one clock early", {"bias_edge": 50e-6 - PERIOD}, "1 clocks after the release"),
     ("READY before the end of the deck", {"ready_at": 45e-6}, "ready_a rises"),
+    ("the gated clock cut when PD rises", {"gated_end": ENTRY + 5e-9}, "not with the clock pulse"),
+    ("VDDL left up after PD rises", {"parked_end": 0.6}, "not parked at the end"),
 ], ids=lambda value: value if isinstance(value, str) else "")
 def test_powerdown_record_that_differs_from_the_rtl_fails(tmp_path, case, options, message):
     print(f"wakeup: {case} fails the bench")
