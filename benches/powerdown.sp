@@ -5,9 +5,9 @@ Louvik power-down bench
 .include build/rtl/wake_sequencer_gates.sp
 
 * A macro with its sequencer as kit cells
-* The power-down window and mid-period release of the wake-up deck's macro A,
-* with the sequencer as the kit's transistors on its switched supply, so the
-* power-down current includes the logic's own. Macro B of the wake-up deck
+* The power-down window and a mid-period release as in the wake-up deck's
+* macro A, 5.5 us earlier, with the sequencer as the kit's transistors on its
+* switched supply, so the power-down current includes the logic's own. Macro B of the wake-up deck
 * differs only in the input's sign, which swaps the two sides, and drew the
 * same current within 0.1 % at the fast corner, so it is left out here. The
 * bias is released on the second clock, and PD rises again 2 us into the
@@ -34,7 +34,7 @@ RSNA vin_na inn_a 1k
 
 * Clock, the release mid-period and PD again in a high phase, through kit buffers
 VCLK clk_src 0 PULSE(0 {vddd} 0 2n 2n 4.998u 10u)
-VPDA pd_a_src 0 PWL(0 {vddd} 33u {vddd} 33.002u 0 52u 0 52.002u {vddd})
+VPDA pd_a_src 0 PWL(0 {vddd} 27.5u {vddd} 27.502u 0 42u 0 42.002u {vddd})
 XBCLK clk clk_src vbench 0 sg13g2_buf_2
 XBPDA pd_a pd_a_src vbench 0 sg13g2_buf_1
 
@@ -59,7 +59,7 @@ XDUTA inp_a inn_a outp_a outn_a ibias_a clk pd_a ready_a avdd_a dvdd_a 0 louvik_
 set num_threads=1
 save v(clk) v(pd_a) v(ready_a) v(xduta.clk_gated) v(xduta.bias_en) v(xduta.track_force)
 + v(xduta.xseq.vddl) v(xduta.xseq.pdl) i(vavdda) i(vdvdda)
-tran 10n 58u 0 100n
+tran 10n 47u 0 100n
 let clk = v(clk)
 let pd_a = v(pd_a)
 let ready_a = v(ready_a)

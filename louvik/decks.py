@@ -73,14 +73,26 @@ def assemble(bench, folder, header, netlist):
     return deck
 
 
-def simulate(deck, tool):
-    """Run ngspice in the deck's folder; an error line or a non-zero exit fails the run."""
+def start(deck, tool):
+    """Start ngspice on the deck in its folder, with its log beside it."""
     log = deck.with_suffix(".log")
     print(f"{tool}: running {deck.name}", flush=True)
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
-                              stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+    return process, deck, log
+
+
+def finish(run):
+    """Wait for a started run; an error line or a non-zero exit fails it."""
+    process, deck, log = run
+    code = process.wait()
     bad = [line for line in log.read_text().splitlines() if FAILURE.search(line)]
-    if done.returncode != 0 or bad:
-        raise DeckError(f"{deck.name} failed: {(bad or [f'exit code {done.returncode}'])[0]}")
+    if code != 0 or bad:
+        raise DeckError(f"{deck.name} failed: {(bad or [f'exit code {code}'])[0]}")
     return log
+
+
+def simulate(deck, tool):
+    """Run ngspice in the deck's folder; an error line or a non-zero exit fails the run."""
+    return finish(start(deck, tool))

@@ -1,6 +1,7 @@
 """Wake-up bench: power-down with the sequencer as kit cells, then wake-up with the RTL
 
-Two decks run one after the other in the run's folder. benches/powerdown.sp
+Two decks run at once, each with one ngspice thread and its own folder (the
+power-down deck in the subfolder powerdown). benches/powerdown.sp
 holds a macro whose sequencer is the synthesised kit cells on its switched
 supply, from the supply ramp through power-down and the release to PD rising
 again inside a clock pulse, and gives the power-down current. benches/wakeup.sp takes two macros
@@ -14,12 +15,11 @@ from pathlib import Path
 
 import numpy as np
 
-from louvik.decks import DeckError, assemble, simulate
+from louvik.decks import DeckError, assemble, finish, start
 from louvik.post import (SUPPLY_SETTLED, clock_period, crossings, first_crossing, format_value, logic_threshold,
                          wakeup_bench, window_mean)
 from louvik.waves import read_wave
 
-DECKS = ("powerdown", "wakeup")
 COLUMNS = ["time", "clk", "pd_a", "ready_a", "clk_gated_a", "bias_en_a", "track_force_a", "vddl_a", "pdl_a",
            "i_a", "id_a"]
 
@@ -106,9 +106,20 @@ def bench(folder):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not (header and netlist):
         raise DeckError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    for name in DECKS:
-        simulate(assemble(name, folder, header, netlist), "wakeup")
-    figures = powerdown_figures(folder) | wakeup_bench(folder)
+    # The short kit-cell deck runs beside the long RTL deck, so the bench takes as long as the latter
+    own = folder / "powerdown"
+    own.mkdir(exist_ok=True)
+    runs = [start(assemble("powerdown", own, header, netlist), "wakeup"),
+            start(assemble("wakeup", folder, header, netlist), "wakeup")]
+    failures = []
+    for run in runs:
+        try:
+            finish(run)
+        except DeckError as error:
+            failures.append(str(error))
+    if failures:
+        raise DeckError("; ".join(failures))
+    figures = powerdown_figures(own) | wakeup_bench(folder)
     print("wakeup: powerdown_* and release_clocks come from the sequencer as kit cells (powerdown.sp), "
           "the other figures from the RTL sequencer (wakeup.sp)")
     return figures
@@ -122,7 +133,7 @@ def main(arguments=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         # 'figures' reads the waves of a finished run again
-        figures = bench(folder) if not arguments else powerdown_figures(folder) | wakeup_bench(folder)
+        figures = bench(folder) if not arguments else powerdown_figures(folder / "powerdown") | wakeup_bench(folder)
     except (DeckError, ValueError, OSError, KeyError) as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1

@@ -7,13 +7,13 @@ from conftest import DVDD, PERIOD, clock_level, step_level, time_grid, write_wav
 from louvik import wakeup
 from louvik.wakeup import COLUMNS, powerdown_figures
 
-RELEASE = 33e-6
-ENTRY = 52e-6
-CLOCK_END = 55e-6
-STOP = 58e-6
+RELEASE = 27.5e-6
+ENTRY = 42e-6
+CLOCK_END = 45e-6
+STOP = 47e-6
 
 
-def powerdown_wave(folder, current=70e-9, logic=60e-9, bias_edge=50e-6, pulse_at=None, parked=0.0, ready_at=None,
+def powerdown_wave(folder, current=70e-9, logic=60e-9, bias_edge=40e-6, pulse_at=None, parked=0.0, ready_at=None,
                    gated_end=CLOCK_END, parked_end=0.0):
     """A kit-cell record: PD falls mid-period, VDDL rises, bias and forced track rise on bias_edge, and PD
     rises again 2 us into a clock pulse, which ends with CLK."""
@@ -48,8 +48,8 @@ def test_powerdown_figures_of_a_clean_record(tmp_path):
 @pytest.mark.parametrize("case, options, message", [
     ("a gated clock pulse in power-down", {"pulse_at": 20e-6}, "clk_gated_a is high in power-down"),
     ("VDDL left up in power-down", {"parked": 0.3}, "rises above"),
-    ("bias released one clock early", {"bias_edge": 50e-6 - PERIOD}, "1 clocks after the release"),
-    ("READY before the end of the deck", {"ready_at": 45e-6}, "ready_a rises"),
+    ("bias released one clock early", {"bias_edge": 40e-6 - PERIOD}, "1 clocks after the release"),
+    ("READY before the end of the deck", {"ready_at": 35e-6}, "ready_a rises"),
     ("the gated clock cut when PD rises", {"gated_end": ENTRY + 5e-9}, "not with the clock pulse"),
     ("VDDL left up after PD rises", {"parked_end": 0.6}, "not parked at the end"),
 ], ids=lambda value: value if isinstance(value, str) else "")
