@@ -16,9 +16,9 @@ Block diagram
                        ^                                ^
           level_shifter x3 (DVDD to AVDD): CLK, BIAS_EN, TRACK_FORCE
                        ^
-  CLK, PD --> wake_sequencer (DVDD) --> BIAS_EN, TRACK_FORCE, READY
+  CLK, PD --> wake_sequencer (VDDL, switched from DVDD) --> output gates (DVDD) --> BIAS_EN, TRACK_FORCE, READY
 
-The 1 kOhm resistors stand for your driver's source impedance, which every testbench includes. ``louvik_core`` holds the switches, the capacitor array, the followers and the bias mirror, and it is the drawn block. The clock driver, the level shifters and the sequencer complete the macro ``louvik``.
+The 1 kOhm resistors stand for your driver's source impedance, which every testbench includes. ``louvik_core`` holds the switches, the capacitor array, the followers and the bias mirror, and it is the drawn block. The clock driver, the level shifters and the sequencer complete the macro ``louvik``. In ``louvik`` the sequencer is its RTL, co-simulated in Icarus; ``louvik_gates`` is the same macro with the synthesised sequencer as kit cells on its switched supply, which is the view to use for power and leakage.
 
 Ports
 -----
@@ -93,11 +93,11 @@ The switch is bootstrapped, so its gate follows the input at one AVDD above it d
 Power-down and wake-up
 ----------------------
 
-With PD high the sequencer gates CLK, the level shifters hold BIAS_EN and TRACK_FORCE low, and the core parks every bias gate at a rail and opens the IBIAS pin. The analog part then draws 33 nA from AVDD and DVDD at 3.6 V and 85 C at the fast corner. The sequencer's kit cells add 306 nA there, because each of its ten flip-flops leaks about 21 nA and its clock gate 18 nA at that corner, so the macro draws 339 nA and misses the specification's 200 nA. At tt and 27 C the leakage is far lower, but the specification sets the limit at the fast corner.
+With PD high the sequencer gates CLK, the level shifters hold BIAS_EN and TRACK_FORCE low, and the core parks every bias gate at a rail and opens the IBIAS pin. The sequencer's flip-flops and gates lose their supply: a thick-oxide PMOS header opens their supply VDDL, and a small NMOS parks VDDL at VSS, because at the fast corner and 85 C each of the kit's flip-flops would leak about 21 nA. The clock gate stays on DVDD, with a power-good gate and four small gates. Three of them clamp BIAS_EN, TRACK_FORCE and READY low while PDL, the logic's own power-down (PD, or VDDL not yet up), is high. The fourth passes CLK_GATED only while VDDL is up, so no clock reaches the switches in power-down, even from a clock-gate latch that powers up enabled while the supplies ramp. The macro then draws 80.1 nA from AVDD and DVDD at 3.6 V, 1.32 V and 85 C at the fast corner, 78.3 nA of it from DVDD, against the specification's 200 nA (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit fa9db18, with the sequencer as kit cells). That figure is a little pessimistic, because the simulation puts 10 fF on every node, which the clock charges.
 
-When PD falls, the sequencer synchronises the release on two clock edges, enables the bias and holds the switches in forced track, with each switch's gate held statically at AVDD. Forced track ends one clock before READY, so one normal hold recharges the boost capacitors before the first valid sample. READY rises on the 65th rising edge of CLK after the release, or on the 66th when the release falls on an edge or at most 1 ns before one. The first sample after READY lies within 0.5 mV of the settled value.
+When PD falls, the header brings VDDL up in about 10 ns, and PDL falls once VDDL crosses the power-good gate's threshold, so the flip-flops are held in reset while their supply rises. The sequencer then synchronises the release on two clock edges, enables the bias and holds the switches in forced track, with each switch's gate held statically at AVDD. Forced track ends one clock before READY, so one normal hold recharges the boost capacitors before the first valid sample. READY rises on the 65th rising edge of CLK after the release, or on the 66th when the release falls on an edge or at most 1 ns before one. The first sample after READY lies within 0.5 mV of the settled value.
 
-PD may rise at any time, in track or in hold. BIAS_EN, TRACK_FORCE and READY fall at once, and the gated clock finishes a pulse that it has begun. Note that a PD edge within the clock gate's setup window of a rising CLK edge can pass one short clock pulse to the switches while they park. No testbench shows whether that pulse disturbs anything, so avoid raising PD within a few nanoseconds of a rising CLK edge.
+PD may rise at any time, in track or in hold. BIAS_EN, TRACK_FORCE and READY fall at once, and the gated clock finishes a pulse that it has begun: the header keeps VDDL up until that pulse ends, and then opens. Note that a PD edge within the clock gate's setup window of a rising CLK edge can pass one short clock pulse to the switches while they park. No testbench shows whether that pulse disturbs anything, so avoid raising PD within a few nanoseconds of a rising CLK edge.
 
 Results
 -------
@@ -172,14 +172,14 @@ The table gives every figure of the specification at the three corners. The corn
      - at most 200 nA at fast
      -
      -
-     - 339 nA, missed
-     - wakeup bench, extracted core (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit 40d51fb)
+     - 80.1 nA
+     - wakeup bench's power-down deck, extracted core, sequencer as kit cells (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit fa9db18)
    * - Clocks from release to READY
      - at most 66
      - 65
      - 65
      - 65
-     - wakeup bench, extracted core, sequencer as RTL (tt and slow from the CI run, fast from the run above)
+     - wakeup bench's wake-up deck, extracted core, sequencer as RTL (CI run; the same deck at commit fa9db18 gave 65 and 0.174 mV at fast)
    * - First sample after READY against the 20th
      - at most 0.5 mV
      - 0.154 mV

@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The sequencer's flip-flops, their clock energy and decap fill exceed the 200 nA power-down limit, while the RTL in d_cosim draws nothing, so ``powerdown_na`` passes on a macro that fails.
      - serious
      - CLK is gated by PD ahead of its level shifter and the flip-flops, the sequencer has about ten flip-flops, the flow's fill has no decap cells, and the power-down window must run the synthesised sequencer as kit transistors.
-     - The wakeup bench at the fast corner, which adds the current of the synthesised sequencer as kit cells, held in power-down with the clock running, to that of each macro over its window, and the flow's fill setting (fill cells alone). The bench reads 339 nA, of which the logic draws 306 nA (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit 40d51fb), so the case the reviewers found stands: at ff and 85 C each flip-flop leaks about 21 nA, not the 2.4 nA of the slow Liberty at 125 C that the plan took. ``powerdown_current`` is open in ``signoff/pending``.
+     - The wakeup bench at the fast corner, whose power-down deck runs a macro with the synthesised sequencer as kit cells from the supply ramp, with the clock running, to the clock that releases its bias, and the flow's fill setting (fill cells alone). With every cell on DVDD the macro drew 339 nA, of which the logic drew 306 nA (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit 40d51fb), because at ff and 85 C each flip-flop leaks about 21 nA, not the 2.4 nA of the slow Liberty at 125 C that the plan took. The flip-flops and gates now sit on a supply that a thick-oxide header opens in power-down, with the clock gate, a power-good gate and four small output gates on DVDD, and the macro draws 80.1 nA (same command at commit fa9db18). The same deck fails the bench if the gated clock passes a pulse in power-down, if the switched supply is not parked, if the bias is released on another clock than the RTL's, or if PD rising inside a clock pulse cuts it short.
    * - DR-3
      - Two synchroniser clocks and 64 counted clocks put READY on edge 66 with no margin, and a release inside the first flip-flop's recovery window gives 67.
      - serious

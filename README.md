@@ -11,7 +11,7 @@ Louvik is a differential track-and-hold hard macro for the 12-bit, 100 kS/s SAR 
                        ^                                ^
           level_shifter x3 (DVDD to AVDD): CLK, BIAS_EN, TRACK_FORCE
                        ^
-  CLK, PD --> wake_sequencer (DVDD) --> BIAS_EN, TRACK_FORCE, READY
+  CLK, PD --> wake_sequencer (VDDL, switched from DVDD) --> output gates (DVDD) --> BIAS_EN, TRACK_FORCE, READY
 ```
 
 CLK high is track and its falling edge samples. The SAR may read the outputs from 1 us after the falling edge until CLK rises. After PD falls, the wake-up sequencer enables the bias, holds the switches in forced track, and raises READY on the 65th rising clock edge.
@@ -32,7 +32,7 @@ The analog figures below come from the CI run of commit d8bd960 (`.ci/run` on a 
 | Settling error after alternating +/-1 V steps | at most 0.25 mV | 0.153 mV | 0.174 mV (fast) | settling | extracted core |
 | HD2 of the DC transfer, worst of 30 mismatch samples | at most -74 dBc | -149.0 dBc | typical only | transfer | extracted core |
 | Output offset, 3 sigma of 30 mismatch samples | reported | -2.0 to 2.5 mV | typical only | transfer | extracted core |
-| Power-down current, sequencer as kit cells | at most 200 nA at fast | | 339 nA (fast), open | wakeup | extracted core (4) |
+| Power-down current, sequencer as kit cells | at most 200 nA at fast | | 80.1 nA (fast) | wakeup | extracted core (4) |
 | Clocks from release to READY | at most 66 | 65 | 65 | wakeup | extracted core |
 | First sample after READY against the 20th | at most 0.5 mV | 0.154 mV | 0.174 mV (fast) | wakeup | extracted core |
 | Largest excess over AVDD of any device | at most 0 mV | 371 mV | 384 mV (fast), open | stress | extracted core |
@@ -44,9 +44,9 @@ The analog figures below come from the CI run of commit d8bd960 (`.ci/run` on a 
 | Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | no corners | sequencer | RTL in Icarus (2) |
 | Sequencer route violations, setup and hold slack | 0, at least 0 ns | 0, 7998.6 ns, 0.12 ns | slow and fast Liberty | flow | stock OpenROAD flow (3) |
 
-The last CI run, of commit 1fbaa8d on a clean clone with an empty HOME (1699 s, SIGNOFF PASS for louvik_core, SIGNOFF OPEN for louvik, all three faults of louvik and the layout fault of louvik_core caught), gave every figure of this table again, and the model, sequencer, flow and kit-cell power-down rows as below. (1) `signoff sim signoff/louvik.toml model --corner tt` at commit 6aca661. (2) `signoff sim signoff/louvik.toml sequencer --corner tt` at commit 695ec6e. (3) `signoff sim signoff/louvik.toml flow --corner tt` at commit 37ca6cb. (4) `signoff sim signoff/louvik.toml wakeup --corner fast` at commit 40d51fb. The kit-cell sequencer draws 306 nA of it.
+The last CI run, of commit 1fbaa8d on a clean clone with an empty HOME (1699 s, SIGNOFF PASS for louvik_core, SIGNOFF OPEN for louvik, all three faults of louvik and the layout fault of louvik_core caught), gave every figure of this table again but the power-down row, which comes from a later run, and the model, sequencer and flow rows as below. (1) `signoff sim signoff/louvik.toml model --corner tt` at commit 6aca661. (2) `signoff sim signoff/louvik.toml sequencer --corner tt` at commit 695ec6e. (3) `signoff sim signoff/louvik.toml flow --corner tt` at commit 37ca6cb. (4) `signoff sim signoff/louvik.toml wakeup --corner fast` at commit fa9db18, whose power-down deck runs the sequencer as kit cells on its switched supply; in the CI run of commit 1fbaa8d, with every kit cell on DVDD, this row read 339 nA and failed.
 
-The drawn core is 311.5 by 232.9 um, 72,529 um2 with its substrate ring in the same run. Its own sign-off (`signoff run signoff/louvik_core.toml`) passes DRC, LVS, extraction, the noise row and the planted layout fault, and the project's own LU.b and wide-metal spacing checks count no violation. The overstress and undershoot rows stay open in `signoff/pending` after three recorded attempts, as the design failures describe. The power-down row, met while the sequencer ran as RTL, is missed now that the wakeup bench counts the sequencer's kit cells, and it stays open with no mend tried yet. The crossings of the specification's ranges, the supply ramps of DR-10 and a five-seed sine run are in the document Crossings and supply ramps, outside CI.
+The drawn core is 311.5 by 232.9 um, 72,529 um2 with its substrate ring in the same run. Its own sign-off (`signoff run signoff/louvik_core.toml`) passes DRC, LVS, extraction, the noise row and the planted layout fault, and the project's own LU.b and wide-metal spacing checks count no violation. The overstress and undershoot rows stay open in `signoff/pending` after three recorded attempts, as the design failures describe. The power-down row is met with the sequencer as kit cells, because its flip-flops and gates sit on a supply that a thick-oxide header opens in power-down; the clock gate, a power-good gate and the output clamps stay on DVDD. That switched supply is simulated but not drawn, since the stock flow lays the sequencer out on one supply, and it stands in `signoff/pending`. The crossings of the specification's ranges, the supply ramps of DR-10 and a five-seed sine run are in the document Crossings and supply ramps, outside CI.
 
 ![louvik_core, drawn by layout/louvik_core.py](doc/layout.png)
 
@@ -68,10 +68,10 @@ The drawn core is 311.5 by 232.9 um, 72,529 um2 with its substrate ring in the s
 
 | Path | Contents |
 |---|---|
-| circuits/ | One hand-written SPICE subcircuit a block: bootstrap_switch, cap_array, follower, bias_mirror, clock_driver, level_shifter, and the levels louvik_core, louvik_analog and louvik |
+| circuits/ | One hand-written SPICE subcircuit a block: bootstrap_switch, cap_array, follower, bias_mirror, clock_driver, level_shifter, sequencer_supply (the sequencer's switched supply and output gates), and the levels louvik_core, louvik_analog, louvik (sequencer as RTL) and louvik_gates (sequencer as kit cells) |
 | rtl/ | The wake-up sequencer in SystemVerilog and its wrapper for ngspice's d_cosim |
 | flow/ | The script, configuration and constraints that take the sequencer through the kit's stock OpenROAD flow and time it at the slow and fast corners |
-| benches/ | Plain ngspice decks: sine, settling, wakeup, noise, transfer, stress, the supply ramp, and the model's DC, noise and clocked runs, and `crossings.toml`, the corners of the crossings, which CI does not run |
+| benches/ | Plain ngspice decks: sine, settling, wakeup and its power-down deck, noise, transfer, stress, the supply ramp, and the model's DC, noise and clocked runs, and `crossings.toml`, the corners of the crossings, which CI does not run |
 | louvik/ | Python code that turns the decks' records into figures (`python3 -m louvik.post BENCH`, `python3 -m louvik.stress`, `python3 -m louvik.ramp`), the sequencer bench's runner (`python3 -m louvik.sequencer`), the model of errors and noise (`python3 -m louvik.model`), the FOM (`python3 -m louvik.fom`), the datasheet's plots (`python3 -m louvik.plots`), and the sizing script that builds gm/ID and delay tables |
 | layout/ | The gdstk script that draws louvik_core from the kit's device cells (`louvik_core.py`, with `draw.py` and `cells.py`), the picture script, and the project's own checks of LU.b and the wide-metal spacing rules |
 | tables/ | gm/ID and delay tables, generated by `make tables` from ngspice sweeps of the kit's devices |
@@ -101,4 +101,4 @@ Run the tests, which are the unit tests, the own layout checks and then the whol
 
 ## Limitations
 
-The sequencer runs as RTL in Icarus through d_cosim in the whole-circuit benches, and the wakeup bench adds the power-down current of a copy of the synthesised sequencer as kit cells, which never wakes up. The noise figures are estimates from .noise, because ngspice has no periodic noise analysis, and the hold part is scaled by the gate coupling measured in a short clocked run. The clock driver, the level shifters and the sequencer are not drawn, so their wiring is not in the figures. The open items are listed in `signoff/pending`.
+The sequencer runs as RTL in Icarus through d_cosim in the whole-circuit benches. The wakeup bench runs two decks: a short power-down deck of the transistor view `louvik_gates`, with the synthesised sequencer as kit cells, up to the clock that releases the bias, and the wake-up deck with the RTL, because a whole wake-up of kit cells takes about half an hour. The noise figures are estimates from .noise, because ngspice has no periodic noise analysis, and the hold part is scaled by the gate coupling measured in a short clocked run. The clock driver, the level shifters and the sequencer are not drawn, so their wiring is not in the figures. The open items are listed in `signoff/pending`.
