@@ -13,7 +13,7 @@ LAYOUT_GDS = build/gds/louvik_core.gds
 SEQUENCER_SOURCES = rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv \
 	$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
 
-.PHONY: all rtl sequencer layout tables pytest signoff test sine flow layout-rules crossings mismatch-sine long-spectrum clean
+.PHONY: all rtl sequencer layout tables pytest signoff test sine flow layout-rules crossings pd-edge mismatch-sine long-spectrum clean
 
 all: rtl layout
 
@@ -115,6 +115,17 @@ crossings: rtl $(LAYOUT_GDS)
 		grep -v "^Not a sign-off" build/crossings/logs/$${bench}_$${corner}_$$samples.log; \
 	done; \
 	exit $$status
+
+# PD rising near a rising clock edge, with the sequencer as kit cells
+# Thirteen leads of PD at fast and at slow, both corners at once and four
+# runs at a time in each, every run in its own folder with one thread.
+pd-edge: rtl $(LAYOUT_GDS)
+	@mkdir -p build/crossings/logs
+	@echo "pd-edge: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with changes')"
+	@status=0; \
+	printf 'fast\nslow\n' | xargs -P 2 -I CORNER sh -c 'JOBS=4 signoff sim $(CROSSINGS) pd_edge --corner CORNER \
+		--out build/crossings/runs/pd_edge_CORNER > build/crossings/logs/pd_edge_CORNER.log 2>&1' || status=1; \
+	for corner in fast slow; do cat build/crossings/logs/pd_edge_$$corner.log; done; exit $$status
 
 # Sine bench at typical with five fixed mismatch seeds
 mismatch-sine: rtl $(LAYOUT_GDS)

@@ -49,8 +49,9 @@ XCLNA outn_a 0 cap_cmim w=18.2u l=18.2u
 * A charge tolerance of 0.1 fC, in place of the default 10 fC that is ten
 * times the charge of a logic node, with 10 fF on every node and trtol=1,
 * runs to the end at the three corners; fewer of these settings did not
-* (Design failures, kit-cell power-down deck stopped by the solver). The 10 fF on the nodes that the
-* clock moves adds a few nA of clock current, so the figure is pessimistic.
+* (Design failures, kit-cell power-down deck stopped by the solver). The
+* 10 fF on the nodes that the clock moves adds a few nA of clock current, so
+* the figure is pessimistic.
 .option chgtol=1e-16 cshunt=1e-14 trtol=1
 
 XDUTA inp_a inn_a outp_a outn_a ibias_a clk pd_a ready_a avdd_a dvdd_a 0 louvik_gates

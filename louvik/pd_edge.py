@@ -1,0 +1,135 @@
+"""PD rising near a rising clock edge, with the sequencer as kit cells
+
+Runs benches/pd_edge.sp once for each lead of PD ahead of the clock edge,
+each in its own folder with one ngspice thread, JOBS at a time, and prints
+what the gated clock did: no pulse, a whole pulse that ends with CLK, or a
+shortened one, and the same at the level shifter's output.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from louvik.decks import DeckError, assemble, finish, start
+from louvik.post import crossings
+from louvik.waves import read_wave
+
+# Leads of the PD source ahead of the clock source, in ps; PD's own buffer
+# adds about 22 ps at fast. The clock gate's latch closes about 0.42 ns
+# before the edge at fast, so the steps are finest there.
+LEADS = (3000, 1000, 500, 460, 450, 440, 430, 400, 300, 200, 100, 0, -100)
+EDGE = 50e-6
+WINDOW = 0.1e-6
+# A whole pulse ends within this of CLK's falling edge
+END_TOLERANCE = 20e-9
+NONE, WHOLE, SHORTENED = 0, 1, 2
+RUNT = 0.1
+
+
+def pulse(time, wave, name, clock_rise, clock_fall):
+    """What a gated node did after the clock edge: its kind and start delay."""
+    values = wave[name]
+    swing = float(np.max(values))
+    threshold = 0.5 * swing
+    rises = crossings(time, values, threshold, +1)
+    rises = rises[(rises > clock_rise - WINDOW) & (rises < clock_fall)]
+    if len(rises) == 0:
+        # A runt that stays under half the swing still counts as a shortened pulse
+        inside = (time > clock_rise - WINDOW) & (time < clock_fall)
+        return (SHORTENED if np.max(values[inside]) > RUNT * swing else NONE), 0.0
+    falls = crossings(time, values, threshold, -1)
+    falls = falls[falls > rises[0]]
+    if len(rises) > 1 or len(falls) == 0 or abs(falls[0] - clock_fall) > END_TOLERANCE:
+        return SHORTENED, (rises[0] - clock_rise)
+    return WHOLE, (rises[0] - clock_rise)
+
+
+def edge_figures(folder):
+    wave = read_wave(folder / "edge.txt", ["time", "clk", "pd_a", "clk_gated_a", "clkh_a", "vddl_a"])
+    time = wave["time"]
+    threshold = 0.5 * float(np.max(wave["clk"]))
+    rise = crossings(time, wave["clk"], threshold, +1)
+    rise = rise[np.abs(rise - EDGE) < WINDOW]
+    fall = crossings(time, wave["clk"], threshold, -1)
+    if len(rise) != 1:
+        raise ValueError(f"{folder.name}: no single clock edge at {EDGE * 1e6:.0f} us")
+    fall = fall[fall > rise[0]][0]
+    entry = crossings(time, wave["pd_a"], threshold, +1)
+    entry = entry[entry > EDGE - 10e-9]
+    if len(entry) == 0:
+        raise ValueError(f"{folder.name}: PD does not rise near the edge")
+    gated, gated_delay = pulse(time, wave, "clk_gated_a", rise[0], fall)
+    shifted, shifted_delay = pulse(time, wave, "clkh_a", rise[0], fall)
+    if wave["vddl_a"][-1] > 0.05:
+        raise ValueError(f"{folder.name}: VDDL is not parked at the end")
+    return {"pd_to_clock_ps": (entry[0] - rise[0]) * 1e12, "gated_pulse": gated, "gated_delay_ps": gated_delay * 1e12,
+            "shifted_pulse": shifted, "shifted_delay_ps": shifted_delay * 1e12}
+
+
+def lead_name(lead):
+    return f"lead_{lead}" if lead >= 0 else f"lag_{-lead}"
+
+
+def bench(folder, jobs):
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not (header and netlist):
+        raise DeckError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    decks = []
+    for lead in LEADS:
+        own = folder / lead_name(lead)
+        own.mkdir(exist_ok=True)
+        deck = assemble("pd_edge", own, header, netlist)
+        text, count = re.subn(r"(?m)^\.param pd_lead=0$", f".param pd_lead={lead}p", deck.read_text())
+        if count != 1:
+            raise DeckError("pd_edge.sp has no line .param pd_lead=0")
+        deck.write_text(text)
+        decks.append(deck)
+
+    # JOBS runs at a time, each in its own folder
+    failures = []
+    for first in range(0, len(decks), jobs):
+        runs = [start(deck, "pd_edge") for deck in decks[first:first + jobs]]
+        for run in runs:
+            try:
+                finish(run)
+            except DeckError as error:
+                failures.append(str(error))
+    if failures:
+        raise DeckError("; ".join(failures))
+
+    figures = {}
+    for lead in LEADS:
+        for name, value in edge_figures(folder / lead_name(lead)).items():
+            figures[f"{lead_name(lead)}_{name}"] = value
+    kinds = [figures[f"{lead_name(lead)}_{node}_pulse"] for lead in LEADS for node in ("gated", "shifted")]
+    figures["shortened_pulses"] = kinds.count(SHORTENED)
+    whole = [figures[f"{lead_name(lead)}_gated_delay_ps"] for lead in LEADS
+             if figures[f"{lead_name(lead)}_gated_pulse"] == WHOLE]
+    figures["latest_gated_start_ps"] = max(whole) if whole else 0.0
+    return figures
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments:
+        print("usage: python3 -m louvik.pd_edge (JOBS from the environment, 4 by default)", file=sys.stderr)
+        return 2
+    try:
+        jobs = int(os.environ.get("JOBS", "4"))
+        if jobs < 1:
+            raise ValueError("JOBS must be at least 1")
+        figures = bench(Path(os.environ.get("SIGNOFF_DIR", ".")), jobs)
+    except (DeckError, ValueError, OSError, KeyError) as error:
+        print(f"pd_edge: {error}", file=sys.stderr)
+        return 1
+    print("pd_edge: pulse kinds are 0 for none, 1 for a whole pulse that ends with CLK, 2 for a shortened one")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
