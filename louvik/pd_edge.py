@@ -23,8 +23,9 @@ from louvik.waves import read_wave
 LEADS = (3000, 1000, 500, 460, 450, 440, 430, 400, 300, 200, 100, 0, -100)
 EDGE = 50e-6
 WINDOW = 0.1e-6
-# A whole pulse ends within this of CLK's falling edge
-END_TOLERANCE = 20e-9
+# A whole pulse ends with CLK's falling edge, the level shifter's output up
+# to about 20 ns later at fast; a pulse that PD cut would end microseconds early
+END_TOLERANCE = 0.2e-6
 NONE, WHOLE, SHORTENED = 0, 1, 2
 RUNT = 0.1
 
