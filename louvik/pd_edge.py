@@ -1,9 +1,11 @@
 """PD rising near a rising clock edge, with the sequencer as kit cells
 
 Runs benches/pd_edge.sp once for each lead of PD ahead of the clock edge,
-each in its own folder with one ngspice thread, JOBS at a time, and prints
-what the gated clock did: no pulse, a whole pulse that ends with CLK, or a
-shortened one, and the same at the level shifter's output.
+each in its own folder with one ngspice thread, JOBS at a time, then up to
+ROUNDS rounds of JOBS more leads inside the bracket where the gated clock
+first passes a pulse. It prints what the gated clock did at each lead: no
+pulse, a whole pulse that ends with CLK, or a shortened one, and the same at
+the level shifter's output.
 """
 
 import os
@@ -21,6 +23,10 @@ from louvik.waves import read_wave
 # adds about 22 ps at fast. The clock gate's latch closes about 0.42 ns
 # before the edge at fast, so the steps are finest there.
 LEADS = (3000, 1000, 500, 460, 450, 440, 430, 400, 300, 200, 100, 0, -100)
+# Rounds of refinement inside the bracket where the pulse first passes, and the
+# closest spacing of leads worth running: ngspice resolves about 10 ps here
+ROUNDS = 3
+RESOLUTION = 10
 EDGE = 50e-6
 WINDOW = 0.1e-6
 # A whole pulse ends with CLK's falling edge, the level shifter's output up
@@ -74,12 +80,29 @@ def lead_name(lead):
     return f"lead_{lead}" if lead >= 0 else f"lag_{-lead}"
 
 
-def bench(folder, jobs):
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not (header and netlist):
-        raise DeckError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+def inner_leads(early, late, count):
+    """Up to count leads evenly inside the bracket between early (no pulse) and late (a pulse),
+    in whole ps and at least RESOLUTION apart."""
+    count = min(count, (early - late) // RESOLUTION - 1)
+    if count < 1:
+        return []
+    step = (early - late) / (count + 1)
+    return [round(early - step * k) for k in range(1, count + 1)]
+
+
+def bracket(results):
+    """The two neighbouring leads where the gated clock goes from no pulse to a pulse, or None."""
+    leads = sorted(results, reverse=True)
+    for early, late in zip(leads, leads[1:]):
+        if results[early]["gated_pulse"] == NONE and results[late]["gated_pulse"] != NONE:
+            return early, late
+    return None
+
+
+def run_leads(folder, header, netlist, leads, jobs):
+    """Each lead's figures, from one deck a lead in its own folder, JOBS at a time."""
     decks = []
-    for lead in LEADS:
+    for lead in leads:
         own = folder / lead_name(lead)
         own.mkdir(exist_ok=True)
         deck = assemble("pd_edge", own, header, netlist)
@@ -88,8 +111,6 @@ def bench(folder, jobs):
             raise DeckError("pd_edge.sp has no line .param pd_lead=0")
         deck.write_text(text)
         decks.append(deck)
-
-    # JOBS runs at a time, each in its own folder
     failures = []
     for first in range(0, len(decks), jobs):
         runs = [start(deck, "pd_edge") for deck in decks[first:first + jobs]]
@@ -100,16 +121,37 @@ def bench(folder, jobs):
                 failures.append(str(error))
     if failures:
         raise DeckError("; ".join(failures))
+    return {lead: edge_figures(folder / lead_name(lead)) for lead in leads}
+
+
+def bench(folder, jobs):
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not (header and netlist):
+        raise DeckError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    results = run_leads(folder, header, netlist, LEADS, jobs)
+    # Then ROUNDS rounds of JOBS leads inside the bracket where the pulse first passes,
+    # which is where a shortened pulse would show
+    for _ in range(ROUNDS):
+        edges = bracket(results)
+        if edges is None:
+            raise DeckError("no lead tried gives no pulse next to one that gives a pulse")
+        leads = inner_leads(*edges, jobs)
+        if not leads:
+            break
+        results.update(run_leads(folder, header, netlist, leads, jobs))
+    early, late = bracket(results)
 
     figures = {}
-    for lead in LEADS:
-        for name, value in edge_figures(folder / lead_name(lead)).items():
+    for lead in sorted(results, reverse=True):
+        for name, value in results[lead].items():
             figures[f"{lead_name(lead)}_{name}"] = value
-    kinds = [figures[f"{lead_name(lead)}_{node}_pulse"] for lead in LEADS for node in ("gated", "shifted")]
+    kinds = [result[f"{node}_pulse"] for result in results.values() for node in ("gated", "shifted")]
+    figures["leads_tried"] = len(results)
     figures["shortened_pulses"] = kinds.count(SHORTENED)
-    whole = [figures[f"{lead_name(lead)}_gated_delay_ps"] for lead in LEADS
-             if figures[f"{lead_name(lead)}_gated_pulse"] == WHOLE]
+    whole = [result["gated_delay_ps"] for result in results.values() if result["gated_pulse"] == WHOLE]
     figures["latest_gated_start_ps"] = max(whole) if whole else 0.0
+    figures["last_lead_without_pulse_ps"] = early
+    figures["first_lead_with_pulse_ps"] = late
     return figures
 
 

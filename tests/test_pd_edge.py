@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import DVDD, clock_level, step_level, time_grid, write_wave
-from louvik.pd_edge import NONE, SHORTENED, WHOLE, edge_figures
+from louvik.pd_edge import NONE, SHORTENED, WHOLE, bracket, edge_figures, inner_leads
 
 AVDD = 3.6
 STOP = 56e-6
@@ -77,3 +77,22 @@ def test_switched_supply_left_up_fails(tmp_path):
     print("pd_edge: VDDL not parked at the end of the record fails")
     with pytest.raises(ValueError, match="not parked"):
         edge_figures(edge_wave(tmp_path, None, vddl_end=0.6))
+
+
+def test_inner_leads_split_the_bracket_evenly():
+    print("pd_edge: four leads split 3000 to 1000 ps into five equal steps")
+    assert inner_leads(3000, 1000, 4) == [2600, 2200, 1800, 1400]
+
+
+def test_inner_leads_stop_at_the_resolution():
+    print("pd_edge: no lead is run closer than 10 ps to a lead already run")
+    assert inner_leads(450, 440, 4) == []
+    assert inner_leads(460, 430, 4) == [450, 440]
+
+
+def test_bracket_finds_the_first_pulse():
+    print("pd_edge: the bracket is the last lead with no pulse and the next with one")
+    results = {3000: {"gated_pulse": NONE}, 1000: {"gated_pulse": NONE}, 500: {"gated_pulse": WHOLE},
+               0: {"gated_pulse": WHOLE}}
+    assert bracket(results) == (1000, 500)
+    assert bracket({500: {"gated_pulse": WHOLE}, 0: {"gated_pulse": WHOLE}}) is None
