@@ -117,8 +117,10 @@ crossings: rtl $(LAYOUT_GDS)
 	exit $$status
 
 # PD rising near a rising clock edge, with the sequencer as kit cells
-# Thirteen leads of PD at fast and at slow, both corners at once and four
-# runs at a time in each, every run in its own folder with one thread.
+# Thirteen leads of PD at fast and at slow, then up to three rounds of four
+# more inside the bracket where the gated clock first passes a pulse; both
+# corners at once and four runs at a time in each, every run in its own
+# folder with one thread.
 pd-edge: rtl $(LAYOUT_GDS)
 	@mkdir -p build/crossings/logs
 	@echo "pd-edge: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with changes')"

@@ -97,7 +97,7 @@ With PD high the sequencer gates CLK, the level shifters hold BIAS_EN and TRACK_
 
 When PD falls, the header brings VDDL up in about 10 ns, and PDL falls once VDDL crosses the power-good gate's threshold, so the flip-flops are held in reset while their supply rises. The sequencer then synchronises the release on two clock edges, enables the bias and holds the switches in forced track, with each switch's gate held statically at AVDD. Forced track ends one clock before READY, so one normal hold recharges the boost capacitors before the first valid sample. READY rises on the 65th rising edge of CLK after the release, or on the 66th when the release falls on an edge or at most 1 ns before one. The first sample after READY lies within 0.5 mV of the settled value.
 
-PD may rise at any time, in track or in hold. BIAS_EN, TRACK_FORCE and READY fall at once, and the gated clock finishes a pulse that it has begun: the header keeps VDDL up until that pulse ends, and then opens. Note that a PD edge within the clock gate's setup window of a rising CLK edge can pass one short clock pulse to the switches while they park. No testbench shows whether that pulse disturbs anything, so avoid raising PD within a few nanoseconds of a rising CLK edge.
+PD may rise at any time, in track or in hold. BIAS_EN, TRACK_FORCE and READY fall at once, and the gated clock finishes a pulse that it has begun: the header keeps VDDL up until that pulse ends, and then opens. The clock gate decides on PD about 0.42 ns before a rising CLK edge at fast and about 1.0 ns before it at slow. `make pd-edge` at commit ecbd052 raised PD at 13 leads from 3 ns before the edge to 0.1 ns after it in the transistor view, at fast and slow, and refined the lead where the gated clock first passes a pulse to 10 ps at fast and 16 ps at slow (25 leads in all at slow). At every lead tried the gated clock and the level shifter's output gave either no pulse or a whole pulse that ends with CLK, never a shortened one. Close to the decision the whole pulse starts late: up to 0.83 ns after the edge at fast and up to 2.96 ns at slow, at the leads 418 ps and 1003 ps before the edge. Nearer still, inside the 10 to 16 ps that the sweep leaves, the latch resolves later, and a pulse cut short cannot be ruled out by these runs. Ngspice resolves about 10 ps here, and the tt corner was not swept. So keep a rising PD at least 2 ns away from a rising CLK edge.
 
 Results
 -------

@@ -97,7 +97,7 @@ Run the tests, which are the unit tests, the own layout checks and then the whol
 
     make test
 
-`make sequencer` runs the sequencer's self-checking testbench and its reset test in Icarus (logs in build/sequencer/). `make tables` rebuilds the sizing tables. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and the supply-ramp bench, and `make mismatch-sine` runs the sine bench with five mismatch samples. Neither is part of `make test`, and their results are in the document Crossings and supply ramps. `make pd-edge` raises PD at thirteen leads around a rising clock edge in the transistor view `louvik_gates`, at fast and slow, and prints whether the gated clock and the level shifter's output gave no pulse, a whole one or a shortened one; it is not part of `make test` either, and its results are in the datasheet. `make long-spectrum` runs the model bench at tt and computes the model's 4096-point spectrum and full transfer error into build/model/long.txt. `make flow` takes the sequencer through the stock OpenROAD flow in build/flow and prints its route violations and its worst setup and hold slack over the slow and fast corners, as the flow bench does. `signoff sim signoff/louvik.toml BENCH --corner CORNER` runs one bench at one corner while you design.
+`make sequencer` runs the sequencer's self-checking testbench and its reset test in Icarus (logs in build/sequencer/). `make tables` rebuilds the sizing tables. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and the supply-ramp bench, and `make mismatch-sine` runs the sine bench with five mismatch samples. Neither is part of `make test`, and their results are in the document Crossings and supply ramps. `make pd-edge` raises PD at thirteen leads around a rising clock edge, then at up to three rounds of four more inside the bracket where the gated clock first passes a pulse, in the transistor view `louvik_gates`, at fast and slow, and prints whether the gated clock and the level shifter's output gave no pulse, a whole one or a shortened one; it is not part of `make test` either, and its results are in the datasheet. `make long-spectrum` runs the model bench at tt and computes the model's 4096-point spectrum and full transfer error into build/model/long.txt. `make flow` takes the sequencer through the stock OpenROAD flow in build/flow and prints its route violations and its worst setup and hold slack over the slow and fast corners, as the flow bench does. `signoff sim signoff/louvik.toml BENCH --corner CORNER` runs one bench at one corner while you design.
 
 ## Limitations
 
