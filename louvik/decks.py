@@ -93,6 +93,18 @@ def finish(run):
     return log
 
 
+def finish_all(runs):
+    """Wait for every started run, then fail with each run's error at once."""
+    failures = []
+    for run in runs:
+        try:
+            finish(run)
+        except DeckError as error:
+            failures.append(str(error))
+    if failures:
+        raise DeckError("; ".join(failures))
+
+
 def simulate(deck, tool):
     """Run ngspice in the deck's folder; an error line or a non-zero exit fails the run."""
     return finish(start(deck, tool))

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from louvik.decks import DeckError, assemble, finish, start
+from louvik.decks import DeckError, assemble, finish_all, start
 from louvik.post import crossings
 from louvik.waves import read_wave
 
@@ -111,16 +111,8 @@ def run_leads(folder, header, netlist, leads, jobs):
             raise DeckError("pd_edge.sp has no line .param pd_lead=0")
         deck.write_text(text)
         decks.append(deck)
-    failures = []
     for first in range(0, len(decks), jobs):
-        runs = [start(deck, "pd_edge") for deck in decks[first:first + jobs]]
-        for run in runs:
-            try:
-                finish(run)
-            except DeckError as error:
-                failures.append(str(error))
-    if failures:
-        raise DeckError("; ".join(failures))
+        finish_all([start(deck, "pd_edge") for deck in decks[first:first + jobs]])
     return {lead: edge_figures(folder / lead_name(lead)) for lead in leads}
 
 

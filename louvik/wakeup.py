@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from louvik.decks import DeckError, assemble, finish, start
+from louvik.decks import DeckError, assemble, finish_all, start
 from louvik.post import (SUPPLY_SETTLED, clock_period, crossings, first_crossing, format_value, logic_threshold,
                          wakeup_bench, window_mean)
 from louvik.waves import read_wave
@@ -109,16 +109,8 @@ def bench(folder):
     # The short kit-cell deck runs beside the long RTL deck, so the bench takes as long as the latter
     own = folder / "powerdown"
     own.mkdir(exist_ok=True)
-    runs = [start(assemble("powerdown", own, header, netlist), "wakeup"),
-            start(assemble("wakeup", folder, header, netlist), "wakeup")]
-    failures = []
-    for run in runs:
-        try:
-            finish(run)
-        except DeckError as error:
-            failures.append(str(error))
-    if failures:
-        raise DeckError("; ".join(failures))
+    finish_all([start(assemble("powerdown", own, header, netlist), "wakeup"),
+                start(assemble("wakeup", folder, header, netlist), "wakeup")])
     figures = powerdown_figures(own) | wakeup_bench(folder)
     print("wakeup: powerdown_* and release_clocks come from the sequencer as kit cells (powerdown.sp), "
           "the other figures from the RTL sequencer (wakeup.sp)")
