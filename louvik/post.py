@@ -177,6 +177,14 @@ BENCHES = {
 }
 
 
+def check_finite(figures):
+    """A NaN or infinite figure is a failed measurement, never a value to judge."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+    return figures
+
+
 def format_value(value):
     if isinstance(value, (int, np.integer)):
         return str(int(value))
@@ -192,10 +200,7 @@ def main(arguments=None):
 
     # Compute every figure before printing any
     try:
-        figures = BENCHES[arguments[0]](folder)
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise ValueError(f"{name} is not finite")
+        figures = check_finite(BENCHES[arguments[0]](folder))
     except (ValueError, OSError) as error:
         print(f"{arguments[0]}: {error}", file=sys.stderr)
         return 1

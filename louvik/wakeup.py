@@ -16,8 +16,8 @@ from pathlib import Path
 import numpy as np
 
 from louvik.decks import DeckError, assemble, finish_all, start
-from louvik.post import (SUPPLY_SETTLED, clock_period, crossings, first_crossing, format_value, logic_threshold,
-                         wakeup_bench, window_mean)
+from louvik.post import (SUPPLY_SETTLED, check_finite, clock_period, crossings, first_crossing, format_value,
+                         logic_threshold, wakeup_bench, window_mean)
 from louvik.waves import read_wave
 
 COLUMNS = ["time", "clk", "pd_a", "ready_a", "clk_gated_a", "bias_en_a", "track_force_a", "vddl_a", "pdl_a",
@@ -126,6 +126,7 @@ def main(arguments=None):
     try:
         # 'figures' reads the waves of a finished run again
         figures = bench(folder) if not arguments else powerdown_figures(folder / "powerdown") | wakeup_bench(folder)
+        check_finite(figures)
     except (DeckError, ValueError, OSError, KeyError) as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1

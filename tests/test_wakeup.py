@@ -66,6 +66,17 @@ def test_missing_record_fails_the_command(tmp_path, monkeypatch, capsys):
     assert "powerdown.txt" in capsys.readouterr().err
 
 
+def test_figure_that_is_not_finite_fails_the_command(tmp_path, monkeypatch, capsys):
+    print("wakeup: a NaN power-down current exits 1 and prints no figure")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(wakeup, "powerdown_figures", lambda folder: {"powerdown_na": float("nan")})
+    monkeypatch.setattr(wakeup, "wakeup_bench", lambda folder: {"ready_clocks": 65})
+    assert wakeup.main(["figures"]) == 1
+    captured = capsys.readouterr()
+    assert "powerdown_na is not finite" in captured.err
+    assert "powerdown_na =" not in captured.out
+
+
 def test_command_without_the_sign_off_netlist_fails(tmp_path, monkeypatch, capsys):
     print("wakeup: the bench outside signoff, with no header or netlist, exits 1")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
