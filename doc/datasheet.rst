@@ -93,7 +93,7 @@ The switch is bootstrapped, so its gate follows the input at one AVDD above it d
 Power-down and wake-up
 ----------------------
 
-With PD high the sequencer gates CLK, the level shifters hold BIAS_EN and TRACK_FORCE low, and the core parks every bias gate at a rail and opens the IBIAS pin. The sequencer's flip-flops and gates lose their supply: a thick-oxide PMOS header opens their supply VDDL, and a small NMOS parks VDDL at VSS, because at the fast corner and 85 C each of the kit's flip-flops would leak about 21 nA. The clock gate stays on DVDD, with a power-good gate and four small gates. Three of them clamp BIAS_EN, TRACK_FORCE and READY low while PDL, the logic's own power-down (PD, or VDDL not yet up), is high. The fourth passes CLK_GATED only while VDDL is up, so no clock reaches the switches in power-down, even from a clock-gate latch that powers up enabled while the supplies ramp. The macro then draws 80.1 nA from AVDD and DVDD at 3.6 V, 1.32 V and 85 C at the fast corner, 78.3 nA of it from DVDD, against the specification's 200 nA (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit fa9db18 and the CI run of commit 39874bc, with the sequencer as kit cells), and 7.13 nA at tt and 4.98 nA at slow in the same CI run. That figure is a little pessimistic, because the simulation puts 10 fF on every node, which the clock charges.
+With PD high the sequencer gates CLK, the level shifters hold BIAS_EN and TRACK_FORCE low, and the core parks every bias gate at a rail and opens the IBIAS pin. The sequencer's flip-flops and gates lose their supply: a thick-oxide PMOS header opens their supply VDDL, and a small NMOS parks VDDL at VSS, because at the fast corner and 85 C each of the kit's flip-flops would leak about 21 nA. The clock gate stays on DVDD, with a power-good gate and four small gates. Three of them clamp BIAS_EN, TRACK_FORCE and READY low while PDL, the logic's own power-down (PD, or VDDL not yet up), is high. The fourth passes CLK_GATED only while VDDL is up, so no clock reaches the switches in power-down, even from a clock-gate latch that powers up enabled while the supplies ramp. The macro then draws 80.1 nA from AVDD and DVDD at 3.6 V, 1.32 V and 85 C at the fast corner, 78.3 nA of it from DVDD, against the specification's 200 nA (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit fa9db18 and the CI runs of commits 39874bc and a47c70c, with the sequencer as kit cells), and 7.13 nA at tt and 4.98 nA at slow in the same CI runs. That figure is a little pessimistic, because the simulation puts 10 fF on every node, which the clock charges.
 
 When PD falls, the header brings VDDL up in about 10 ns, and PDL falls once VDDL crosses the power-good gate's threshold, so the flip-flops are held in reset while their supply rises. The sequencer then synchronises the release on two clock edges, enables the bias and holds the switches in forced track, with each switch's gate held statically at AVDD. Forced track ends one clock before READY, so one normal hold recharges the boost capacitors before the first valid sample. READY rises on the 65th rising edge of CLK after the release, or on the 66th when the release falls on an edge or at most 1 ns before one. The first sample after READY lies within 0.5 mV of the settled value.
 
@@ -102,7 +102,7 @@ PD may rise at any time, in track or in hold. BIAS_EN, TRACK_FORCE and READY fal
 Results
 -------
 
-The table gives every figure of the specification at the three corners. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow (ss, 3.0 V, -40 C, DVDD 1.08 V, capacitors and resistors at their worst case) and fast (ff, 3.6 V, 85 C, DVDD 1.32 V, capacitors and resistors at their best case). The noise row runs at 85 C at every corner. Unless a row says otherwise, a figure comes from the CI run of commit d8bd960 on a clean clone, in which every row simulated the extraction of the drawn core, with the clock driver, the level shifters and the kit's cells as schematics. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The CI runs of commits 1fbaa8d and 39874bc gave the same value for every row of this table that names no other run, on the same netlists, and the run of 39874bc also gave the power-down, model, sequencer and flow rows as they stand.
+The table gives every figure of the specification at the three corners. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow (ss, 3.0 V, -40 C, DVDD 1.08 V, capacitors and resistors at their worst case) and fast (ff, 3.6 V, 85 C, DVDD 1.32 V, capacitors and resistors at their best case). The noise row runs at 85 C at every corner. Unless a row says otherwise, a figure comes from the CI run of commit d8bd960 on a clean clone, in which every row simulated the extraction of the drawn core, with the clock driver, the level shifters and the kit's cells as schematics. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The CI runs of commits 1fbaa8d, 39874bc and a47c70c gave the same value for every row of this table that names no other run, on the same netlists, and the runs of 39874bc and a47c70c also gave the power-down, model, sequencer and flow rows as they stand.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +173,7 @@ The table gives every figure of the specification at the three corners. The corn
      - 7.13 nA
      - 4.98 nA
      - 80.1 nA
-     - wakeup bench's power-down deck, extracted core, sequencer as kit cells (CI run of commit 39874bc; ``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit fa9db18 gave the same 80.1 nA)
+     - wakeup bench's power-down deck, extracted core, sequencer as kit cells (CI runs of commits 39874bc and a47c70c; ``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit fa9db18 gave the same 80.1 nA)
    * - Clocks from release to READY
      - at most 66
      - 65

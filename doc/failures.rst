@@ -106,7 +106,7 @@ Logic leakage in power-down
    With the synthesised sequencer as kit cells (ten flip-flops, a latch clock gate and 22 gates), held in power-down with the clock running, the logic draws 306 nA from DVDD at the fast corner, and the macro 339 nA against the 200 nA of the specification (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit 40d51fb). The plan took 2.4 nA a flip-flop from the slow Liberty at 125 C, but at ff and 85 C a hand-run ngspice deck of single cells gives 21 nA for sg13g2_dfrbpq_1 held in reset, 18 nA for sg13g2_lgcp_1 and 1.4 nA for sg13g2_inv_1. Fewer flip-flops cannot reach the limit, because eight would still leak about 170 nA with the clock gate. Mended (commits 2bef7b2 and e7d3eb7): the flip-flops and gates now sit on a switched supply VDDL. A 16/0.45 um hv PMOS header opens it in power-down, and a minimum hv NMOS parks it at VSS. The same hand-run deck gives 39 pA for a 4 um hv header at ff and 85 C, against 14 nA for an lv one. The clock gate, a power-good gate (PDL = PD or not VDDL), the header's control, a gate that passes CLK_GATED only while VDDL is up, and three clamps that hold the other outputs low while PDL is high stay on DVDD. By the single-cell deck they leak about 41 nA together: 17 nA for the clock gate, 4.4 nA for the power-good gate, 6.7 nA for the header's control, 5.3 nA for the clock's gate and 2.8 nA for each clamp. The macro now draws 80.1 nA at the fast corner, 78.3 nA of it from DVDD (same command at commit fa9db18).
 
 Kit-cell wake-up too slow for CI
-   A wakeup bench whose two macros had their sequencers as kit cells ran for about half an hour at the fast corner, against about 9 minutes with the RTL in the CI run of commit d8bd960, and a variant with a third, kit-cell macro held in power-down had run 20 minutes when it was stopped. The bench then kept the RTL for the wake-up and added a lone copy of the kit-cell sequencer, held in power-down, whose current was added to each macro's. That took 19 minutes at the fast corner (commit 40d51fb) and 23 minutes at the slow corner in the CI run of commit 1fbaa8d, which set CI's length. Stopping the copy's clock after the two windows, through a behavioural source ahead of a kit buffer, made the run stop with "Timestep too small" at 0.73 us during the supply ramp (commit 321e12d). Since commit 2bef7b2 the wakeup bench is a command bench with two decks: a short power-down deck with one macro whose sequencer is kit cells, and the wake-up deck with the RTL. An early power-down deck with both macros took 8 minutes at slow, ahead of a wake-up deck of 13 minutes (``signoff sim signoff/louvik.toml wakeup --corner slow`` on the tree just before commit 2bef7b2), and in a hand run at fast the second macro, which differs only in the input's sign, drew the same current within 0.1 %, so the deck keeps one. With the solver settings that the next entry describes, the one-macro deck took 3 to 4.5 minutes in hand runs at the three corners, so since commit fa9db18 it runs beside the wake-up deck, in its own folder with its own ngspice thread, from the supply ramp to PD rising again at 42 us and the end of that clock pulse (47 us). The bench then took 13 minutes at fast (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit fa9db18). The whole CI run of commit 39874bc then took 895 s on a clean clone.
+   A wakeup bench whose two macros had their sequencers as kit cells ran for about half an hour at the fast corner, against about 9 minutes with the RTL in the CI run of commit d8bd960, and a variant with a third, kit-cell macro held in power-down had run 20 minutes when it was stopped. The bench then kept the RTL for the wake-up and added a lone copy of the kit-cell sequencer, held in power-down, whose current was added to each macro's. That took 19 minutes at the fast corner (commit 40d51fb) and 23 minutes at the slow corner in the CI run of commit 1fbaa8d, which set CI's length. Stopping the copy's clock after the two windows, through a behavioural source ahead of a kit buffer, made the run stop with "Timestep too small" at 0.73 us during the supply ramp (commit 321e12d). Since commit 2bef7b2 the wakeup bench is a command bench with two decks: a short power-down deck with one macro whose sequencer is kit cells, and the wake-up deck with the RTL. An early power-down deck with both macros took 8 minutes at slow, ahead of a wake-up deck of 13 minutes (``signoff sim signoff/louvik.toml wakeup --corner slow`` on the tree just before commit 2bef7b2), and in a hand run at fast the second macro, which differs only in the input's sign, drew the same current within 0.1 %, so the deck keeps one. With the solver settings that the next entry describes, the one-macro deck took 3 to 4.5 minutes in hand runs at the three corners, so since commit fa9db18 it runs beside the wake-up deck, in its own folder with its own ngspice thread, from the supply ramp to PD rising again at 42 us and the end of that clock pulse (47 us). The bench then took 13 minutes at fast (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit fa9db18). The whole CI run of commit 39874bc then took 895 s on a clean clone, and that of commit a47c70c 856 s.
 
 Kit-cell power-down deck stopped by the solver
    The first power-down deck with the switched supply stopped with "Timestep too small" 0.6 ns into a 2 ns bench edge, at the release (33.0006 us) or at a clock edge (45.0006 us), naming a different node each time (the opened IBIAS node, the reference mirror, the bench's clock buffer). With a 20 ns PD edge it stopped 6 ns in, where a kit buffer's input crosses a threshold, and the step shrank to 1e-19 s without converging, as if a device gave no answer at one bias. Hand runs at fast on the circuits of commit 2bef7b2 tried, one at a time: 1 fF on every node (cshunt), trtol=1, both, a largest step of 20 ns, trapezoidal integration, 200 Newton iterations a step, gmin of 1e-10, looser abstol and vntol, reltol of 1e-3, the KLU solver, and ideal sources in place of the bench's kit buffers. Each stopped at one of those edges, and 10 fF on every node with trtol=1 ran to the end. On the circuits of commit e7d3eb7 that too stopped at the release. Of a charge tolerance of 0.1 fC in place of the default 10 fC, a largest step of 10 ns, reltol of 1e-5 and 1 ns bench edges, several passed at fast but only three sets passed at slow and tt as well, all with 10 fF on every node and trtol=1. The deck uses the charge tolerance of 0.1 fC with them, since the default is ten times a logic node's charge. The 10 fF on the clocked nodes adds about 3 nA of clock current at fast (79.7 nA against 76.5 nA with the charge tolerance alone, which passed only at fast), so the figure is pessimistic. The cause in the kit cells or the solver is not found.

@@ -44,7 +44,7 @@ The analog figures below come from the CI run of commit d8bd960 (`.ci/run` on a 
 | Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | no corners | sequencer | RTL in Icarus (2) |
 | Sequencer route violations, setup and hold slack | 0, at least 0 ns | 0, 7998.6 ns, 0.12 ns | slow and fast Liberty | flow | stock OpenROAD flow (3) |
 
-The last CI run, of commit 39874bc on a clean clone with an empty HOME (895 s, SIGNOFF PASS for louvik_core, SIGNOFF OPEN for louvik with 18 of 20 rows met and overstress and undershoot open, all three faults of louvik and the layout fault of louvik_core caught), gave every figure of this table again, the power-down row and the model, sequencer and flow rows included. (1) `signoff sim signoff/louvik.toml model --corner tt` at commit 6aca661. (2) `signoff sim signoff/louvik.toml sequencer --corner tt` at commit 695ec6e. (3) `signoff sim signoff/louvik.toml flow --corner tt` at commit 37ca6cb. (4) `signoff sim signoff/louvik.toml wakeup --corner fast` at commit fa9db18 and the CI run of commit 39874bc, whose power-down deck runs the sequencer as kit cells on its switched supply; in the CI run of commit 1fbaa8d, with every kit cell on DVDD, this row read 339 nA and failed.
+The last CI run, of commit a47c70c on a clean clone with an empty HOME (856 s; the run of commit 39874bc, 895 s, gave the same figures; SIGNOFF PASS for louvik_core, SIGNOFF OPEN for louvik with 18 of 20 rows met and overstress and undershoot open, all three faults of louvik and the layout fault of louvik_core caught), gave every figure of this table again, the power-down row and the model, sequencer and flow rows included. (1) `signoff sim signoff/louvik.toml model --corner tt` at commit 6aca661. (2) `signoff sim signoff/louvik.toml sequencer --corner tt` at commit 695ec6e. (3) `signoff sim signoff/louvik.toml flow --corner tt` at commit 37ca6cb. (4) `signoff sim signoff/louvik.toml wakeup --corner fast` at commit fa9db18 and the CI runs of commits 39874bc and a47c70c, whose power-down deck runs the sequencer as kit cells on its switched supply; in the CI run of commit 1fbaa8d, with every kit cell on DVDD, this row read 339 nA and failed.
 
 The drawn core is 311.5 by 232.9 um, 72,529 um2 with its substrate ring in the same run. Its own sign-off (`signoff run signoff/louvik_core.toml`) passes DRC, LVS, extraction, the noise row and the planted layout fault, and the project's own LU.b and wide-metal spacing checks count no violation. The overstress and undershoot rows stay open in `signoff/pending` after three recorded attempts, as the design failures describe. The power-down row is met with the sequencer as kit cells, because its flip-flops and gates sit on a supply that a thick-oxide header opens in power-down; the clock gate, a power-good gate and the output clamps stay on DVDD. That switched supply is simulated but not drawn, since the stock flow lays the sequencer out on one supply, and it stands in `signoff/pending`. The crossings of the specification's ranges, the supply ramps of DR-10 and a five-seed sine run are in the document Crossings and supply ramps, outside CI.
 
