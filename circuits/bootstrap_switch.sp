@@ -1,5 +1,5 @@
 * Bootstrapped sampling switch
-.subckt bootstrap_switch IN INX OUT TRK TRKE TRKY TRKB KICK FRC PARK AVDD VSS
+.subckt bootstrap_switch IN INX OUT TRK TRKE TRKY TRKB TRKBL KICK FRC PARK AVDD VSS
 
 * sampling switch and its dummy
 XMS OUT GATE IN VSS sg13_hv_nmos w=1u l=0.45u  $ a 1 V step settles to 0.12 mV in 45 ns, pedestal 2.7 to 4.6 mV
@@ -16,7 +16,7 @@ XCB TOP BOT cap_cmim w=17.4u l=17.4u  $ 0.45 pF, over ten times the gate node wi
 
 * bottom plate
 XMIN BOT GATE IN VSS sg13_hv_nmos w=1u l=0.45u  $ lifts the bottom plate to the input in track
-XMB1 BOT TRKB VSS VSS sg13_hv_nmos w=1u l=0.45u  $ grounds the bottom plate at the sampling edge, so the gate falls at a rate that follows the input less; stronger pulls on the input through XMIN
+XMB1 BOT TRKBL VSS VSS sg13_hv_nmos w=1u l=0.45u  $ grounds the bottom plate once the switch is off, recharges 0.45 pF within a hold
 
 * forced-track bottom plate
 * It ties the bottom plate to the input whatever the gate does. Without it the
@@ -52,7 +52,7 @@ XMPF NP1 FRC BOT VSS sg13_hv_nmos w=1u l=0.45u  $ holds PASS at the input in for
 
 * charge gate level shifter
 XMCC CHG AVDD NC1 VSS sg13_hv_nmos w=0.5u l=0.45u  $ cascode, CHG follows the boosted top plate in track
-XMCT NC1 TRKB BOT VSS sg13_hv_nmos w=0.5u l=0.45u  $ CHG at the bottom plate in hold and power-down
+XMCT NC1 TRKBL BOT VSS sg13_hv_nmos w=0.5u l=0.45u  $ CHG at the bottom plate in hold and power-down, after the switch is off
 XMCF NC1 FRC BOT VSS sg13_hv_nmos w=0.5u l=0.45u  $ CHG at the bottom plate in forced track
 XMCP CHG BLOCK TOP TOP sg13_hv_pmos w=0.3u l=0.8u  $ weak, lifts CHG to the top plate in track
 XMKC BLOCK AVDD NK1 VSS sg13_hv_nmos w=0.5u l=0.45u  $ cascode, BLOCK reaches the boosted top plate

@@ -1,5 +1,5 @@
 * Sampling switch clock driver
-.subckt clock_driver CLKH TFH ENH TRK TRKE TRKY TRKB KICK FRC PARK PARKB AVDD VSS
+.subckt clock_driver CLKH TFH ENH TRK TRKE TRKY TRKB TRKBL KICK FRC PARK PARKB AVDD VSS
 
 * invert track force
 XMTFP TFB TFH AVDD AVDD sg13_hv_pmos w=0.6u l=0.4u  $ minimum logic
@@ -17,8 +17,9 @@ XMA3N NA2 PARKB VSS VSS sg13_hv_nmos w=1.5u l=0.45u  $ PARKB at the rail, so its
 
 * Phase order
 * TRKY, KICK, TRKB and TRK never overlap. Hold starts with TRK and TRKY
-* falling, then KICK rising, then TRKB rising. Track starts with TRKB falling,
-* then TRKY rising, then KICK falling, then TRK rising. TRK and TRKB wait for
+* falling, then KICK rising, then TRKB rising, then TRKBL rising once the
+* switch is off. Track starts with TRKB and TRKBL falling, then TRKY rising,
+* then KICK falling, then TRK rising. TRK and TRKB wait for
 * KICK through their gates. KICK itself follows TRKN through four stages with
 * no feedback, because a loop through KICK left the operating point of some
 * benches unsolved, and TRK and TRKY need one stage at hold entry.
@@ -33,10 +34,12 @@ XMT2N TRK KICK VSS VSS sg13_hv_nmos w=1u l=0.45u  $ NOR2 pull-down
 XMEP TRKE TRKN AVDD AVDD sg13_hv_pmos w=1u l=0.4u  $ two small gates of load
 XMEN TRKE TRKN VSS VSS sg13_hv_nmos w=0.5u l=0.45u  $ two small gates of load
 
-* drive TRKY, track with TRKB released
-XMY1P TRKY TRKB NY1 AVDD sg13_hv_pmos w=2u l=0.4u  $ NOR2, series pull-up
+* drive TRKY, track with TRKBL released
+* The gate pre-charge waits for TRKBL, so the bottom plate is free before
+* XMIN turns on.
+XMY1P TRKY TRKBL NY1 AVDD sg13_hv_pmos w=2u l=0.4u  $ NOR2, series pull-up
 XMY2P NY1 TRKN AVDD AVDD sg13_hv_pmos w=2u l=0.4u  $ NOR2, series pull-up
-XMY1N TRKY TRKB VSS VSS sg13_hv_nmos w=1u l=0.45u  $ NOR2 pull-down
+XMY1N TRKY TRKBL VSS VSS sg13_hv_nmos w=1u l=0.45u  $ NOR2 pull-down
 XMY2N TRKY TRKN VSS VSS sg13_hv_nmos w=1u l=0.45u  $ NOR2 pull-down
 
 * drive KICK
@@ -60,6 +63,19 @@ XMH2N NH1 TRKN NH2 VSS sg13_hv_nmos w=2u l=0.45u  $ three-high stack
 XMH3N NH2 FRCN VSS VSS sg13_hv_nmos w=2u l=0.45u  $ three-high stack
 XMB2P TRKB HOLDN AVDD AVDD sg13_hv_pmos w=12u l=0.4u ng=3  $ rising TRKB is the sampling edge, drives the gate pull-downs of both switches
 XMB2N TRKB HOLDN VSS VSS sg13_hv_nmos w=4u l=0.45u  $ half the pull-up, the falling edge starts track
+
+* drive TRKBL, late hold
+* TRKBL grounds the bottom plate and recharges the top plate only after the
+* switch and XMIN are off, so the boost capacitor draws nothing from the input
+* before the sample is taken. It rises a slow inverter after TRKB and falls
+* with HOLDN, one stage after track starts, so the bottom plate never holds
+* against a boosted gate.
+XMD1P HOLDD TRKB AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u  $ minimum, the rising edge is not timed
+XMD1N HOLDD TRKB VSS VSS sg13_hv_nmos w=0.3u l=2u  $ long, HOLDD falls several ns after TRKB rises
+XML1P NL1 HOLDN AVDD AVDD sg13_hv_pmos w=2u l=0.4u  $ NOR2, HOLDN at the rail so NL1 is held in track
+XML2P TRKBL HOLDD NL1 AVDD sg13_hv_pmos w=2u l=0.4u  $ NOR2, the late input nearest the output
+XML1N TRKBL HOLDN VSS VSS sg13_hv_nmos w=2u l=0.45u  $ track entry, TRKBL falls with TRKB
+XML2N TRKBL HOLDD VSS VSS sg13_hv_nmos w=1u l=0.45u  $ NOR2 pull-down
 
 * decode forced track
 XMF1P FRCN TFH AVDD AVDD sg13_hv_pmos w=0.6u l=0.4u  $ NAND2 pull-up

@@ -11,8 +11,8 @@ XLSEN BIAS_END ENH ENHB DVDD AVDD VSS level_shifter
 XLSTF TRACK_FORCED TFH TFHB DVDD AVDD VSS level_shifter
 
 * Switch phases
-XDRV CLKH TFH ENH TRK TRKE TRKY TRKB KICK FRC PARK PARKB AVDD VSS clock_driver
+XDRV CLKH TFH ENH TRK TRKE TRKY TRKB TRKBL KICK FRC PARK PARKB AVDD VSS clock_driver
 
 * Core
-XCORE INP INN OUTP OUTN IBIAS TRK TRKE TRKY TRKB KICK FRC PARK PARKB AVDD VSS louvik_core
+XCORE INP INN OUTP OUTN IBIAS TRK TRKE TRKY TRKB TRKBL KICK FRC PARK PARKB AVDD VSS louvik_core
 .ends louvik_analog

@@ -4,11 +4,11 @@
 .include follower.sp
 .include bias_mirror.sp
 
-.subckt louvik_core INP INN OUTP OUTN IBIAS TRK TRKE TRKY TRKB KICK FRC PARK PARKB AVDD VSS
+.subckt louvik_core INP INN OUTP OUTN IBIAS TRK TRKE TRKY TRKB TRKBL KICK FRC PARK PARKB AVDD VSS
 
 * Sampling switches, cross-coupled dummies
-XSWP INP INN SP TRK TRKE TRKY TRKB KICK FRC PARK AVDD VSS bootstrap_switch
-XSWN INN INP SN TRK TRKE TRKY TRKB KICK FRC PARK AVDD VSS bootstrap_switch
+XSWP INP INN SP TRK TRKE TRKY TRKB TRKBL KICK FRC PARK AVDD VSS bootstrap_switch
+XSWN INN INP SN TRK TRKE TRKY TRKB TRKBL KICK FRC PARK AVDD VSS bootstrap_switch
 
 * Sampling and load capacitors
 XCAP SP SN OUTP OUTN VSS cap_array

@@ -22,7 +22,7 @@ TRACK_OFFSET = {"OUTP": -4.0, "CS": 0.0, "OUTN": 4.0}
 BUS_PITCH = 3.6
 
 # Switch phases, which enter at the P side's edge
-CONTROLS = ("TRKB", "TRK", "TRKE", "TRKY", "KICK", "FRC", "PARK", "INP", "INN")
+CONTROLS = ("TRKB", "TRKBL", "TRK", "TRKE", "TRKY", "KICK", "FRC", "PARK", "INP", "INN")
 
 # Trunks on Metal4 along the axis
 TRUNKS = {"VSS": [0.0], "PARK": [-1.0, 1.0], "AVDD": [-2.0, 2.0]}
@@ -43,7 +43,7 @@ def switch_devices(side):
         Device("XMPK", hv_n, 0.3, 0.45, (out, "PARK", "VSS", "VSS")),
         Device("XMIN", hv_n, 1, 0.45, (n("BOT"), n("GATE"), inp, "VSS")),
         Device("XMBF", hv_n, 0.5, 0.45, (n("BOT"), "FRC", inp, "VSS")),
-        Device("XMB1", hv_n, 1, 0.45, (n("BOT"), "TRKB", "VSS", "VSS")),
+        Device("XMB1", hv_n, 1, 0.45, (n("BOT"), "TRKBL", "VSS", "VSS")),
         Device("XMGC", hv_n, 2, 0.45, (n("GATE"), "AVDD", n("NG1"), "VSS")),
         Device("XMGT", hv_n, 1, 0.45, (n("NG1"), "TRKB", n("BOT"), "VSS")),
         Device("XMGP", hv_n, 0.5, 0.45, ("AVDD", "TRKY", n("NG1"), "VSS")),
@@ -52,7 +52,7 @@ def switch_devices(side):
         Device("XMPT", hv_n, 1, 0.45, (n("NP1"), "TRK", n("BOT"), "VSS")),
         Device("XMPF", hv_n, 1, 0.45, (n("NP1"), "FRC", n("BOT"), "VSS")),
         Device("XMCC", hv_n, 0.5, 0.45, (n("CHG"), "AVDD", n("NC1"), "VSS")),
-        Device("XMCT", hv_n, 0.5, 0.45, (n("NC1"), "TRKB", n("BOT"), "VSS")),
+        Device("XMCT", hv_n, 0.5, 0.45, (n("NC1"), "TRKBL", n("BOT"), "VSS")),
         Device("XMCF", hv_n, 0.5, 0.45, (n("NC1"), "FRC", n("BOT"), "VSS")),
         Device("XMKC", hv_n, 0.5, 0.45, (n("BLOCK"), "AVDD", n("NK1"), "VSS")),
         Device("XMKT", hv_n, 0.5, 0.45, (n("NK1"), "TRKE", n("BOT"), "VSS")),
@@ -71,7 +71,7 @@ def switch_block(side):
     # An empty track ("") keeps each swinging control line off the boosted nets,
     # and PARK, which is static while clocked, off the inputs.
     nets = [n("BLOCK"), n("BOT"), n("PASS"), "", "KICK", "", n("TOP"), n("GATE"), n("CHG"),
-            n("NG1"), n("NP1"), n("NC1"), n("NK1"), "", "TRKB", "TRK", "TRKE", "TRKY", "",
+            n("NG1"), n("NP1"), n("NC1"), n("NK1"), "", "TRKB", "TRKBL", "TRK", "TRKE", "TRKY", "",
             "FRC", "PARK", "", "INP", "INN", "AVDD", "VSS", f"S{side}"]
     block = Block(f"switch_{side.lower()}", nets)
     nmos, pmos = switch_devices(side)

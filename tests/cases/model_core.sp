@@ -1,5 +1,5 @@
 * Small core for the model's capacitance reader
-.subckt louvik_core INP INN OUTP OUTN IBIAS TRK TRKE TRKY TRKB KICK FRC PARK PARKB AVDD VSS
+.subckt louvik_core INP INN OUTP OUTN IBIAS TRK TRKE TRKY TRKB TRKBL KICK FRC PARK PARKB AVDD VSS
 X0 sp VSS cap_cmim w=10u l=10u
 X1 sp VSS cap_cmim w=10u l=10u
 X2 OUTP VSS cap_cmim w=20u l=10u
