@@ -16,6 +16,7 @@ CIRCUIT = "circuits/louvik_analog.sp"
 INSTANCE = "xdut"
 CORE = "xdut.xcore."
 SOURCES = {"inp": "vinp#branch", "inn": "vinn#branch"}
+SWITCH_GATES = {"inp": ("xdut.xcore.xswp.gate", "xdut.xcore.sp"), "inn": ("xdut.xcore.xswn.gate", "xdut.xcore.sn")}
 CONTROLS = ("clkd", "bias_end", "track_forced")
 
 # A device counts as off, and its gate-to-bulk voltage as oxide stress, while
@@ -106,6 +107,23 @@ def kick_charge(time, current, edge):
     return _integral(time, current, edge - KICK_BEFORE, edge + KICK_AFTER) - steady * window
 
 
+def switch_off_time(wave, gate, sampled, source, edge):
+    """First time after the edge at which the switch's gate drive falls below OFF_DRIVE."""
+    time = wave["time"]
+    drive = wave[gate] - np.maximum(wave[source], wave[sampled])
+    found = crossings(time, drive, OFF_DRIVE, -1)
+    found = found[found > edge]
+    if len(found) == 0 or found[0] > edge + KICK_AFTER:
+        raise ValueError(f"the switch on {source} stays on after the edge at {edge * 1e6:.4f} us")
+    return float(found[0])
+
+
+def edge_charge(time, current, edge, off):
+    """Charge drawn from the source between the clock edge and the switch's turn-off, less the track current."""
+    steady = _integral(time, current, edge - BASELINE, edge) / BASELINE
+    return -(_integral(time, current, edge, off) - steady * (off - edge))
+
+
 def settled(wave, start=SUPPLY_SETTLED):
     """The part of the record after the supplies have settled."""
     keep = wave["time"] >= start
@@ -114,7 +132,7 @@ def settled(wave, start=SUPPLY_SETTLED):
     return {name: values[keep] for name, values in wave.items()}
 
 
-def stress_figures(wave, devices, sources=SOURCES):
+def stress_figures(wave, devices, sources=SOURCES, gates=SWITCH_GATES):
     """Figures of the stress bench and a line on where each worst case lies."""
     if not devices:
         raise ValueError("no MOS device to check")
@@ -142,11 +160,26 @@ def stress_figures(wave, devices, sources=SOURCES):
     charge, node, edge = max(kicks, key=lambda kick: abs(kick[0]))
     notes.append(f"largest kick into the {node} source at the edge of {edge * 1e6:.4f} us")
 
+    # Charge drawn from each input before the switch is off
+    drawn = {}
+    for node, column in sources.items():
+        gate, sampled = gates[node]
+        charges = []
+        for edge in sampling_edges(wave):
+            off = switch_off_time(wave, gate, sampled, node, edge)
+            charges.append((edge_charge(wave["time"], wave[column], edge, off), edge, off))
+        worst = max(charges, key=lambda item: abs(item[0]))
+        drawn[node] = worst[0]
+        notes.append(f"largest charge drawn from {node} before turn-off at the edge of {worst[1] * 1e6:.4f} us, "
+                     f"switch off {(worst[2] - worst[1]) * 1e9:.1f} ns after CLKD falls")
+
     figures = {
         "overstress_mv": overstress * 1e3,
         "junction_v": junction,
         "undershoot_mv": low * 1e3,
         "kick_fc": charge * 1e15,
+        "edge_charge_inp_fc": drawn["inp"] * 1e15,
+        "edge_charge_inn_fc": drawn["inn"] * 1e15,
     }
     return figures, notes
 
@@ -203,9 +236,10 @@ def load_wave(path, columns):
     return {column: data[resolved[column]] for column in columns}
 
 
-def required_columns(devices, sources=SOURCES):
+def required_columns(devices, sources=SOURCES, gates=SWITCH_GATES):
     columns = ["time", "avdd", "dvdd", *CONTROLS]
-    for net in nets_of(devices) + list(sources.values()):
+    switch_nets = [net for pair in gates.values() for net in pair]
+    for net in nets_of(devices) + list(sources) + switch_nets + list(sources.values()):
         if net not in columns:
             columns.append(net)
     return columns

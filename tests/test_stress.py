@@ -80,6 +80,30 @@ def test_kick_charge_subtracts_the_steady_current():
     assert charge == pytest.approx(10e-15, rel=0.02)
 
 
+# Charge drawn before turn-off
+def test_edge_charge_counts_only_until_the_switch_is_off():
+    print("stress: 5 fC drawn before turn-off and 20 fC after it")
+    time = np.linspace(0, 2e-6, 200001)
+    current = np.full_like(time, -1e-6)
+    edge = 1.5e-6
+    current[(time >= edge + 5e-9) & (time < edge + 10e-9)] -= 1e-6
+    current[(time >= edge + 30e-9) & (time < edge + 50e-9)] -= 1e-6
+    charge = stress.edge_charge(time, current, edge, edge + 20e-9)
+    assert charge == pytest.approx(5e-15, rel=0.02)
+
+
+def test_switch_off_time_follows_the_gate_drive():
+    print("stress: gate falls from 3 V to 0 over 10 ns with the input at 1 V")
+    time = np.linspace(0, 2e-6, 20001)
+    edge = 1.5e-6
+    gate = np.interp(time, [0, edge + 10e-9, edge + 20e-9, 2e-6], [3.0, 3.0, 0.0, 0.0])
+    wave = {"time": time, "gate": gate, "sampled": np.full_like(time, 0.9), "in": np.full_like(time, 1.0)}
+    off = stress.switch_off_time(wave, "gate", "sampled", "in", edge)
+    assert off == pytest.approx(edge + 10e-9 + (3.0 - 1.3) / 3.0 * 10e-9, abs=0.2e-9)
+    with pytest.raises(ValueError):
+        stress.switch_off_time({**wave, "gate": np.full_like(time, 3.0)}, "gate", "sampled", "in", edge)
+
+
 # Net names of the extracted core
 def test_extracted_names_flatten_below_the_core():
     print("stress: net names under the extracted core")
