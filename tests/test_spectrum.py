@@ -42,6 +42,14 @@ def test_second_harmonic_is_told_from_third():
     assert figures["sfdr_db"] == pytest.approx(70, abs=0.1)
 
 
+def test_sndr_sums_every_spur():
+    print("checking HD2 and HD3 both at -80 dBc give 3 dB less SNDR than SFDR")
+    figures = coherent_figures(record(hd2_dbc=-80, hd3_dbc=-80), 15, 32)
+    assert figures["sfdr_db"] == pytest.approx(80.0, abs=1e-6)
+    assert figures["sndr_db"] == pytest.approx(80.0 - 10 * math.log10(2), abs=1e-6)
+    assert figures["sndr_db"] == pytest.approx(76.99, abs=0.005)
+
+
 def test_truncated_record_fails():
     print("checking a record one sample short is refused")
     with pytest.raises(ValueError, match="expected 32"):
