@@ -51,6 +51,14 @@ def test_pmos_well_reverse_bias_is_a_junction_figure():
     assert when == 1
 
 
+def test_nmos_drain_over_bulk_is_a_reverse_bias():
+    print("stress: an NMOS drain 2 V over its grounded source and bulk")
+    wave = make_wave([0, 1, 2], d=[0, 2.0, 0], g=[0, 0, 0])
+    reverse, when = stress.device_junction(wave, nmos("m", "d", "g", "0"))
+    assert reverse == pytest.approx(2.0)
+    assert when == 1
+
+
 # Lowest node and settling window
 def test_lowest_node_names_the_net():
     print("stress: the lowest node")
@@ -78,6 +86,42 @@ def test_kick_charge_subtracts_the_steady_current():
     current[pulse] += 1e-6
     charge = stress.kick_charge(time, current, edge)
     assert charge == pytest.approx(10e-15, rel=0.02)
+
+
+# Worst case over devices and sources
+def figures_wave(kicks):
+    time = np.arange(0.0, 3e-6 + 0.5e-9, 1e-9)
+    edge = 2e-6
+    columns = {"clkd": np.where(time < edge, 1.2, 0.0), "bias_end": np.full_like(time, 1.2),
+               "track_forced": np.zeros_like(time), "high": np.full_like(time, 3.5),
+               "higher": np.full_like(time, 3.7), "g": np.zeros_like(time)}
+
+    # Put each source's kick in a 10 ns pulse on a 1 uA track current
+    pulse = (time > edge) & (time < edge + 10e-9)
+    for column, charge in kicks.items():
+        columns[column] = 1e-6 + np.where(pulse, charge / 10e-9, 0.0)
+    return make_wave(time, **columns)
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["second worse", "first worse"])
+def test_stress_figures_take_the_worst_device(swap):
+    print("stress: two devices 0.2 V and 0.4 V over AVDD, in both orders")
+    devices = [nmos("m1", "high", "g", "0"), nmos("m2", "higher", "g", "0")]
+    if swap:
+        devices = devices[::-1]
+    figures, notes = stress.stress_figures(figures_wave({"ip": 0.0, "in": 0.0}), devices,
+                                           {"inp": "ip", "inn": "in"})
+    assert figures["overstress_mv"] == pytest.approx(400.0)
+    assert figures["junction_v"] == pytest.approx(3.7)
+    assert "overstress worst at m2" in notes[0]
+
+
+@pytest.mark.parametrize("kicks", [(-12e-15, 8e-15), (8e-15, -12e-15)], ids=["inp larger", "inn larger"])
+def test_stress_figures_keep_the_sign_of_the_largest_kick(kicks):
+    print(f"stress: kicks of {kicks[0] * 1e15:g} and {kicks[1] * 1e15:g} fC")
+    wave = figures_wave({"ip": kicks[0], "in": kicks[1]})
+    figures, _ = stress.stress_figures(wave, [nmos("m", "high", "g", "0")], {"inp": "ip", "inn": "in"})
+    assert figures["kick_fc"] == pytest.approx(-12.0, abs=0.05)
 
 
 # Net names of the extracted core
