@@ -88,13 +88,13 @@ def test_settling_bench_reports_worse_level(capsys, tmp_path, errors):
     assert figures["error_mv"] == pytest.approx(max(errors) * 1e3, rel=1e-6)
 
 
-def wakeup_wave(folder, releases, currents, first_errors):
+def wakeup_wave(folder, releases, currents, first_errors, late=(0, 0)):
     stop = 1000e-6
     grid = time_grid(stop, extra=[r + d for r in releases for d in (-1e-9, 1e-9)])
     fall = np.arange(0.0, stop, PERIOD) + PERIOD / 2
     columns = {"time": grid, "clk": clock_level(grid, stop)}
-    for suffix, release, current, first_error in zip("ab", releases, currents, first_errors):
-        ready_at = math.ceil(release / PERIOD) * PERIOD + 64 * PERIOD + 5e-9
+    for suffix, release, current, first_error, periods in zip("ab", releases, currents, first_errors, late):
+        ready_at = math.ceil(release / PERIOD) * PERIOD + (64 + periods) * PERIOD + 5e-9
         after = fall[fall > ready_at]
         held = np.where(np.arange(len(after)) == 0, 0.5 + first_error, 0.5)
         out = held_output(grid, after, held)
@@ -123,6 +123,15 @@ def test_wakeup_bench_reports_worse_macro(capsys, tmp_path, swap):
     assert "powerdown_na" not in figures
     assert figures["ready_clocks"] == 65
     assert figures["first_sample_error_mv"] == pytest.approx(0.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("late", [(1, 0), (0, 1)], ids=["a late", "b late"])
+def test_wakeup_bench_counts_the_later_ready(capsys, tmp_path, late):
+    print(f"checking READY of macro {'a' if late[0] else 'b'} one period late reads 66 clocks")
+    wave = wakeup_wave(tmp_path, [32e-6, 47e-6], [100e-9, 100e-9], [0.2e-3, 0.2e-3], late)
+    code, figures, _ = run(capsys, "wakeup", wave)
+    assert code == 0
+    assert figures["ready_clocks"] == 66
 
 
 def test_transfer_bench_reads_sweep(capsys, tmp_path):
