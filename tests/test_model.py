@@ -72,6 +72,18 @@ def test_settling_residue_grows_with_less_time():
     assert model.settling_residue(-0.01, 2.5e-6, 75e-6, 4e-12, time=2.5e-6) == pytest.approx(-linear)
 
 
+def test_settling_residue_of_known_steps():
+    print("model: 50 mV of linear settling after 2 us of slew, tau 100 ns")
+    # Ib/gm = 50 mV, CL/gm = 100 ns and Ib/CL = 0.5 V/us, so 1.05 V slews for 2 us
+    current, gm, capacitance = 2e-6, 40e-6, 4e-12
+    assert model.settling_residue(1.05, current, gm, capacitance, time=2.3e-6) == \
+        pytest.approx(0.05 * math.exp(-3), rel=1e-3)
+    assert model.settling_residue(1.05, current, gm, capacitance, time=2.6e-6) == \
+        pytest.approx(0.05 * math.exp(-6), rel=1e-3)
+    assert model.settling_residue(0.02, current, gm, capacitance, time=0.5e-6) == \
+        pytest.approx(0.02 * math.exp(-5), rel=1e-3)
+
+
 def test_capacitances_from_the_netlist():
     print("model: Cs and CL of a small core")
     sampling, load = model.core_capacitances(CASES / "model_core.sp", "typ")
@@ -101,23 +113,53 @@ def test_missing_noise_result_fails(tmp_path):
         model.read_echo(tmp_path / "none.log", "track_v")
 
 
+def write_transfer(folder):
+    rows = [f"{x:g} {x:g} {1.5 + x / 2:g} {1.5 - x / 2:g}" for x in np.linspace(-1, 1, 9)]
+    (folder / "transfer.txt").write_text("v-sweep vd outp outn\n" + "\n".join(rows) + "\n")
+
+
 def test_missing_dc_result_fails(tmp_path):
     print("model: a DC run with no load step")
-    rows = [f"{x:g} {x:g} {1.5 + x / 2:g} {1.5 - x / 2:g}" for x in np.linspace(-1, 1, 9)]
-    (tmp_path / "transfer.txt").write_text("v-sweep vd outp outn\n" + "\n".join(rows) + "\n")
+    write_transfer(tmp_path)
     with pytest.raises(ValueError):
         model.dc_results(tmp_path)
 
 
-def clocked_wave(levels=model.LEVELS):
+def test_dc_results_of_a_known_load_step(tmp_path):
+    print("model: a load step of 2 x 20 nA that moves the output by 0.5 mV, 5 uA over the reference")
+    write_transfer(tmp_path)
+    # gm = 40 nA / 0.5 mV = 80 uS, and the supply feeds both followers
+    rows = ["-2e-08 1.20025 1.2e-05 7.1e-06", "0 1.2 1.2e-05 7e-06", "2e-08 1.19975 1.2e-05 6.9e-06"]
+    (tmp_path / "load.txt").write_text("i-sweep outp supply reference\n" + "\n".join(rows) + "\n")
+    _, gm, current = model.dc_results(tmp_path)
+    assert gm == pytest.approx(80e-6, rel=1e-6)
+    assert current == pytest.approx(2.5e-6, rel=1e-6)
+
+
+def clocked_wave(levels=model.LEVELS, pedestal=0.0, coupling=None):
     time = np.arange(0.0, 560e-6, 10e-9)
     clock = np.where((time % 10e-6) < 5e-6, 1.2, 0.0)
     vd = np.zeros_like(time)
     for index, level in enumerate(levels):
         start = model.FIRST_LEVEL + index * model.LEVEL_SPACING
         vd[(time >= start) & (time < start + model.LEVEL_SPACING)] = level
-    output = vd.copy()
-    return {"time": time, "clk": clock, "vd": vd, "output": output, "gate": 0.0 * output}
+    output = vd + np.where(clock > 0.6, 0.0, pedestal)
+    gate = 0.0 * output
+
+    # Ramp the outputs by 0.5 V in the hold after the coupling edge, the gate following
+    if coupling is not None:
+        hold = (time > 205e-6) & (time < 210e-6)
+        output = output + np.where(hold, 0.1e6 * (time - 205e-6), 0.0)
+        gate = coupling * output
+    return {"time": time, "clk": clock, "vd": vd, "output": output, "gate": gate}
+
+
+def test_clocked_results_of_a_known_pedestal_and_coupling():
+    print("model: a held output 1 mV over the tracked one, and a gate that follows at 0.03")
+    pedestal, coupling, samples = model.clocked_results(clocked_wave(pedestal=1e-3, coupling=0.03))
+    assert pedestal == pytest.approx([1e-3, 0.0, 0.0, 0.0], abs=1e-9)
+    assert coupling == pytest.approx(0.03, rel=1e-6)
+    assert len(samples) == model.RECORD
 
 
 def test_clocked_run_with_wrong_levels_fails():
@@ -130,6 +172,16 @@ def test_clocked_run_with_no_coupling_step_fails():
     print("model: a clocked run whose outputs never move in hold")
     with pytest.raises(ModelError):
         model.clocked_results(clocked_wave())
+
+
+def test_transistor_noise_of_a_known_record():
+    print("model: 100 uV of track noise at a gain of 0.5 and 30 uV of hold noise, k = 0.03")
+    samples = 0.5 * model.sine_inputs(model.RECORD, model.SIGNAL_BIN)
+    figures = model.transistor_figures(samples, 100e-6, 30e-6, 0.03)
+    # (0.5 x 100 uV)^2 + (30 uV)^2 = (58.31 uV)^2, over 1 - k
+    noise = math.sqrt(50e-6**2 + 30e-6**2) / 0.97
+    assert figures["transistor_noise_uvrms"] == pytest.approx(noise * 1e6, rel=1e-6)
+    assert figures["transistor_sndr_db"] == pytest.approx(10 * math.log10(0.125 / noise**2), abs=1e-6)
 
 
 def test_small_sampling_capacitor_fault_moves_the_ktc_term(tmp_path):
