@@ -7,6 +7,7 @@ import sys
 
 from louvik.model import CMIM_AREA, ModelError, net_capacitance
 from louvik.netlist import NetlistError, flatten, read_subcircuits, spice_number
+from louvik.post import check_finite
 
 # Nets that the P input charges each cycle, in the schematic and in the extraction
 INPUT_NETS = (("inp",), ("core.sp",), ("core.xswp.bot", "core.xswp_bot"))
@@ -63,15 +64,18 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         capacitance, nets = input_capacitance(options.netlist, os.environ.get("SIGNOFF_CAP", "typ"))
-    except (ModelError, NetlistError, OSError) as error:
+        drive = drive_power(options.supply, options.sample_rate, capacitance, options.amplitude)
+        figures = check_finite({
+            "input_capacitance_pf": capacitance * 1e12,
+            "drive_power_uw": drive * 1e6,
+            "fom": figure_of_merit(options.sample_rate, options.sndr_db, options.power_uw * 1e-6, drive),
+        })
+    except (ModelError, NetlistError, OSError, ValueError) as error:
         print(f"fom: {error}", file=sys.stderr)
         return 1
-    drive = drive_power(options.supply, options.sample_rate, capacitance, options.amplitude)
-    fom = figure_of_merit(options.sample_rate, options.sndr_db, options.power_uw * 1e-6, drive)
     print(f"fom: input nets {', '.join(nets)}")
-    print(f"input_capacitance_pf = {capacitance * 1e12:.4g}")
-    print(f"drive_power_uw = {drive * 1e6:.4g}")
-    print(f"fom = {fom:.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 

@@ -33,6 +33,22 @@ def test_input_capacitance_of_the_schematic():
     assert 2.2e-12 < capacitance < 2.6e-12
 
 
+@pytest.mark.parametrize("sndr", ["nan", "inf"])
+def test_non_finite_sndr_is_refused(capsys, monkeypatch, sndr):
+    print(f"fom: an SNDR of {sndr} prints no figure and fails")
+    monkeypatch.delenv("SIGNOFF_CAP", raising=False)
+    root = Path(__file__).parent.parent
+    code = fom.main([str(root / "circuits/louvik_core.sp"), "--sndr-db", sndr, "--power-uw", "30"])
+    captured = capsys.readouterr()
+    assert code == 1
+    assert " = " not in captured.out
+    assert "fom is not finite" in captured.err
+
+    # A finite SNDR still gives every figure
+    assert fom.main([str(root / "circuits/louvik_core.sp"), "--sndr-db", "76", "--power-uw", "30"]) == 0
+    assert "fom = " in capsys.readouterr().out
+
+
 def test_core_without_a_boost_net_fails():
     print("fom: a core with no bottom-plate net")
     with pytest.raises(ModelError):
