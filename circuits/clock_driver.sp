@@ -71,7 +71,8 @@ XMB2N TRKB HOLDN VSS VSS sg13_hv_nmos w=4u l=0.45u  $ half the pull-up, the fall
 * with HOLDN, one stage after track starts, so the bottom plate never holds
 * against a boosted gate.
 XMD1P HOLDD TRKB AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u  $ minimum, the rising edge is not timed
-XMD1N HOLDD TRKB VSS VSS sg13_hv_nmos w=0.3u l=2u  $ long, HOLDD falls several ns after TRKB rises
+XMD1N HOLDD TRKB VSS VSS sg13_hv_nmos w=0.3u l=8u  $ starved, about 10 uA into the load below
+XMDC VSS HOLDD VSS VSS sg13_hv_nmos w=4u l=4u  $ about 25 fF, TRKBL rises some 14 ns after TRKB at tt, 12 ns after the switch is off
 XML1P NL1 HOLDN AVDD AVDD sg13_hv_pmos w=2u l=0.4u  $ NOR2, HOLDN at the rail so NL1 is held in track
 XML2P TRKBL HOLDD NL1 AVDD sg13_hv_pmos w=2u l=0.4u  $ NOR2, the late input nearest the output
 XML1N TRKBL HOLDN VSS VSS sg13_hv_nmos w=2u l=0.45u  $ track entry, TRKBL falls with TRKB
