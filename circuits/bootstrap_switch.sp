@@ -40,8 +40,8 @@ XCK PASS KICK cap_cmim w=5u l=5u  $ 37 fF lifts PASS by most of AVDD
 * supply before KICK connects the top plate, so the bottom plate is already
 * tied to the input through XMIN and does not float down with the charge that
 * the gate takes.
-XMGC GATE AVDD NG1 VSS sg13_hv_nmos w=2u l=0.45u  $ cascode keeps the boosted gate off the lower devices
-XMGT NG1 TRKB BOT VSS sg13_hv_nmos w=1u l=0.45u  $ sampling edge, gate falls to the bottom plate in under 1 ns
+XMGC GATE AVDD NG1 VSS sg13_hv_nmos w=4u l=0.45u  $ cascode keeps the boosted gate off the lower devices, twice XMGT
+XMGT NG1 TRKB BOT VSS sg13_hv_nmos w=2u l=0.45u  $ sampling edge, a fast fall past the threshold leaves less of the input-dependent pedestal (2 dB tt, 4 dB slow over 1 um)
 XMGP AVDD TRKY NG1 VSS sg13_hv_nmos w=0.5u l=0.45u  $ pre-charge, off before TRKB rises
 XMGF AVDD FRC NG1 VSS sg13_hv_nmos w=0.3u l=0.45u  $ minimum, holds NG1 in forced track, where it had only leakage and the operating point failed at -40 C
 
