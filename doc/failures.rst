@@ -75,6 +75,67 @@ Capacitor plates over the wrong tracks
 Sampling instant that follows the input
    With the gate pull-down ending on the bottom plate, the sine bench at tt fell to 78.1 dB SFDR on the extracted core (HD3 -78 dBc, ``signoff sim signoff/louvik.toml sine --corner tt`` at commit f546e44). The pull-down's source sits at the input until the bottom plate is grounded, so the gate falls at a rate that depends on the input, and so does the sampling instant. A stronger device grounding the bottom plate pulls the gate towards VSS at a rate set by AVDD alone, but it also pulls on the input through the bottom-plate switch while that is still on. On the extracted core at tt a 2 um device gave 91.3 dB SFDR and 0.253 mV of settling error, over the 0.25 mV limit, and a 1 um device gives 82.3 dB and 0.158 mV. The 1 um device is kept. At commit 2f1c0f9 (1 um) the slow corner gives 77.9 dB and 0.144 mV and the fast corner 84.4 dB and 0.179 mV (``signoff sim signoff/louvik.toml sine --corner C`` and ``settling --corner C``).
 
+Settling residue from the top plate at track entry
+   The settling bench reads 0.282 mV at tt and 0.391 mV at fast against 0.25 mV (``signoff sim signoff/louvik.toml settling --corner C`` at commit 13567f3), and each alternating sample is off in the direction of the step from the previous one. Copies of those runs with the core's inner nodes saved, run with ``ngspice -b``, placed each candidate mechanism against the last steady sample of the same level:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 52 24 24
+
+      * - Node, alternating against steady (tt)
+        - P side falls 1 V
+        - P side rises 1 V
+      * - Output read 1 us after the edge, differential
+        - -0.282 mV
+        - +0.260 mV
+      * - Output 20 ns before the edge, differential
+        - under 0.02 uV
+        - under 0.02 uV
+      * - Sampled nodes 20 ns before the edge, differential
+        - under 0.01 uV
+        - under 0.01 uV
+      * - Bias line at the edge, common to both sides
+        - +1.2 uV
+        - +8.0 uV
+      * - Boost capacitor at the end of hold, both sides
+        - under 1 uV
+        - under 1 uV
+      * - Boost capacitor at the edge, P and N side
+        - -58.5 and +52.0 mV
+        - +53.0 and -57.5 mV
+      * - Input pin INP, peak within 40 ns of track entry (steady: -41 mV at 0.4 V, -143 mV at 1.4 V)
+        - +240 mV
+        - -393 mV
+
+   The follower and the sampled node have settled long before the edge, so the gate coupling has nothing to carry, and the boost capacitor starts each track at 3.300 V. The boost voltage itself keeps the memory. At track entry the gate is boosted and XMS and XMIN conduct within about 2 ns, but CHG, lifted by the weak XMCP once BLOCK falls, reaches the top plate some 2 ns later, and until then XMCH ties the top plate to AVDD. In those nanoseconds Cs gives its previous sample back through the switch into the 1 kOhm source, which moves the input, and the bottom plate with it through XMIN, towards the old level. The boost voltage is thus taken against a bottom plate that still carries the old sample. At the edge each side's sample then moves with the boost, by about 2.4 mV per volt.
+
+   Variations of the same copies confirm it:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 60 20 20
+
+      * - Copy of the deck
+        - tt
+        - fast
+      * - As run
+        - 0.282 mV
+        - 0.391 mV
+      * - Extracted couplings between the sampled nodes and OUTP and OUTN (39 to 49 fF each) removed
+        - 0.292 mV
+        -
+      * - Source of 1 mOhm in place of 1 kOhm
+        - 0.010 mV
+        -
+      * - XMCH replaced by an ideal switch that opens as TRKBL falls
+        - 0.056 mV
+        - 0.071 mV
+      * - XMCP 1/0.4 um in place of 0.3/0.8 um
+        - 0.036 mV
+        - 0.045 mV
+
+   With XMCH out of the race the boost memory falls from 52 to 58 mV to about 8 mV at tt and from 67 to 74 mV to about 10 mV at fast, and with the stronger XMCP to 3.6 and 4.5 mV. The mend belongs to the sampling edge, in the switch and its phases: the top plate must float before TRKY and KICK raise the gate. Until that lands, the settling row misses at tt and fast. A stronger XMCP fights XMCT at hold entry, as the ratioed pass latch above did, so it must pass the stress bench, the slow corner and the mismatch runs before it lands.
+
 Feedback through KICK
    The first phase generator made KICK from TRK and TRKY, while TRK and TRKB waited for KICK, so two loops closed through it. The wakeup bench on the extracted core then found no operating point at tt. KICK now follows TRKN through four stages with no feedback, which keeps the phase order, because TRK and TRKY fall in one stage at hold entry and KICK falls one stage after TRKY rises at track entry.
 
