@@ -63,20 +63,20 @@ save v(avdd) v(bias_end) v(clkd) v(dvdd) v(ibias) v(inn) v(inp) v(outn) v(outp) 
 + v(xdut.parkb) v(xdut.tfh) v(xdut.tfhb) v(xdut.trk) v(xdut.trkb) v(xdut.trkbl) v(xdut.trke)
 + v(xdut.trky) v(xdut.xcore.sn) v(xdut.xcore.sp) v(xdut.xcore.vbp) v(xdut.xdrv.frcn)
 + v(xdut.xdrv.holdd) v(xdut.xdrv.holdn) v(xdut.xdrv.kcka) v(xdut.xdrv.kckb) v(xdut.xdrv.na1)
-+ v(xdut.xdrv.na2) v(xdut.xdrv.nf1) v(xdut.xdrv.nh1) v(xdut.xdrv.nh2) v(xdut.xdrv.nk1)
-+ v(xdut.xdrv.nl1) v(xdut.xdrv.nt1) v(xdut.xdrv.ny1) v(xdut.xdrv.tfb) v(xdut.xdrv.trkn)
-+ v(xdut.xlsclk.inb) v(xdut.xlsclk.set) v(xdut.xlsclk.setb) v(xdut.xlsen.inb) v(xdut.xlsen.set)
-+ v(xdut.xlsen.setb) v(xdut.xlstf.inb) v(xdut.xlstf.set) v(xdut.xlstf.setb) v(xdut.xcore.xswn.block)
-+ v(xdut.xcore.xswn_block) v(xdut.xcore.xswn.bot) v(xdut.xcore.xswn_bot) v(xdut.xcore.xswn.chg)
-+ v(xdut.xcore.xswn_chg) v(xdut.xcore.xswn.gate) v(xdut.xcore.xswn_gate) v(xdut.xcore.xswn.nc1)
-+ v(xdut.xcore.xswn_nc1) v(xdut.xcore.xswn.ng1) v(xdut.xcore.xswn_ng1) v(xdut.xcore.xswn.nk1)
-+ v(xdut.xcore.xswn_nk1) v(xdut.xcore.xswn.np1) v(xdut.xcore.xswn_np1) v(xdut.xcore.xswn.pass)
-+ v(xdut.xcore.xswn_pass) v(xdut.xcore.xswn.top) v(xdut.xcore.xswn_top) v(xdut.xcore.xswp.block)
-+ v(xdut.xcore.xswp_block) v(xdut.xcore.xswp.bot) v(xdut.xcore.xswp_bot) v(xdut.xcore.xswp.chg)
-+ v(xdut.xcore.xswp_chg) v(xdut.xcore.xswp.gate) v(xdut.xcore.xswp_gate) v(xdut.xcore.xswp.nc1)
-+ v(xdut.xcore.xswp_nc1) v(xdut.xcore.xswp.ng1) v(xdut.xcore.xswp_ng1) v(xdut.xcore.xswp.nk1)
-+ v(xdut.xcore.xswp_nk1) v(xdut.xcore.xswp.np1) v(xdut.xcore.xswp_np1) v(xdut.xcore.xswp.pass)
-+ v(xdut.xcore.xswp_pass) v(xdut.xcore.xswp.top) v(xdut.xcore.xswp_top)
++ v(xdut.xdrv.na2) v(xdut.xdrv.nds) v(xdut.xdrv.nf1) v(xdut.xdrv.nh1) v(xdut.xdrv.nh2)
++ v(xdut.xdrv.nk1) v(xdut.xdrv.nl1) v(xdut.xdrv.nt1) v(xdut.xdrv.ny1) v(xdut.xdrv.tfb)
++ v(xdut.xdrv.trkn) v(xdut.xlsclk.inb) v(xdut.xlsclk.set) v(xdut.xlsclk.setb) v(xdut.xlsen.inb)
++ v(xdut.xlsen.set) v(xdut.xlsen.setb) v(xdut.xlstf.inb) v(xdut.xlstf.set) v(xdut.xlstf.setb)
++ v(xdut.xcore.xswn.block) v(xdut.xcore.xswn_block) v(xdut.xcore.xswn.bot) v(xdut.xcore.xswn_bot)
++ v(xdut.xcore.xswn.chg) v(xdut.xcore.xswn_chg) v(xdut.xcore.xswn.gate) v(xdut.xcore.xswn_gate)
++ v(xdut.xcore.xswn.nc1) v(xdut.xcore.xswn_nc1) v(xdut.xcore.xswn.ng1) v(xdut.xcore.xswn_ng1)
++ v(xdut.xcore.xswn.nk1) v(xdut.xcore.xswn_nk1) v(xdut.xcore.xswn.np1) v(xdut.xcore.xswn_np1)
++ v(xdut.xcore.xswn.pass) v(xdut.xcore.xswn_pass) v(xdut.xcore.xswn.top) v(xdut.xcore.xswn_top)
++ v(xdut.xcore.xswp.block) v(xdut.xcore.xswp_block) v(xdut.xcore.xswp.bot) v(xdut.xcore.xswp_bot)
++ v(xdut.xcore.xswp.chg) v(xdut.xcore.xswp_chg) v(xdut.xcore.xswp.gate) v(xdut.xcore.xswp_gate)
++ v(xdut.xcore.xswp.nc1) v(xdut.xcore.xswp_nc1) v(xdut.xcore.xswp.ng1) v(xdut.xcore.xswp_ng1)
++ v(xdut.xcore.xswp.nk1) v(xdut.xcore.xswp_nk1) v(xdut.xcore.xswp.np1) v(xdut.xcore.xswp_np1)
++ v(xdut.xcore.xswp.pass) v(xdut.xcore.xswp_pass) v(xdut.xcore.xswp.top) v(xdut.xcore.xswp_top)
 + i(vinp) i(vinn)
 
 tran 10n 112u 0 5n

@@ -51,10 +51,10 @@ XMPT NP1 TRK BOT VSS sg13_hv_nmos w=1u l=0.45u  $ holds PASS at the input in tra
 XMPF NP1 FRC BOT VSS sg13_hv_nmos w=1u l=0.45u  $ holds PASS at the input in forced track
 
 * charge gate level shifter
-XMCC CHG AVDD NC1 VSS sg13_hv_nmos w=0.5u l=0.45u  $ cascode, CHG follows the boosted top plate in track
-XMCT NC1 TRKBL BOT VSS sg13_hv_nmos w=0.5u l=0.45u  $ CHG at the bottom plate in hold and power-down, after the switch is off
-XMCF NC1 FRC BOT VSS sg13_hv_nmos w=0.5u l=0.45u  $ CHG at the bottom plate in forced track
-XMCP CHG BLOCK TOP TOP sg13_hv_pmos w=0.3u l=0.8u  $ weak, lifts CHG to the top plate in track
+XMCC CHG AVDD NC1 VSS sg13_hv_nmos w=1.5u l=0.45u  $ cascode, CHG follows the boosted top plate in track
+XMCT NC1 TRKBL BOT VSS sg13_hv_nmos w=1.5u l=0.45u  $ CHG at the bottom plate in hold and power-down, after the switch is off, and strong enough to flip XMCP
+XMCF NC1 FRC BOT VSS sg13_hv_nmos w=1.5u l=0.45u  $ CHG at the bottom plate in forced track, as strong as XMCT
+XMCP CHG BLOCK TOP TOP sg13_hv_pmos w=1u l=0.4u  $ lifts CHG to the top plate within a nanosecond of track entry, before the gate is boosted
 XMKC BLOCK AVDD NK1 VSS sg13_hv_nmos w=0.5u l=0.45u  $ cascode, BLOCK reaches the boosted top plate
 XMKT NK1 TRKE BOT VSS sg13_hv_nmos w=0.5u l=0.45u  $ BLOCK at the bottom plate from the start of track, CHG rises as soon as TRKB falls
 XMKF AVDD FRC NK1 VSS sg13_hv_nmos w=0.3u l=0.45u  $ minimum, holds NK1 in forced track for the same reason

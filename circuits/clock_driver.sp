@@ -31,7 +31,7 @@ XMT1N TRK TRKN VSS VSS sg13_hv_nmos w=1u l=0.45u  $ falling TRK opens the pass a
 XMT2N TRK KICK VSS VSS sg13_hv_nmos w=1u l=0.45u  $ NOR2 pull-down
 
 * drive TRKE, early track
-XMEP TRKE TRKN AVDD AVDD sg13_hv_pmos w=1u l=0.4u  $ two small gates of load
+XMEP TRKE TRKN AVDD AVDD sg13_hv_pmos w=1u l=0.4u  $ two small gates of load, and no faster, because KICK must fall after TRKY rises
 XMEN TRKE TRKN VSS VSS sg13_hv_nmos w=0.5u l=0.45u  $ two small gates of load
 
 * drive TRKY, track with TRKBL released
@@ -69,9 +69,12 @@ XMB2N TRKB HOLDN VSS VSS sg13_hv_nmos w=4u l=0.45u  $ half the pull-up, the fall
 * switch and XMIN are off, so the boost capacitor draws nothing from the input
 * before the sample is taken. It rises a slow inverter after TRKB and falls
 * with HOLDN, one stage after track starts, so the bottom plate never holds
-* against a boosted gate.
+* against a boosted gate. The starving device sits below the switching one,
+* because a long device switched by TRKB pushed HOLDD 0.57 V below VSS
+* through its own gate capacitance when TRKB fell.
 XMD1P HOLDD TRKB AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u  $ minimum, the rising edge is not timed
-XMD1N HOLDD TRKB VSS VSS sg13_hv_nmos w=0.3u l=8u  $ starved, about 10 uA into the load below
+XMD1N HOLDD TRKB NDS VSS sg13_hv_nmos w=0.3u l=0.45u  $ short, so the edges of TRKB couple little into HOLDD
+XMDS NDS AVDD VSS VSS sg13_hv_nmos w=0.3u l=8u  $ starved, about 10 uA into the load below
 XMDC VSS HOLDD VSS VSS sg13_hv_nmos w=4u l=4u  $ about 25 fF, TRKBL rises some 14 ns after TRKB at tt, 12 ns after the switch is off
 XML1P NL1 HOLDN AVDD AVDD sg13_hv_pmos w=2u l=0.4u  $ NOR2, HOLDN at the rail so NL1 is held in track
 XML2P TRKBL HOLDD NL1 AVDD sg13_hv_pmos w=2u l=0.4u  $ NOR2, the late input nearest the output
@@ -84,11 +87,11 @@ XMF2P FRCN ENH AVDD AVDD sg13_hv_pmos w=0.6u l=0.4u  $ NAND2 pull-up
 XMF1N FRCN TFH NF1 VSS sg13_hv_nmos w=0.6u l=0.45u  $ two-high stack
 XMF2N NF1 ENH VSS VSS sg13_hv_nmos w=0.6u l=0.45u  $ two-high stack
 XMF3P FRC FRCN AVDD AVDD sg13_hv_pmos w=1u l=0.4u  $ static mode line
-XMF3N FRC FRCN VSS VSS sg13_hv_nmos w=0.5u l=0.45u  $ static mode line
+XMF3N FRC FRCN VSS VSS sg13_hv_nmos w=1u l=0.45u  $ holds FRC at VSS against the phases' coupling while clocked
 
 * decode power-down
 XMP1P PARK ENH AVDD AVDD sg13_hv_pmos w=0.6u l=0.4u  $ static mode line
-XMP1N PARK ENH VSS VSS sg13_hv_nmos w=0.3u l=0.45u  $ static mode line
+XMP1N PARK ENH VSS VSS sg13_hv_nmos w=1u l=0.45u  $ holds PARK at VSS against the phases' coupling while clocked
 XMP2P PARKB PARK AVDD AVDD sg13_hv_pmos w=0.6u l=0.4u  $ static mode line
 XMP2N PARKB PARK VSS VSS sg13_hv_nmos w=0.3u l=0.45u  $ static mode line
 .ends

@@ -51,9 +51,9 @@ def switch_devices(side):
         Device("XMPC", hv_n, 1, 0.45, (n("PASS"), "AVDD", n("NP1"), "VSS")),
         Device("XMPT", hv_n, 1, 0.45, (n("NP1"), "TRK", n("BOT"), "VSS")),
         Device("XMPF", hv_n, 1, 0.45, (n("NP1"), "FRC", n("BOT"), "VSS")),
-        Device("XMCC", hv_n, 0.5, 0.45, (n("CHG"), "AVDD", n("NC1"), "VSS")),
-        Device("XMCT", hv_n, 0.5, 0.45, (n("NC1"), "TRKBL", n("BOT"), "VSS")),
-        Device("XMCF", hv_n, 0.5, 0.45, (n("NC1"), "FRC", n("BOT"), "VSS")),
+        Device("XMCC", hv_n, 1.5, 0.45, (n("CHG"), "AVDD", n("NC1"), "VSS")),
+        Device("XMCT", hv_n, 1.5, 0.45, (n("NC1"), "TRKBL", n("BOT"), "VSS")),
+        Device("XMCF", hv_n, 1.5, 0.45, (n("NC1"), "FRC", n("BOT"), "VSS")),
         Device("XMKC", hv_n, 0.5, 0.45, (n("BLOCK"), "AVDD", n("NK1"), "VSS")),
         Device("XMKT", hv_n, 0.5, 0.45, (n("NK1"), "TRKE", n("BOT"), "VSS")),
         Device("XMKF", hv_n, 0.3, 0.45, ("AVDD", "FRC", n("NK1"), "VSS")),
@@ -61,7 +61,7 @@ def switch_devices(side):
         Device("XMCH", hv_p, 1, 0.4, (n("TOP"), n("CHG"), "AVDD", n("TOP"))),
         Device("XMTG", hv_p, 1, 0.4, (n("GATE"), n("PASS"), n("TOP"), n("TOP"))),
         Device("XMPH", hv_p, 0.3, 0.8, (n("PASS"), n("GATE"), n("TOP"), n("TOP"))),
-        Device("XMCP", hv_p, 0.3, 0.8, (n("CHG"), n("BLOCK"), n("TOP"), n("TOP"))),
+        Device("XMCP", hv_p, 1, 0.4, (n("CHG"), n("BLOCK"), n("TOP"), n("TOP"))),
         Device("XMKP", hv_p, 0.3, 0.8, (n("BLOCK"), n("CHG"), n("TOP"), n("TOP"))),
     ]
 
@@ -69,10 +69,15 @@ def switch_devices(side):
 def switch_block(side):
     n = lambda net: f"{net}_{side}"  # noqa: E731
     # An empty track ("") keeps each swinging control line off the boosted nets,
-    # and PARK, which is static while clocked, off the inputs.
-    nets = [n("BLOCK"), n("BOT"), n("PASS"), "", "KICK", "", n("TOP"), n("GATE"), n("CHG"),
-            n("NG1"), n("NP1"), n("NC1"), n("NK1"), "", "TRKB", "TRKBL", "TRK", "TRKE", "TRKY", "",
-            "FRC", "PARK", "", "INP", "INN", "AVDD", "VSS", f"S{side}"]
+    # and PARK, which is static while clocked, off the inputs. Two keep PASS
+    # off the bottom plate, because beside it PASS coupled 9 fF, and its lift
+    # at the kick pushed the bottom plate and the input up while the switch
+    # was still on. An empty track parts each pair of phases that switch in
+    # the same few nanoseconds, because TRKY beside TRKE pushed TRKE 0.4 V over
+    # AVDD at track entry, and a phase beside PARK pushed PARK 0.3 V below VSS.
+    nets = [n("BLOCK"), n("BOT"), "", "", n("PASS"), "KICK", "", n("TOP"), n("GATE"), n("CHG"),
+            n("NG1"), n("NP1"), n("NC1"), n("NK1"), "", "TRKB", "TRKBL", "", "TRKE", "", "TRKY", "",
+            "TRK", "", "FRC", "PARK", "", "INP", "INN", "AVDD", "VSS", f"S{side}"]
     block = Block(f"switch_{side.lower()}", nets)
     nmos, pmos = switch_devices(side)
     block.skip(5.0)
