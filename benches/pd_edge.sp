@@ -29,9 +29,10 @@ RSPA vin_pa inp_a 1k
 RSNA vin_na inn_a 1k
 
 * Clock, the release mid-period, and PD again pd_lead before the rising clock
-* edge at 50 us, through kit buffers
+* edge at 50 us, through kit buffers. CLK stays low until 10 us, after the
+* supplies are up.
 .param pd_lead=0
-VCLK clk_src 0 PULSE(0 {vddd} 0 2n 2n 4.998u 10u)
+VCLK clk_src 0 PULSE(0 {vddd} 10u 2n 2n 4.998u 10u)
 VPDA pd_a_src 0 PWL(0 {vddd} 27.5u {vddd} 27.502u 0 {50u-pd_lead} 0 {50.002u-pd_lead} {vddd})
 XBCLK clk clk_src vbench 0 sg13g2_buf_2
 XBPDA pd_a pd_a_src vbench 0 sg13g2_buf_1

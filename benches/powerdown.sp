@@ -7,13 +7,14 @@ Louvik power-down bench
 * A macro with its sequencer as kit cells
 * The power-down window and a mid-period release as in the wake-up deck's
 * macro A, 5.5 us earlier, with the sequencer as the kit's transistors on its
-* switched supply, so the power-down current includes the logic's own. Macro B of the wake-up deck
-* differs only in the input's sign, which swaps the two sides, and drew the
-* same current within 0.1 % at the fast corner, so it is left out here. The
+* switched supply, so the power-down current includes the logic's own. Macro B
+* of the wake-up bench takes the input of the opposite sign, which swaps the
+* two sides, and drew the same current within 0.1 % at the fast corner, so it
+* is left out here. The
 * bias is released on the second clock, and PD rises again 2 us into the
 * next high phase of CLK, where the gated clock must finish its pulse. The
 * run stops there, because a whole wake-up of kit cells takes longer than CI
-* allows; the wake-up deck takes both macros on to READY with the RTL.
+* allows. The wake-up decks take both macros on to READY with the RTL.
 
 * Supplies, ramped as in the wake-up deck
 VAVDDA avdd_a 0 PWL(0 0 2u {vdd})
@@ -26,14 +27,15 @@ IREFA vbias nref_a PWL(0 0 2u 1u)
 XMREFA1 nref_a nref_a 0 0 sg13_hv_nmos w=4u l=16u
 XMREFA2 ibias_a nref_a 0 0 sg13_hv_nmos w=4u l=16u
 
-* Input at +1 V differential
-VINPA vin_pa 0 1.4
-VINNA vin_na 0 0.4
+* Input at +1 V differential, ramped up with the supplies
+VINPA vin_pa 0 PWL(0 0 2u 1.4)
+VINNA vin_na 0 PWL(0 0 2u 0.4)
 RSPA vin_pa inp_a 1k
 RSNA vin_na inn_a 1k
 
 * Clock, the release mid-period and PD again in a high phase, through kit buffers
-VCLK clk_src 0 PULSE(0 {vddd} 0 2n 2n 4.998u 10u)
+* CLK stays low until 10 us, after the supplies are up.
+VCLK clk_src 0 PULSE(0 {vddd} 10u 2n 2n 4.998u 10u)
 VPDA pd_a_src 0 PWL(0 {vddd} 27.5u {vddd} 27.502u 0 42u 0 42.002u {vddd})
 XBCLK clk clk_src vbench 0 sg13g2_buf_2
 XBPDA pd_a pd_a_src vbench 0 sg13g2_buf_1

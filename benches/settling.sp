@@ -3,9 +3,10 @@ Louvik settling bench
 .model wake_sequencer d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"])
 
 * Supplies
-* They ramp up from 0 V over the first 2 us, with the reference, so the
-* operating point is found with every node at 0 V. From a DC start the solver
-* found no operating point for some netlists of the extracted core.
+* They ramp up from 0 V over the first 2 us, with the reference and the
+* input's common mode, so the operating point is found with every node at
+* 0 V. From a DC start the solver found no operating point for some netlists
+* of the extracted core.
 VAVDD avdd 0 PWL(0 0 2u {vdd})
 VDVDD dvdd 0 PWL(0 0 2u {vddd})
 VBENCH vbench 0 PWL(0 0 2u {vddd})
@@ -20,16 +21,19 @@ XMREF2 ibias nref 0 0 sg13_hv_nmos w=4u l=16u
 * Each level changes 0.2 us after a falling clock edge, so hold feedthrough
 * counts. Eight alternating samples follow READY, then five at -1 V and five
 * at +1 V.
-VDIFF vdiff 0 PWL(0 1 685.2u 1 685.21u -1 695.2u -1 695.21u 1 705.2u 1 705.21u -1
+VDIFF vdiff 0 PWL(0 0 2u 1 685.2u 1 685.21u -1 695.2u -1 695.21u 1 705.2u 1 705.21u -1
 + 715.2u -1 715.21u 1 725.2u 1 725.21u -1 735.2u -1 735.21u 1 745.2u 1 745.21u -1
 + 755.2u -1 755.21u 1 765.2u 1 765.21u -1 815.2u -1 815.21u 1)
-BINP vin_p 0 V=0.9+0.5*v(vdiff)
-BINN vin_n 0 V=0.9-0.5*v(vdiff)
+VCM vcm 0 PWL(0 0 2u 0.9)
+BINP vin_p 0 V=v(vcm)+0.5*v(vdiff)
+BINN vin_n 0 V=v(vcm)-0.5*v(vdiff)
 RSP vin_p inp 1k
 RSN vin_n inn 1k
 
 * Clock and power-down through kit buffers
-VCLK clk_src 0 PULSE(0 {vddd} 0 2n 2n 4.998u 10u)
+* CLK stays low until 10 us, well after the supplies are up, so that no clock
+* edge meets the ramp of PD. The release at 23 us falls mid-period.
+VCLK clk_src 0 PULSE(0 {vddd} 10u 2n 2n 4.998u 10u)
 VPD pd_src 0 PWL(0 {vddd} 23u {vddd} 23.002u 0)
 XBCLK clk clk_src vbench 0 sg13g2_buf_1
 XBPD pd pd_src vbench 0 sg13g2_buf_1
@@ -42,9 +46,11 @@ XDUT inp inn outp outn ibias clk pd ready avdd dvdd 0 louvik
 
 .control
 set num_threads=1
-save v(clk) v(ready) v(vin_p) v(vin_n) v(outp) v(outn)
+* PD and CLK are the sequencer's bridge inputs, which the post checks
+save v(clk) v(pd) v(ready) v(vin_p) v(vin_n) v(outp) v(outn)
 tran 10n 867u 0 100n
 let clk = v(clk)
+let pd = v(pd)
 let ready = v(ready)
 let vin_p = v(vin_p)
 let vin_n = v(vin_n)
@@ -52,6 +58,6 @@ let outp = v(outp)
 let outn = v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt clk ready vin_p vin_n outp outn
+wrdata wave.txt clk pd ready vin_p vin_n outp outn
 .endc
 .end

@@ -3,9 +3,10 @@ Louvik sine bench
 .model wake_sequencer d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"])
 
 * Supplies
-* They ramp up from 0 V over the first 2 us, with the reference, so the
-* operating point is found with every node at 0 V. From a DC start the solver
-* found no operating point for some netlists of the extracted core.
+* They ramp up from 0 V over the first 2 us, with the reference and the
+* input's common mode, so the operating point is found with every node at
+* 0 V. From a DC start the solver found no operating point for some netlists
+* of the extracted core.
 VAVDD avdd 0 PWL(0 0 2u {vdd})
 VDVDD dvdd 0 PWL(0 0 2u {vddd})
 VBENCH vbench 0 PWL(0 0 2u {vddd})
@@ -17,14 +18,17 @@ XMREF1 nref nref 0 0 sg13_hv_nmos w=4u l=16u
 XMREF2 ibias nref 0 0 sg13_hv_nmos w=4u l=16u
 
 * Input, 2 Vpp differential at 15/32 fs, through 1 kOhm a side
-VINP vin_p 0 SIN(0.9 0.5 46.875k)
-VINN vin_n 0 SIN(0.9 -0.5 46.875k)
+VCM vcm 0 PWL(0 0 2u 0.9)
+VINP vin_p vcm SIN(0 0.5 46.875k)
+VINN vin_n vcm SIN(0 -0.5 46.875k)
 RSP vin_p inp 1k
 RSN vin_n inn 1k
 
 * Clock and power-down through kit buffers
-* The release at 23 us falls mid-period, so READY comes on the 65th edge.
-VCLK clk_src 0 PULSE(0 {vddd} 0 2n 2n 4.998u 10u)
+* CLK stays low until 10 us, well after the supplies are up, so that no clock
+* edge meets the ramp of PD. The release at 23 us falls mid-period, so READY
+* comes on the 65th edge.
+VCLK clk_src 0 PULSE(0 {vddd} 10u 2n 2n 4.998u 10u)
 VPD pd_src 0 PWL(0 {vddd} 23u {vddd} 23.002u 0)
 XBCLK clk clk_src vbench 0 sg13g2_buf_1
 XBPD pd pd_src vbench 0 sg13g2_buf_1
@@ -37,9 +41,11 @@ XDUT inp inn outp outn ibias clk pd ready avdd dvdd 0 louvik
 
 .control
 set num_threads=1
-save v(avdd) v(dvdd) v(clk) v(ready) v(vin_p) v(vin_n) v(outp) v(outn) i(vavdd) i(vdvdd)
+* PD and CLK are the sequencer's bridge inputs, which the post checks
+save v(avdd) v(dvdd) v(clk) v(pd) v(ready) v(vin_p) v(vin_n) v(outp) v(outn) i(vavdd) i(vdvdd)
 tran 10n 1.016m 0 100n
 let clk = v(clk)
+let pd = v(pd)
 let ready = v(ready)
 let vin_p = v(vin_p)
 let vin_n = v(vin_n)
@@ -51,6 +57,6 @@ let v_avdd = v(avdd)
 let v_dvdd = v(dvdd)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt clk ready vin_p vin_n outp outn i_avdd i_dvdd v_avdd v_dvdd
+wrdata wave.txt clk pd ready vin_p vin_n outp outn i_avdd i_dvdd v_avdd v_dvdd
 .endc
 .end

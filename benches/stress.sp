@@ -2,8 +2,8 @@ Louvik stress bench
 .include circuits/louvik_analog.sp
 
 * Supplies
-* Both supplies ramp up together from 0 V, so the run starts from an operating
-* point with every node at 0 V. The figures are taken from 5 us on, once the
+* Both supplies ramp up together from 0 V, with the inputs, so the run starts
+* from an operating point with every node at 0 V. The figures are taken from 5 us on, once the
 * supplies have settled. The two supply orders are run with the crossings.
 VAVDD avdd 0 PWL(0 0 2u {vdd})
 VDVDD dvdd 0 PWL(0 0 2u {vddd})
@@ -17,8 +17,8 @@ XMREF2 ibias nref 0 0 sg13_hv_nmos w=4u l=16u
 
 * Inputs at the top and the bottom of the range
 * Each side at 1.4 V lifts the boosted nodes highest.
-VINP vin_p 0 1.4
-VINN vin_n 0 0.4
+VINP vin_p 0 PWL(0 0 2u 1.4)
+VINN vin_n 0 PWL(0 0 2u 0.4)
 RSP vin_p inp 1k
 RSN vin_n inn 1k
 

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,6 +74,17 @@ def assemble(bench, folder, header, netlist):
     return deck
 
 
+def set_params(deck, values):
+    """Set each named .param line of a written deck, which must hold exactly one line for each."""
+    text = Path(deck).read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"(?im)^\.param\s+{re.escape(name)}\s*=.*$", f".param {name}={value}", text)
+        if count != 1:
+            raise DeckError(f"{Path(deck).name} has {count} lines .param {name}, not one")
+    Path(deck).write_text(text)
+    return deck
+
+
 def start(deck, tool):
     """Start ngspice on the deck in its folder, with its log beside it."""
     log = deck.with_suffix(".log")
@@ -99,6 +111,25 @@ def finish_all(runs):
     for run in runs:
         try:
             finish(run)
+        except DeckError as error:
+            failures.append(str(error))
+    if failures:
+        raise DeckError("; ".join(failures))
+
+
+def run_all(decks, tool, jobs=2):
+    """Run the decks, at most jobs at a time, then fail with each run's error at once."""
+    waiting, running, failures = list(decks), [], []
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            running.append(start(waiting.pop(0), tool))
+        done = next((run for run in running if run[0].poll() is not None), None)
+        if done is None:
+            time.sleep(1.0)
+            continue
+        running.remove(done)
+        try:
+            finish(done)
         except DeckError as error:
             failures.append(str(error))
     if failures:

@@ -23,6 +23,13 @@ SETTLED_SAMPLE = 20
 # outputs are not valid until the supplies have settled
 SUPPLY_SETTLED = 5.0e-6
 
+# ngspice 45's d_cosim drops or reverses events when two inputs of one
+# sequencer copy cross the bridge threshold this close together, so such a
+# run is void
+INPUT_GAP = 1e-9
+
+WAKEUP_MACROS = ("a", "b")
+
 
 def crossings(time, values, threshold, direction):
     """Interpolated times where values cross threshold, rising (+1) or falling (-1)."""
@@ -79,12 +86,25 @@ def logic_threshold(wave):
     return 0.5 * float(np.max(wave["clk"]))
 
 
+def check_input_gap(time, inputs, threshold, gap=INPUT_GAP):
+    """Fail when two inputs of one sequencer copy cross the bridge threshold within gap of each other."""
+    events = sorted((edge, name) for name, values in inputs.items()
+                    for direction in (+1, -1) for edge in crossings(time, values, threshold, direction))
+
+    # Two edges of different inputs that lie within gap have a neighbouring pair that does too
+    for (first, first_name), (second, second_name) in zip(events, events[1:]):
+        if first_name != second_name and second - first < gap:
+            raise ValueError(f"{first_name} and {second_name} cross the bridge threshold {(second - first) * 1e12:.0f} ps "
+                             f"apart at {first * 1e6:.4f} us, within {gap * 1e9:g} ns of each other")
+
+
 def sine_bench(folder):
     # Read and find the record
-    wave = read_wave(folder / "wave.txt", ["time", "clk", "ready", "vin_p", "vin_n", "outp", "outn",
+    wave = read_wave(folder / "wave.txt", ["time", "clk", "pd", "ready", "vin_p", "vin_n", "outp", "outn",
                                            "i_avdd", "i_dvdd", "v_avdd", "v_dvdd"])
     time = wave["time"]
     threshold = logic_threshold(wave)
+    check_input_gap(time, {"clk": wave["clk"], "pd": wave["pd"]}, threshold)
     ready = first_crossing(time, wave["ready"], threshold, +1, "ready", SUPPLY_SETTLED)
     edges = sampling_edges(wave, ready, threshold, RECORD)
     period = clock_period(edges)
@@ -114,9 +134,10 @@ def sine_bench(folder):
 
 
 def settling_bench(folder):
-    wave = read_wave(folder / "wave.txt", ["time", "clk", "ready", "vin_p", "vin_n", "outp", "outn"])
+    wave = read_wave(folder / "wave.txt", ["time", "clk", "pd", "ready", "vin_p", "vin_n", "outp", "outn"])
     time = wave["time"]
     threshold = logic_threshold(wave)
+    check_input_gap(time, {"clk": wave["clk"], "pd": wave["pd"]}, threshold)
     ready = first_crossing(time, wave["ready"], threshold, +1, "ready", SUPPLY_SETTLED)
     edges = sampling_edges(wave, ready, threshold)
     if len(edges) < 5:
@@ -128,24 +149,28 @@ def settling_bench(folder):
     return {"error_mv": error * 1e3}
 
 
-def wakeup_macro(wave, suffix, threshold, period):
+def wakeup_macro(folder):
+    """Wake-up figures of one macro's RTL deck."""
+    wave = read_wave(folder / "wave.txt", ["time", "clk", "pd", "ready", "outp", "outn", "i_supply"])
     time = wave["time"]
-    release = first_crossing(time, wave[f"pd_{suffix}"], threshold, -1, f"pd_{suffix}", SUPPLY_SETTLED)
-    ready = first_crossing(time, wave[f"ready_{suffix}"], threshold, +1, f"ready_{suffix}", SUPPLY_SETTLED)
+    threshold = logic_threshold(wave)
+    check_input_gap(time, {"clk": wave["clk"], "pd": wave["pd"]}, threshold)
+    rising = crossings(time, wave["clk"], threshold, +1)
+    period = clock_period(rising[rising > SUPPLY_SETTLED])
+    release = first_crossing(time, wave["pd"], threshold, -1, "pd", SUPPLY_SETTLED)
+    ready = first_crossing(time, wave["ready"], threshold, +1, "ready", SUPPLY_SETTLED)
     if ready <= release:
-        raise ValueError(f"ready_{suffix} rises before the release")
+        raise ValueError("ready rises before the release")
 
     # Count clock edges from the release to READY
-    rising = crossings(time, wave["clk"], threshold, +1)
     ready_clocks = int(np.count_nonzero((rising > release) & (rising <= ready)))
 
     # Average the current over the last two periods of power-down
-    powerdown = window_mean(time, wave[f"i_{suffix}"], release - 2.0 * period, release)
+    powerdown = window_mean(time, wave["i_supply"], release - 2.0 * period, release)
 
     # Compare the first valid sample with a settled one
     edges = sampling_edges(wave, ready, threshold, SETTLED_SAMPLE, skip=0)
-    output = wave[f"outp_{suffix}"] - wave[f"outn_{suffix}"]
-    samples = np.interp(edges + READ_DELAY, time, output)
+    samples = np.interp(edges + READ_DELAY, time, wave["outp"] - wave["outn"])
     first_error = abs(samples[FIRST_SAMPLE - 1] - samples[SETTLED_SAMPLE - 1])
 
     return {"powerdown_rtl_na": powerdown * 1e9, "ready_clocks": ready_clocks,
@@ -153,13 +178,13 @@ def wakeup_macro(wave, suffix, threshold, period):
 
 
 def wakeup_bench(folder):
-    """Figures of the wake-up with the RTL sequencer, the larger of the two macros."""
-    wave = read_wave(folder / "wave.txt", ["time", "clk", "pd_a", "pd_b", "ready_a", "ready_b",
-                                           "outp_a", "outn_a", "outp_b", "outn_b", "i_a", "i_b"])
-    threshold = logic_threshold(wave)
-    rising = crossings(wave["time"], wave["clk"], threshold, +1)
-    period = clock_period(rising[rising > SUPPLY_SETTLED])
-    macros = [wakeup_macro(wave, suffix, threshold, period) for suffix in ("a", "b")]
+    """Figures of the wake-up with the RTL sequencer, the larger of the two macros' decks."""
+    macros = []
+    for suffix in WAKEUP_MACROS:
+        try:
+            macros.append(wakeup_macro(Path(folder) / f"wakeup_{suffix}"))
+        except ValueError as error:
+            raise ValueError(f"wakeup_{suffix}: {error}") from error
     return {name: max(macro[name] for macro in macros)
             for name in ("ready_clocks", "first_sample_error_mv", "powerdown_rtl_na")}
 

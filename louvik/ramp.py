@@ -1,4 +1,8 @@
-"""Supply-ramp bench figures from wave.txt"""
+"""Supply-ramp bench
+
+benches/ramp.sp runs twice side by side, with AVDD first and with DVDD
+first, each in its own folder with one ngspice thread and one macro.
+"""
 
 import os
 import sys
@@ -6,11 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
-from louvik.post import crossings, first_crossing, format_value, window_mean
+from louvik.decks import DeckError, assemble, run_all, set_params
+from louvik.post import check_input_gap, crossings, first_crossing, format_value, window_mean
 from louvik.waves import read_wave
 
-MACROS = {"a": "avdd_first", "b": "dvdd_first"}
-COLUMNS = ("avdd", "dvdd", "clk", "pd", "ready", "enh", "clkh", "tfh", "i_avdd")
+ORDERS = {"avdd_first": {"avdd_start": "0", "dvdd_start": "100u"},
+          "dvdd_first": {"avdd_start": "100u", "dvdd_start": "0"}}
+COLUMNS = ("time", "avdd", "dvdd", "clk", "pd", "ready", "enh", "clkh", "tfh", "i_avdd")
 
 # A supply counts as valid from 99 % of its final level, and as down below 5 %
 VALID = 0.99
@@ -27,46 +33,44 @@ def supply_valid(time, level, name):
     return first_crossing(time, level, VALID * final, +1, name)
 
 
-def ramp_macro(wave, suffix):
+def ramp_macro(wave, order):
     """Figures of one macro: level-shifted BIAS_EN, READY and the parked current."""
     time = wave["time"]
 
-    def column(name):
-        return wave[f"{name}_{suffix}"]
-
     # Find when each supply is valid and when PD falls
-    avdd_valid = supply_valid(time, column("avdd"), f"avdd_{suffix}")
-    dvdd_valid = supply_valid(time, column("dvdd"), f"dvdd_{suffix}")
+    avdd_valid = supply_valid(time, wave["avdd"], "avdd")
+    dvdd_valid = supply_valid(time, wave["dvdd"], "dvdd")
     both_valid = max(avdd_valid, dvdd_valid)
-    threshold = 0.5 * float(column("dvdd")[-1])
-    release = first_crossing(time, column("pd"), threshold, -1, f"pd_{suffix}")
+    threshold = 0.5 * float(wave["dvdd"][-1])
+    check_input_gap(time, {"clk": wave["clk"], "pd": wave["pd"]}, threshold)
+    release = first_crossing(time, wave["pd"], threshold, -1, "pd")
     if release <= both_valid:
-        raise ValueError(f"pd_{suffix} falls before both supplies of macro {suffix} are valid")
+        raise ValueError("pd falls before both supplies are valid")
     before_release = time <= release
 
     # Check BIAS_EN at AVDD level up to the release
-    enh = column("enh")
+    enh = wave["enh"]
     peak = int(np.argmax(np.where(before_release, enh, -np.inf)))
     figures = {"enh_peak_v": float(enh[peak])}
-    notes = [f"macro {suffix}: ENH peaks at {time[peak] * 1e6:.2f} us, with AVDD at {column('avdd')[peak]:.3f} V"
-             f" and DVDD at {column('dvdd')[peak]:.3f} V"]
-    high = before_release & (enh > 0.5 * float(column("avdd")[-1]))
+    notes = [f"{order}: ENH peaks at {time[peak] * 1e6:.2f} us, with AVDD at {wave['avdd'][peak]:.3f} V"
+             f" and DVDD at {wave['dvdd'][peak]:.3f} V"]
+    high = before_release & (enh > 0.5 * float(wave["avdd"][-1]))
     figures["enh_high_us"] = float(np.sum(np.diff(time)[high[:-1]])) * 1e6
 
     # Read the level shifters while DVDD is down and AVDD is up
-    dvdd_leaves = first_crossing(time, column("dvdd"), DOWN * float(column("dvdd")[-1]), +1, f"dvdd_{suffix}")
+    dvdd_leaves = first_crossing(time, wave["dvdd"], DOWN * float(wave["dvdd"][-1]), +1, "dvdd")
     if avdd_valid < dvdd_leaves:
         figures["enh_peak_dvdd_down_v"] = float(np.max(enh[time <= dvdd_leaves]))
-        figures["dvdd_down_na"] = window_mean(time, column("i_avdd"), avdd_valid, dvdd_leaves) * 1e9
-        figures["clkh_dvdd_down_v"] = window_mean(time, column("clkh"), avdd_valid, dvdd_leaves)
-        figures["tfh_dvdd_down_v"] = window_mean(time, column("tfh"), avdd_valid, dvdd_leaves)
+        figures["dvdd_down_na"] = window_mean(time, wave["i_avdd"], avdd_valid, dvdd_leaves) * 1e9
+        figures["clkh_dvdd_down_v"] = window_mean(time, wave["clkh"], avdd_valid, dvdd_leaves)
+        figures["tfh_dvdd_down_v"] = window_mean(time, wave["tfh"], avdd_valid, dvdd_leaves)
 
     # Average the AVDD current just before the release
     start = max(both_valid, release - PARKED_WINDOW)
-    figures["parked_na"] = window_mean(time, column("i_avdd"), start, release) * 1e9
+    figures["parked_na"] = window_mean(time, wave["i_avdd"], start, release) * 1e9
 
     # Read READY while DVDD ramps, then while AVDD alone is down
-    ready = column("ready")
+    ready = wave["ready"]
     figures["ready_peak_dvdd_ramp_v"] = float(np.max(ready[time <= dvdd_valid]))
     if dvdd_valid < avdd_valid:
         window = (time >= dvdd_valid) & (time <= avdd_valid)
@@ -77,17 +81,22 @@ def ramp_macro(wave, suffix):
         ready_rise = dvdd_valid
     else:
         later = time >= dvdd_valid
-        ready_rise = first_crossing(time[later], ready[later], threshold, +1, f"ready_{suffix}")
+        ready_rise = first_crossing(time[later], ready[later], threshold, +1, "ready")
     figures["ready_after_valid_us"] = (ready_rise - both_valid) * 1e6
-    rising = crossings(time, column("clk"), threshold, +1)
+    rising = crossings(time, wave["clk"], threshold, +1)
     figures["ready_clocks"] = int(np.count_nonzero((rising > release) & (rising <= ready_rise)))
     return figures, notes
 
 
-def ramp_figures(wave):
+def ramp_figures(folder):
+    """Figures of both supply orders, each from its own folder, with the order as a prefix."""
     figures, notes = {}, []
-    for suffix, order in MACROS.items():
-        macro, macro_notes = ramp_macro(wave, suffix)
+    for order in ORDERS:
+        try:
+            wave = read_wave(Path(folder) / order / "wave.txt", list(COLUMNS))
+            macro, macro_notes = ramp_macro(wave, order)
+        except ValueError as error:
+            raise ValueError(f"{order}: {error}") from error
         notes += macro_notes
         for name, value in macro.items():
             figures[f"{order}_{name}"] = value
@@ -95,24 +104,34 @@ def ramp_figures(wave):
 
 
 def ramp_bench(folder):
-    columns = ["time"] + [f"{name}_{suffix}" for suffix in MACROS for name in COLUMNS]
-    return ramp_figures(read_wave(Path(folder) / "wave.txt", columns))
+    """Run both supply orders side by side, then read their figures."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not (header and netlist):
+        raise DeckError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    decks = []
+    for order, params in ORDERS.items():
+        own = Path(folder) / order
+        own.mkdir(exist_ok=True)
+        decks.append(set_params(assemble("ramp", own, header, netlist), params))
+    run_all(decks, "ramp", jobs=len(decks))
+    return ramp_figures(folder)
 
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) > 1:
-        print("usage: python3 -m louvik.ramp [FOLDER]", file=sys.stderr)
+    if len(arguments) > 2 or arguments[:1] not in ([], ["figures"]):
+        print("usage: python3 -m louvik.ramp [figures [FOLDER]]", file=sys.stderr)
         return 2
-    folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", "."))
 
     # Compute every figure before printing any
+    # 'figures' reads the waves of a finished run again
     try:
-        figures, notes = ramp_bench(folder)
+        figures, notes = ramp_figures(folder) if arguments else ramp_bench(folder)
         for name, value in figures.items():
             if not np.isfinite(value):
                 raise ValueError(f"{name} is not finite")
-    except (ValueError, OSError) as error:
+    except (DeckError, ValueError, OSError, KeyError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1
 

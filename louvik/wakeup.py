@@ -1,12 +1,13 @@
 """Wake-up bench: power-down with the sequencer as kit cells, then wake-up with the RTL
 
-Two decks run at once, each with one ngspice thread and its own folder (the
-power-down deck in the subfolder powerdown). benches/powerdown.sp
-holds a macro whose sequencer is the synthesised kit cells on its switched
-supply, from the supply ramp through power-down and the release to PD rising
-again inside a clock pulse, and gives the power-down current. benches/wakeup.sp takes two macros
-with the RTL sequencer on to READY and the first samples, because a
-wake-up of kit cells takes longer than CI allows.
+Three decks run two at a time, each with one ngspice thread and its own
+folder. benches/powerdown.sp (in the subfolder powerdown) holds a macro whose
+sequencer is the synthesised kit cells on its switched supply, from the
+supply ramp through power-down and the release to PD rising again inside a
+clock pulse, and gives the power-down current. benches/wakeup.sp runs once
+for each of two macros (wakeup_a and wakeup_b), with one RTL sequencer a
+deck, on to READY and the first samples, because a wake-up of kit cells
+takes longer than CI allows.
 """
 
 import os
@@ -15,9 +16,9 @@ from pathlib import Path
 
 import numpy as np
 
-from louvik.decks import DeckError, assemble, finish_all, start
-from louvik.post import (SUPPLY_SETTLED, check_finite, clock_period, crossings, first_crossing, format_value,
-                         logic_threshold, wakeup_bench, window_mean)
+from louvik.decks import DeckError, assemble, run_all, set_params
+from louvik.post import (SUPPLY_SETTLED, WAKEUP_MACROS, check_finite, clock_period, crossings, first_crossing,
+                         format_value, logic_threshold, wakeup_bench, window_mean)
 from louvik.waves import read_wave
 
 COLUMNS = ["time", "clk", "pd_a", "ready_a", "clk_gated_a", "bias_en_a", "track_force_a", "vddl_a", "pdl_a",
@@ -32,6 +33,9 @@ OUTPUT_DELAY = 20e-9
 # The RTL releases the bias on the second rising edge after PD falls, or the
 # third when PD falls inside the first flip-flop's recovery window
 RELEASE_CLOCKS = (2, 3)
+
+# The release and the input's sign of each RTL macro
+WAKEUP_PARAMS = {"a": {"release": "33u", "sign": "1"}, "b": {"release": "39.9u", "sign": "-1"}}
 
 
 def powerdown_macro(wave, suffix, threshold, period):
@@ -106,14 +110,21 @@ def bench(folder):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not (header and netlist):
         raise DeckError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    # The short kit-cell deck runs beside the long RTL deck, so the bench takes as long as the latter
-    own = folder / "powerdown"
-    own.mkdir(exist_ok=True)
-    finish_all([start(assemble("powerdown", own, header, netlist), "wakeup"),
-                start(assemble("wakeup", folder, header, netlist), "wakeup")])
-    figures = powerdown_figures(own) | wakeup_bench(folder)
+
+    # Write the kit-cell deck and one RTL deck a macro, each in its own folder
+    runs = [("powerdown", "powerdown", {})]
+    runs += [("wakeup", f"wakeup_{suffix}", WAKEUP_PARAMS[suffix]) for suffix in WAKEUP_MACROS]
+    decks = []
+    for deck, name, params in runs:
+        own = folder / name
+        own.mkdir(exist_ok=True)
+        decks.append(set_params(assemble(deck, own, header, netlist), params))
+
+    # Run them two at a time
+    run_all(decks, "wakeup", jobs=2)
+    figures = powerdown_figures(folder / "powerdown") | wakeup_bench(folder)
     print("wakeup: powerdown_* and release_clocks come from the sequencer as kit cells (powerdown.sp), "
-          "the other figures from the RTL sequencer (wakeup.sp)")
+          "the other figures from the RTL sequencer, the worse of two macros (wakeup.sp)")
     return figures
 
 

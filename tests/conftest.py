@@ -8,6 +8,8 @@ import pytest
 PERIOD = 10e-6
 RAMP = 2e-9
 DVDD = 1.2
+# PD falls mid-period, away from every clock edge
+RELEASE = 23e-6
 
 
 def write_wave(path, columns):
@@ -52,13 +54,14 @@ def held_output(time, edges, values):
 
 @pytest.fixture
 def sine_wave(tmp_path):
-    def make(delay=3e-9, gain=0.98, offset=2e-3, third=0.0, hold_on_rising=False, power=(150e-6, 5e-6)):
+    def make(delay=3e-9, gain=0.98, offset=2e-3, third=0.0, hold_on_rising=False, power=(150e-6, 5e-6),
+             release=RELEASE):
         stop = 500e-6
         ready_at = 52e-6
         frequency = 15 / 32 / PERIOD
         fall = np.arange(0.0, stop, PERIOD) + PERIOD / 2
         hold_edges = fall - PERIOD / 2 if hold_on_rising else fall
-        grid = time_grid(stop, extra=[ready_at - 1e-9, ready_at + 1e-9])
+        grid = time_grid(stop, extra=[ready_at - 1e-9, ready_at + 1e-9, release - 1e-9, release + 1e-9])
 
         def source(t):
             return np.sin(2 * math.pi * frequency * t)
@@ -71,6 +74,7 @@ def sine_wave(tmp_path):
         columns = {
             "time": grid,
             "clk": clock_level(grid, stop),
+            "pd": step_level(grid, release, DVDD, 0.0),
             "ready": step_level(grid, ready_at, 0.0, DVDD),
             "vin_p": 1.65 + vin / 2,
             "vin_n": 1.65 - vin / 2,

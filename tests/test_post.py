@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import DVDD, PERIOD, clock_level, held_output, step_level, time_grid, write_wave
+from conftest import DVDD, PERIOD, RELEASE, clock_level, held_output, step_level, time_grid, write_wave
 from louvik import post
 
 
@@ -52,7 +52,28 @@ def test_sine_bench_catches_swapped_edge(capsys, sine_wave):
     assert figures["aperture_ns"] == pytest.approx(-(PERIOD / 2 * 1e9 + 3.0), abs=1e-3)
 
 
-def settling_wave(folder, positive_error, negative_error):
+@pytest.mark.parametrize("lead, fails", [(0.5e-9, True), (-0.5e-9, True), (1.5e-9, False), (-1.5e-9, False)])
+def test_input_gap_of_one_sequencer(lead, fails):
+    print(f"checking PD {lead * 1e9:+.1f} ns from a clock edge {'fails' if fails else 'passes'}")
+    edge = 25e-6
+    grid = time_grid(40e-6, extra=[edge - lead + d for d in (-1e-9, 1e-9)])
+    inputs = {"clk": clock_level(grid, 40e-6), "pd": step_level(grid, edge - lead, DVDD, 0.0)}
+    if fails:
+        with pytest.raises(ValueError, match="within 1 ns of each other"):
+            post.check_input_gap(grid, inputs, DVDD / 2)
+    else:
+        post.check_input_gap(grid, inputs, DVDD / 2)
+
+
+def test_sine_bench_fails_on_pd_at_a_clock_edge(capsys, sine_wave):
+    print("checking a release 0.5 ns after a falling clock edge voids the sine record")
+    code, figures, error = run(capsys, "sine", sine_wave(release=25e-6 + 0.5e-9))
+    assert code == 1
+    assert figures == {}
+    assert "clk and pd cross the bridge threshold 500 ps apart at 25.0000 us" in error
+
+
+def settling_wave(folder, positive_error, negative_error, release=RELEASE):
     stop = 400e-6
     ready_at = 32e-6
     fall = np.arange(0.0, stop, PERIOD) + PERIOD / 2
@@ -70,12 +91,12 @@ def settling_wave(folder, positive_error, negative_error):
         miss = (positive_error if sign > 0 else negative_error) if alternating else 0.0
         held.append(sign * (1.0 - miss))
 
-    grid = time_grid(stop, extra=np.concatenate([fall - PERIOD / 4, fall - PERIOD / 4 + 1e-9]))
+    grid = time_grid(stop, extra=np.concatenate([fall - PERIOD / 4, fall - PERIOD / 4 + 1e-9, [release - 1e-9, release + 1e-9]]))
     vin = held_output(grid, fall - PERIOD / 4, signs)
     out = held_output(grid, fall, held)
     write_wave(folder / "wave.txt", {
-        "time": grid, "clk": clock_level(grid, stop), "ready": step_level(grid, ready_at, 0.0, DVDD),
-        "vin_p": 1.65 + vin / 2, "vin_n": 1.65 - vin / 2, "outp": 1.2 + out / 2, "outn": 1.2 - out / 2,
+        "time": grid, "clk": clock_level(grid, stop), "pd": step_level(grid, release, DVDD, 0.0),
+        "ready": step_level(grid, ready_at, 0.0, DVDD), "vin_p": 1.65 + vin / 2, "vin_n": 1.65 - vin / 2, "outp": 1.2 + out / 2, "outn": 1.2 - out / 2,
     })
     return folder
 
@@ -88,31 +109,37 @@ def test_settling_bench_reports_worse_level(capsys, tmp_path, errors):
     assert figures["error_mv"] == pytest.approx(max(errors) * 1e3, rel=1e-6)
 
 
+def test_settling_bench_fails_on_pd_at_a_clock_edge(capsys, tmp_path):
+    print("checking a release 0.5 ns before a rising clock edge voids the settling record")
+    code, figures, error = run(capsys, "settling", settling_wave(tmp_path, 0.1e-3, 0.1e-3, release=20e-6 - 0.5e-9))
+    assert code == 1
+    assert figures == {}
+    assert "pd and clk cross the bridge threshold 500 ps apart" in error
+
+
 def wakeup_wave(folder, releases, currents, first_errors, late=(0, 0)):
+    """One RTL record a macro, each in its own folder wakeup_a and wakeup_b."""
     stop = 1000e-6
-    grid = time_grid(stop, extra=[r + d for r in releases for d in (-1e-9, 1e-9)])
     fall = np.arange(0.0, stop, PERIOD) + PERIOD / 2
-    columns = {"time": grid, "clk": clock_level(grid, stop)}
     for suffix, release, current, first_error, periods in zip("ab", releases, currents, first_errors, late):
+        grid = time_grid(stop, extra=[release + d for d in (-1e-9, 1e-9)])
         ready_at = math.ceil(release / PERIOD) * PERIOD + (64 + periods) * PERIOD + 5e-9
         after = fall[fall > ready_at]
         held = np.where(np.arange(len(after)) == 0, 0.5 + first_error, 0.5)
         out = held_output(grid, after, held)
-        columns[f"pd_{suffix}"] = step_level(grid, release, DVDD, 0.0)
-        columns[f"ready_{suffix}"] = step_level(grid, ready_at, 0.0, DVDD)
-        columns[f"outp_{suffix}"] = 1.2 + out / 2
-        columns[f"outn_{suffix}"] = 1.2 - out / 2
-        columns[f"i_{suffix}"] = np.where(grid < release + PERIOD, current, 50e-6)
-    write_wave(folder / "wave.txt", {name: columns[name] for name in
-               ["time", "clk", "pd_a", "pd_b", "ready_a", "ready_b", "outp_a", "outn_a", "outp_b", "outn_b",
-                "i_a", "i_b"]})
+        own = folder / f"wakeup_{suffix}"
+        own.mkdir(exist_ok=True)
+        write_wave(own / "wave.txt", {
+            "time": grid, "clk": clock_level(grid, stop), "pd": step_level(grid, release, DVDD, 0.0),
+            "ready": step_level(grid, ready_at, 0.0, DVDD), "outp": 1.2 + out / 2, "outn": 1.2 - out / 2,
+            "i_supply": np.where(grid < release + PERIOD, current, 50e-6)})
     return folder
 
 
 @pytest.mark.parametrize("swap", [False, True], ids=["a worse", "b worse"])
 def test_wakeup_bench_reports_worse_macro(capsys, tmp_path, swap):
-    print("checking each wakeup figure of the RTL run is the larger of the two macros")
-    releases = [35e-6, 30e-6 - 0.5e-9]
+    print("checking each wakeup figure of the RTL run is the larger of the two macros' decks")
+    releases = [33e-6, 30e-6 - 0.1e-6]
     currents = [120e-9, 80e-9]
     first_errors = [0.2e-3, 0.4e-3]
     if swap:
@@ -132,6 +159,28 @@ def test_wakeup_bench_counts_the_later_ready(capsys, tmp_path, late):
     code, figures, _ = run(capsys, "wakeup", wave)
     assert code == 0
     assert figures["ready_clocks"] == 66
+
+
+@pytest.mark.parametrize("suffix", ["a", "b"])
+def test_wakeup_bench_fails_without_either_deck(capsys, tmp_path, suffix):
+    print(f"checking a missing record of macro {suffix} fails the wakeup figures")
+    folder = wakeup_wave(tmp_path, [32e-6, 47e-6], [100e-9, 100e-9], [0.2e-3, 0.2e-3])
+    (folder / f"wakeup_{suffix}" / "wave.txt").unlink()
+    code, figures, error = run(capsys, "wakeup", folder)
+    assert code == 1
+    assert figures == {}
+    assert f"wakeup_{suffix}" in error
+
+
+@pytest.mark.parametrize("suffix", ["a", "b"])
+def test_wakeup_bench_fails_on_pd_at_a_clock_edge(capsys, tmp_path, suffix):
+    print(f"checking a release of macro {suffix} 0.5 ns before a rising clock edge voids the wakeup figures")
+    releases = [33e-6, 43e-6]
+    releases["ab".index(suffix)] = 40e-6 - 0.5e-9
+    code, figures, error = run(capsys, "wakeup", wakeup_wave(tmp_path, releases, [1e-7, 1e-7], [2e-4, 2e-4]))
+    assert code == 1
+    assert figures == {}
+    assert f"wakeup_{suffix}: pd and clk cross the bridge threshold 500 ps apart" in error
 
 
 def test_transfer_bench_reads_sweep(capsys, tmp_path):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from conftest import DVDD, clock_level, step_level, time_grid, write_wave
+from conftest import DVDD, PERIOD, clock_level, step_level, time_grid, write_wave
 from louvik import ramp
 
 AVDD = 3.3
@@ -13,6 +13,8 @@ FIRST_UP = (0.0, 50e-6)
 SECOND_UP = (100e-6, 150e-6)
 SECOND_LEAVES = SECOND_UP[0] + ramp.DOWN * (SECOND_UP[1] - SECOND_UP[0])
 SECOND_VALID = SECOND_UP[0] + ramp.VALID * (SECOND_UP[1] - SECOND_UP[0])
+# The deck holds CLK low until both supplies are up
+CLOCK_START = 160e-6
 
 
 def supply(time, span, level):
@@ -20,7 +22,7 @@ def supply(time, span, level):
 
 
 def macro_columns(grid, avdd_first=True, enh_bump=(60e-6, 0.05), ready_at=823e-6, release=RELEASE,
-                  current=(2e-9, 5e-9), early_ready=0.0):
+                  current=(2e-9, 5e-9), early_ready=0.0, clock_start=CLOCK_START):
     """Columns of one macro: supplies in either order, a bump on ENH and READY at ready_at."""
     avdd_span, dvdd_span = (FIRST_UP, SECOND_UP) if avdd_first else (SECOND_UP, FIRST_UP)
     avdd = supply(grid, avdd_span, AVDD)
@@ -40,8 +42,14 @@ def macro_columns(grid, avdd_first=True, enh_bump=(60e-6, 0.05), ready_at=823e-6
     # AVDD current while the second supply is down, then in power-down
     down_current, parked_current = current
     i_avdd = np.interp(grid, [SECOND_LEAVES - 1e-10, SECOND_LEAVES + 1e-10], [down_current, parked_current])
+    # The clock from clock_start on, or with no start a clock 2 us late that runs
+    # throughout and is as high as DVDD while it ramps
+    if clock_start is None:
+        clock = np.minimum(clock_level(grid - 2e-6, STOP), dvdd)
+    else:
+        clock = np.where(grid > clock_start - PERIOD / 4, clock_level(grid, STOP), 0.0)
     return {
-        "avdd": avdd, "dvdd": dvdd, "clk": np.minimum(clock_level(grid, STOP), dvdd), "pd": pd,
+        "time": grid, "avdd": avdd, "dvdd": dvdd, "clk": clock, "pd": pd,
         "ready": ready, "enh": enh, "clkh": np.full_like(grid, AVDD) * (avdd > 0), "tfh": np.zeros_like(grid),
         "i_avdd": i_avdd,
     }
@@ -51,17 +59,14 @@ def ramp_wave(folder, first=None, second=None):
     extra = [RELEASE - 1e-9, RELEASE + 1e-9, 823e-6 - 1e-9, 823e-6 + 1e-9,
              SECOND_LEAVES - 1e-10, SECOND_LEAVES + 1e-10]
     grid = time_grid(STOP, extra=extra)
-    macro_a = macro_columns(grid, avdd_first=True, **(first or {}))
-    macro_b = macro_columns(grid, avdd_first=False, **(second or {}))
-    columns = {"time": grid}
-    for suffix, macro in (("a", macro_a), ("b", macro_b)):
-        for name, values in macro.items():
-            columns[f"{name}_{suffix}"] = values
-    return write_wave(folder / "wave.txt", columns).parent
+    for order, options in (("avdd_first", first), ("dvdd_first", second)):
+        (folder / order).mkdir(exist_ok=True)
+        write_wave(folder / order / "wave.txt", macro_columns(grid, avdd_first=order == "avdd_first", **(options or {})))
+    return folder
 
 
 def run(capsys, folder):
-    code = ramp.main([str(folder)])
+    code = ramp.main(["figures", str(folder)])
     captured = capsys.readouterr()
     figures = {}
     for line in captured.out.splitlines():
@@ -98,16 +103,11 @@ def test_ramp_reads_both_orders(capsys, tmp_path):
 def test_ramp_counts_clocks_from_release():
     print("checking 65 rising edges from a release at 173 us to READY at 823 us")
     grid = time_grid(STOP, extra=[RELEASE, 823e-6])
-    wave = {"time": grid}
-    for name, values in macro_columns(grid).items():
-        wave[f"{name}_a"] = values
-    figures, _ = ramp.ramp_macro(wave, "a")
+    figures, _ = ramp.ramp_macro(macro_columns(grid), "avdd_first")
     assert figures["ready_clocks"] == 65
 
     # One period later READY comes one edge later
-    for name, values in macro_columns(grid, ready_at=833e-6).items():
-        wave[f"{name}_a"] = values
-    assert ramp.ramp_macro(wave, "a")[0]["ready_clocks"] == 66
+    assert ramp.ramp_macro(macro_columns(grid, ready_at=833e-6), "avdd_first")[0]["ready_clocks"] == 66
 
 
 @pytest.mark.parametrize("higher", ["avdd_first", "dvdd_first"])
@@ -171,7 +171,7 @@ def test_ramp_fails_without_ready(capsys, tmp_path):
     print("checking a READY that never rises fails")
     code, _, error = run(capsys, ramp_wave(tmp_path, second={"ready_at": 900e-6}))
     assert code == 1
-    assert "ready_b" in error
+    assert "dvdd_first: ready has no rising crossing" in error
 
 
 def test_ramp_fails_on_missing_record(capsys, tmp_path):
@@ -185,9 +185,30 @@ def test_ramp_fails_on_missing_record(capsys, tmp_path):
 def test_ramp_fails_on_truncated_row(capsys, tmp_path):
     print("checking a truncated last row fails")
     folder = ramp_wave(tmp_path)
-    path = folder / "wave.txt"
+    path = folder / "avdd_first" / "wave.txt"
     text = path.read_text().rstrip("\n")
     path.write_text(text[: text.rfind(" ")] + "\n")
     code, _, error = run(capsys, folder)
     assert code == 1
     assert "values, expected" in error
+
+
+@pytest.mark.parametrize("order", ["avdd_first", "dvdd_first"])
+def test_ramp_fails_on_clock_during_the_ramp(capsys, tmp_path, order):
+    print(f"checking a clock that runs while DVDD ramps, so that PD and CLK cross together, fails {order}")
+    running = {"clock_start": None}
+    first, second = (running, None) if order == "avdd_first" else (None, running)
+    code, figures, error = run(capsys, ramp_wave(tmp_path, first, second))
+    assert code == 1
+    assert figures == {}
+    assert f"{order}: " in error
+    assert "cross the bridge threshold 0 ps apart" in error
+
+
+def test_ramp_command_without_the_sign_off_netlist_fails(capsys, tmp_path, monkeypatch):
+    print("checking the ramp command outside signoff, with no header or netlist, exits 1")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert ramp.main([]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
