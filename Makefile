@@ -6,30 +6,32 @@ KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER = build/rtl/wake_sequencer.vvp
-SEQUENCER_PAIR = build/rtl/wake_sequencer_pair.vvp
 GATES_NETLIST = build/rtl/wake_sequencer_gates.v
 GATES_SPICE = build/rtl/wake_sequencer_gates.sp
 LAYOUT_GDS = build/gds/louvik_core.gds
+REQUIREMENTS = build/requirements.stamp
 SEQUENCER_SOURCES = rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv \
 	$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
 
-.PHONY: all rtl sequencer layout tables pytest signoff test sine flow layout-rules crossings pd-edge mismatch-sine long-spectrum clean
+.PHONY: all requirements rtl sequencer layout tables pytest signoff test sine flow layout-rules crossings pd-edge mismatch-sine long-spectrum clean
 
 all: rtl layout
 
+# Python packages, installed again when requirements.txt changes
+requirements: $(REQUIREMENTS)
+
+$(REQUIREMENTS): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build
+	touch $@
+
 # Sequencer for d_cosim, and as kit cells for the wakeup bench
 # The kit's cell models draw many "sorry: ifnone" warnings from iverilog.
-rtl: $(SEQUENCER) $(SEQUENCER_PAIR) $(GATES_SPICE)
+rtl: $(SEQUENCER) $(GATES_SPICE)
 
 $(SEQUENCER): rtl/wake_sequencer.sv rtl/wake_sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s wake_sequencer_cosim -o $@ $(SEQUENCER_SOURCES) 2> $@.log \
-		|| { grep -v "sorry: ifnone" $@.log; rm -f $@; exit 1; }
-
-# Both RTL macros of the wakeup and ramp benches share one d_cosim instance
-$(SEQUENCER_PAIR): rtl/wake_sequencer.sv rtl/wake_sequencer_cosim.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -s wake_sequencer_cosim -P wake_sequencer_cosim.COPIES=2 -o $@ $(SEQUENCER_SOURCES) 2> $@.log \
 		|| { grep -v "sorry: ifnone" $@.log; rm -f $@; exit 1; }
 
 # Sequencer testbenches in Icarus
@@ -43,7 +45,7 @@ $(GATES_NETLIST): rtl/wake_sequencer.sv rtl/synth.tcl
 	TMPDIR=/tmp LIBERTY=$(KIT_LIBERTY) GATES_NETLIST=$@ yosys -q -l $@.log -c rtl/synth.tcl \
 		|| { tail -20 $@.log; rm -f $@; exit 1; }
 
-$(GATES_SPICE): $(GATES_NETLIST) louvik/gates.py
+$(GATES_SPICE): $(GATES_NETLIST) louvik/gates.py | $(REQUIREMENTS)
 	$(PYTHON) -m louvik.gates --cells $(KIT_SPICE) --switched VDDL --always-on clock_gate $< $@
 
 # Drawn core
@@ -52,7 +54,7 @@ $(GATES_SPICE): $(GATES_NETLIST) louvik/gates.py
 LAYOUT_SOURCES = layout/louvik_core.py layout/draw.py layout/cells.py
 layout: $(LAYOUT_GDS) doc/layout.png
 
-$(LAYOUT_GDS): $(LAYOUT_SOURCES)
+$(LAYOUT_GDS): $(LAYOUT_SOURCES) | $(REQUIREMENTS)
 	rm -rf build/gds/cells
 	$(PYTHON) layout/louvik_core.py
 
@@ -64,7 +66,7 @@ doc/layout.png: $(LAYOUT_GDS) layout/render.py
 tables:
 	$(PYTHON) -m louvik.sizing
 
-pytest:
+pytest: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
 # Print the open items, then run every check
@@ -77,8 +79,8 @@ signoff: rtl layout
 # The test command: unit tests, the own layout rules, then the whole sign-off
 test: pytest layout-rules signoff
 
-# Main job: the sine bench at typical
-sine: rtl
+# Main job: the sine bench at typical, on the drawn core
+sine: $(REQUIREMENTS) rtl $(LAYOUT_GDS)
 	signoff sim signoff/louvik.toml sine --corner tt
 
 # Sequencer through the stock OpenROAD flow, slow and fast corners
