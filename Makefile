@@ -96,8 +96,9 @@ layout-rules: $(LAYOUT_GDS)
 	exit $$status
 
 # Crossings of the supply, temperature and passive ranges, outside CI
-# Every run has its own folder and one core, and two run at a time. All runs
-# finish before the target fails, so one log shows every miss.
+# Every run has its own folder and one core, and two run at a time, except
+# that a ramp run takes two cores for its two supply orders. All runs finish
+# before the target fails, so one log shows every miss.
 CROSSINGS = benches/crossings.toml
 CROSSING_CORNERS = slow fast_3v0 slow_3v6 fast_cold slow_small_passives fast_large_passives
 CROSSING_BENCHES = transfer noise settling stress

@@ -288,7 +288,7 @@ Every crossing ran to its end, and the figures fall in the same places at each. 
 Supply ramps
 ------------
 
-The ramp bench (``benches/ramp.sp``, figures by ``python3 -m louvik.ramp``) holds two macros, each with its own AVDD and DVDD. Macro A takes AVDD first. Its AVDD ramps from 0 V over 50 µs, and its DVDD stays at 0 V until 100 µs and then ramps over 50 µs. Macro B takes the supplies in the opposite order. PD and CLK come through kit buffers on each macro's own DVDD, as the chip's logic would drive them, so PD is only as high as DVDD while DVDD ramps. PD is held until 173 µs, 23 µs after both supplies are valid, as the port table of the architecture requires, and the clock runs throughout. The reference is on for the whole run and the input is at +1 V differential. The run ends at 845 µs, after READY.
+The ramp bench (``python3 -m louvik.ramp``) runs ``benches/ramp.sp`` twice side by side, each deck in its own folder with one macro and one ngspice thread. Macro A takes AVDD first. Its AVDD ramps from 0 V over 50 µs, and its DVDD stays at 0 V until 100 µs and then ramps over 50 µs. Macro B takes the supplies in the opposite order. PD and CLK come through kit buffers on the macro's DVDD, as the chip's logic would drive them, so PD is only as high as DVDD while DVDD ramps. PD is held until 173 µs, 23 µs after both supplies are valid, as the port table of the architecture requires. The clock starts at 160 µs, after both supplies are up, so that no clock edge meets PD while it ramps. The reference is on for the whole run and the input is at +1 V differential. The run ends at 845 µs, after READY.
 
 A supply counts as valid from 99 % of its final level and as down below 5 %. Every figure carries the prefix ``avdd_first_`` (macro A) or ``dvdd_first_`` (macro B).
 
@@ -455,6 +455,8 @@ The ramp also runs at ``tt`` with five fixed-seed mismatch samples, in the same 
 At commit 37d09cf samples 1 to 3 finished, and the run was stopped during sample 4 to leave the cores to the five-seed sine run, so the row is not printed here, and samples 4 and 5 have no figures. In each of the three, one macro's READY never rose after the release (macro B in sample 1, macro A in samples 2 and 3). The post script stopped with "ready_b has no rising crossing" in sample 1 and "ready_a has no rising crossing" in sample 2, and had not yet run on sample 3, whose READY was read from its waves. The ENH of that macro stayed at 0 V after the release, while the other macro raised ENH to AVDD and READY at 820 µs, as without mismatch. This is the pattern that commit fe0494c showed, where a rerun of one such sample with a build of the RTL that prints its own inputs and state found the sequencer raising its outputs while the bridge outputs stayed at 0 V. There the outputs of the co-simulated sequencer were lost between Icarus and ngspice, which pointed to the co-simulation rather than the macro. Until it is understood, a READY that never rises in a d_cosim bench with two sequencers can come from the co-simulation rather than the circuit.
 
 The figures with DVDD at 0 V do not depend on the sequencer. Read from the waves of samples 1 to 3 with the window of ``dvdd_down_na``, ENH with DVDD at 0 V peaks at 0.17 to 0.19 V and the AVDD current is 9.3 to 11.9 nA, so mismatch did not flip the BIAS_EN level shifter in any of them.
+
+With one macro and one single-copy sequencer a deck (``signoff sim benches/crossings.toml ramp --corner tt -j 1`` at commit 19454be), all five samples finished, and READY rose on the 65th clock after the release in both supply orders in every sample. ENH with AVDD first and DVDD at 0 V peaks at 0.172 to 0.198 V (the ``ramp_mismatch`` row), and the AVDD current in that state is 7.9 to 10.9 nA.
 
 Five-seed sine
 --------------

@@ -26,7 +26,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Two synchroniser clocks and 64 counted clocks put READY on edge 66 with no margin, and a release inside the first flip-flop's recovery window gives 67.
      - serious
      - READY rises on the 65th rising edge after the release, the 66th at worst.
-     - The wakeup bench releases one macro mid-period and one 0.5 ns before a rising edge. The sequencer bench releases from 7.5 µs before to 5 µs after a rising edge and on the edge, and accepts the 66th edge only for a release on an edge or at most 1 ns before one.
+     - The wakeup bench releases one macro mid-period and one 0.1 µs before a rising edge, each in its own deck, because its post refuses a run in which PD and CLK change within 1 ns of each other. The sequencer bench releases from 7.5 µs before to 5 µs after a rising edge and on the edge, and accepts the 66th edge only for a release on an edge or at most 1 ns before one.
    * - DR-4
      - Forced track either leaves the boost capacitor's bottom-plate ground device on, which divides the input, or lets the first valid track phase run unboosted, which moves the first sample by 0.55 to 0.7 mV.
      - serious

@@ -19,7 +19,7 @@ Bias-line noise from short mirror fingers
    With 4/4 um load and diode fingers the common-mode noise on each output was 1.3e-9 V2 at typical in a .noise run of the bias mirror with one follower, because the mirror's flicker noise passes the decoupling capacitor and the load carries it to the output. Fingers of 4/16 um (gm/ID near 5) cut the block's own share to 0.05e-9 V2 or less, and two decoupling units serve as well as four. The benches' reference mirror uses the same 4/16 um devices for the same reason.
 
 Two Icarus sequencers in one deck
-   A second d_cosim instance of Icarus in one ngspice process fails, because ngspice loads the Icarus runtime once a process, and a private copy of the runtime for each instance aborted the run. The two-macro wakeup bench now builds one image with both sequencers (the wrapper's COPIES parameter) and wires each copy to its macro.
+   A second d_cosim instance of Icarus in one ngspice process fails, because ngspice loads the Icarus runtime once a process, and a private copy of the runtime for each instance aborted the run. The two-macro wakeup bench then built one image with both sequencers and wired each copy to its macro, which lost outputs (Two sequencer copies in one d_cosim instance, below).
 
 Double-counted clock edges through the input bridge
    With different low and high thresholds on the adc_bridge, each clock edge passed through an unknown state, and the RTL counted 0 to x and x to 1 as two rising edges, so READY rose after 32 periods instead of 65 in the sine bench at the typical corner. The bridge now has one threshold at half of DVDD.
@@ -116,3 +116,16 @@ Clamp that cut a clock pulse
 
 Two layout builds at once in the faults check
    The first CI run with two circuit faults (commit 4a40a47) stopped the small-capacitor fault in its build, which is no catch. The kit's PCell library writes a preprocessed module to a fixed name under TMPDIR (via_stack_code_pre.py) and removes it after loading, and the two faults' ``make layout`` ran at once, so one build removed the other's file. ``layout/draw.py`` now gives each PCell call a scratch TMPDIR of its own.
+
+Two sequencer copies in one d_cosim instance
+   In the supply-ramp bench with five mismatch samples at tt, one macro's READY never rose in every sample (Crossings and supply ramps). Both macros' sequencers ran as two copies in one d_cosim instance, and when their input edges landed 15 to 35 ps apart, which the kit buffers' mismatch gives, ngspice 45's d_cosim dropped every later output change of the copy whose edge came first. A 10 ps delay on d_cosim let both macros rise (design review, RV-5). Every deck now holds one macro and one single-copy sequencer, and the ramp and wakeup benches run one deck for each of their two macros, each in its own folder and ngspice process. The two-copy image is gone. In the ramp bench with five mismatch samples at tt, READY then rose on the 65th clock in both supply orders in every sample (``signoff sim benches/crossings.toml ramp --corner tt -j 1`` at commit 19454be).
+
+Sequencer inputs that change together
+   With one copy a deck, the settling bench still gave no value at ``fast_cold`` and ``fast_large_passives``, with a time reversal in the Icarus shim at 1.002 us (design review, MR-1). While the supplies ramp, PD and CLK are both high at their sources, and their identical kit buffers on the ramping bench supply cross the bridge threshold at the same instant. The ramp bench had the same hazard, because PD passed half of DVDD just as CLK fell. Every bench now holds CLK low until the supplies are up (10 us, or 160 us in the ramp bench), and PD falls mid-period or, for macro B of the wakeup bench, 0.1 us ahead of a rising edge. The posts of the decks with the RTL sequencer fail a run in which two of its bridge inputs cross the threshold within 1 ns of each other.
+
+Inputs up at time zero
+   The sine, settling and stress benches found their operating point only through ngspice's transient fallback, after gmin and source stepping had failed, because the input sources started at their levels (0.9 V common mode, 1.4 and 0.4 V in the settling and stress benches) into a macro whose supplies were at 0 V. An operating point of the settling deck at tt (the run deck of ``signoff sim signoff/louvik.toml settling --corner tt`` at commit 13567f3, with ``op`` in place of the transient) failed in the same way with PD's source at 0 V and solved at once with both inputs at 0 V. The input common mode and the differential level now ramp up from 0 V with the supplies over the first 2 us, in the wakeup bench's decks too, and the sine, settling, stress and wakeup benches then solve their operating point at once at tt (``signoff sim signoff/louvik.toml BENCH --corner tt -j 1`` with the decks of commit c1c126a). The power-down deck's current in power-down moved from 7.18 to 5.92 nA at tt with it, 1.19 nA of that from AVDD. The supply-ramp bench keeps its inputs and reference up from the start on purpose and still finds its operating point through the fallback.
+
+A vector named i in wrdata
+   The first one-macro wakeup deck stopped at its end with "Option 'singlescale' not possible", because ngspice's wrdata does not take a vector named ``i``. The deck names the supply current ``i_supply``.
+

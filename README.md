@@ -89,6 +89,8 @@ Run the sine bench at the typical corner, which prints SFDR and supply power amo
 
     make sine
 
+On a fresh clone it first installs the Python packages of `requirements.txt` with pip and builds the sequencer, its gate netlist and the drawn core, as `make test` does.
+
 Draw the core and render its picture (build/gds/louvik_core.gds and doc/layout.png):
 
     make layout
@@ -101,4 +103,4 @@ Run the tests, which are the unit tests, the own layout checks and then the whol
 
 ## Limitations
 
-The sequencer runs as RTL in Icarus through d_cosim in the whole-circuit benches. The wakeup bench runs two decks side by side, each in its own folder with one ngspice thread: a short power-down deck of the transistor view `louvik_gates`, with the synthesised sequencer as kit cells, up to the clock that releases the bias, and the wake-up deck with the RTL, because a whole wake-up of kit cells takes about half an hour. The noise figures are estimates from .noise, because ngspice has no periodic noise analysis, and the hold part is scaled by the gate coupling measured in a short clocked run. The clock driver, the level shifters and the sequencer are not drawn, so their wiring is not in the figures. The open items are listed in `signoff/pending`.
+The sequencer runs as RTL in Icarus through d_cosim in the whole-circuit benches. Every deck holds one macro and one sequencer. The wakeup bench runs three decks, two at a time, each in its own folder with one ngspice thread: a short power-down deck of the transistor view `louvik_gates`, with the synthesised sequencer as kit cells, up to the clock that releases the bias, and a wake-up deck with the RTL for each of its two macros, because a whole wake-up of kit cells takes about half an hour. The supply-ramp bench runs its two supply orders side by side in the same way. The noise figures are estimates from .noise, because ngspice has no periodic noise analysis, and the hold part is scaled by the gate coupling measured in a short clocked run. The clock driver, the level shifters and the sequencer are not drawn, so their wiring is not in the figures. The open items are listed in `signoff/pending`.
