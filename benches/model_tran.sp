@@ -28,8 +28,9 @@ RSP vin_p inp 1k
 RSN vin_n inn 1k
 
 * Clock, bias enable and forced track through kit buffers
-* Forced track ends at 12 us, inside a track phase.
-VCLK clk_src 0 PULSE(0 {vddd} 0 2n 2n 4.998u 10u)
+* CLK stays low until 10 us, after the supplies are up. Forced track ends at
+* 12 us, inside a track phase.
+VCLK clk_src 0 PULSE(0 {vddd} 10u 2n 2n 4.998u 10u)
 VEN en_src 0 PWL(0 0 2u {vddd})
 VTF tf_src 0 PWL(0 0 2u {vddd} 12u {vddd} 12.002u 0)
 XBCLK clk clk_src dvdd 0 sg13g2_buf_1
