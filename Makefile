@@ -101,7 +101,8 @@ layout-rules: $(LAYOUT_GDS)
 # before the target fails, so one log shows every miss.
 CROSSINGS = benches/crossings.toml
 CROSSING_CORNERS = slow fast_3v0 slow_3v6 fast_cold slow_small_passives fast_large_passives
-CROSSING_BENCHES = transfer noise settling stress
+CROSSING_BENCHES = transfer noise settling stress sine
+CROSSING_JOBS ?= 2
 RAMP_CORNERS = tt slow fast $(filter-out slow,$(CROSSING_CORNERS))
 
 crossings: rtl $(LAYOUT_GDS)
@@ -110,7 +111,7 @@ crossings: rtl $(LAYOUT_GDS)
 	@status=0; \
 	runs=$$(for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner 0; done; done; \
 		for corner in $(RAMP_CORNERS); do echo ramp $$corner 0; done; echo ramp tt 5); \
-	echo "$$runs" | xargs -L 1 -P 2 sh -c 'run=$$0_$$1_$$2; echo "crossings: $$0 at $$1, $$2 mismatch samples"; \
+	echo "$$runs" | xargs -L 1 -P $(CROSSING_JOBS) sh -c 'run=$$0_$$1_$$2; echo "crossings: $$0 at $$1, $$2 mismatch samples"; \
 		signoff sim $(CROSSINGS) $$0 --corner $$1 --samples $$2 -j 1 --out build/crossings/runs/$$run \
 		> build/crossings/logs/$$run.log 2>&1 || { echo "crossings: $$0 at $$1 failed"; exit 1; }' || status=1; \
 	echo "$$runs" | while read bench corner samples; do \
@@ -132,13 +133,14 @@ pd-edge: rtl $(LAYOUT_GDS)
 		--out build/crossings/runs/pd_edge_CORNER > build/crossings/logs/pd_edge_CORNER.log 2>&1' || status=1; \
 	for corner in fast slow; do cat build/crossings/logs/pd_edge_$$corner.log; done; exit $$status
 
-# Sine bench at typical with five fixed mismatch seeds
+# Sine bench at typical and slow with five fixed mismatch seeds each
 mismatch-sine: rtl $(LAYOUT_GDS)
 	@mkdir -p build/crossings/logs
 	@echo "mismatch-sine: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with changes')"
-	@signoff sim $(CROSSINGS) sine --corner tt --samples 5 -j 2 --out build/crossings/runs/sine_mismatch \
-		> build/crossings/logs/sine_mismatch.log 2>&1; status=$$?; \
-	cat build/crossings/logs/sine_mismatch.log; exit $$status
+	@status=0; \
+	printf 'tt\nslow\n' | xargs -P 2 -I CORNER sh -c 'signoff sim $(CROSSINGS) sine --corner CORNER --samples 5 -j 2 \
+		--out build/crossings/runs/sine_mismatch_CORNER > build/crossings/logs/sine_mismatch_CORNER.log 2>&1' || status=1; \
+	for corner in tt slow; do cat build/crossings/logs/sine_mismatch_$$corner.log; done; exit $$status
 
 # Long spectrum and full transfer error from the model, outside CI
 # The model bench runs first, so the model's parameters come from its own

@@ -18,11 +18,13 @@ XMREF1 nref nref 0 0 sg13_hv_nmos w=4u l=16u
 XMREF2 ibias nref 0 0 sg13_hv_nmos w=4u l=16u
 
 * Input, 2 Vpp differential at 15/32 fs, through 1 kOhm a side
+* rsource sets the driver's impedance for the datasheet's sweep (--at).
+.param rsource=1k
 VCM vcm 0 PWL(0 0 2u 0.9)
 VINP vin_p vcm SIN(0 0.5 46.875k)
 VINN vin_n vcm SIN(0 -0.5 46.875k)
-RSP vin_p inp 1k
-RSN vin_n inn 1k
+RSP vin_p inp {rsource}
+RSN vin_n inn {rsource}
 
 * Clock and power-down through kit buffers
 * CLK stays low until 10 us, well after the supplies are up, so that no clock

@@ -15,8 +15,14 @@ XCB TOP BOT cap_cmim w=17.4u l=17.4u  $ 0.45 pF, over ten times the gate node wi
 * sees more than the capacitor's own voltage.
 
 * bottom plate
-XMIN BOT GATE IN VSS sg13_hv_nmos w=1u l=0.45u  $ lifts the bottom plate to the input in track
-XMB1 BOT TRKBL VSS VSS sg13_hv_nmos w=1u l=0.45u  $ grounds the bottom plate once the switch is off, recharges 0.45 pF within a hold
+* XMIN ties the bottom plate to the input on TRKY, which falls first at hold
+* entry, so the bottom plate is off the input before KICK and TRKB move. XMB1
+* can then ground it on TRKB and pull the gate down at a rate that does not
+* depend on the input, with nothing drawn from the input. With XMIN on the
+* gate, the gate's charge lifted the bottom plate and the input while the
+* switch was still on, and the gate fell only to the lifted bottom plate.
+XMIN BOT TRKY IN VSS sg13_hv_nmos w=1u l=0.45u  $ lifts the bottom plate to the input in track, within a nanosecond at slow
+XMB1 BOT TRKB VSS VSS sg13_hv_nmos w=1u l=0.45u  $ grounds the bottom plate at the sampling edge, recharges 0.45 pF within a hold
 
 * forced-track bottom plate
 * It ties the bottom plate to the input whatever the gate does. Without it the
@@ -52,7 +58,7 @@ XMPF NP1 FRC BOT VSS sg13_hv_nmos w=1u l=0.45u  $ holds PASS at the input in for
 
 * charge gate level shifter
 XMCC CHG AVDD NC1 VSS sg13_hv_nmos w=1.5u l=0.45u  $ cascode, CHG follows the boosted top plate in track
-XMCT NC1 TRKBL BOT VSS sg13_hv_nmos w=1.5u l=0.45u  $ CHG at the bottom plate in hold and power-down, after the switch is off, and strong enough to flip XMCP
+XMCT NC1 TRKBL BOT VSS sg13_hv_nmos w=1.5u l=0.45u  $ CHG at the bottom plate in hold and power-down, after the edge, and strong enough to flip XMCP
 XMCF NC1 FRC BOT VSS sg13_hv_nmos w=1.5u l=0.45u  $ CHG at the bottom plate in forced track, as strong as XMCT
 XMCP CHG BLOCK TOP TOP sg13_hv_pmos w=1u l=0.4u  $ lifts CHG to the top plate within a nanosecond of track entry, before the gate is boosted
 XMKC BLOCK AVDD NK1 VSS sg13_hv_nmos w=0.5u l=0.45u  $ cascode, BLOCK reaches the boosted top plate
