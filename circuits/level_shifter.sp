@@ -1,5 +1,5 @@
 * DVDD to AVDD level shifter
-.subckt level_shifter IN OUT OUTB DVDD AVDD VSS
+.subckt level_shifter IN OUT OUTB LOST DVDD AVDD VSS
 
 * input inverter on DVDD
 XMIP INB IN DVDD DVDD sg13_lv_pmos w=1u l=0.13u  $ rail-to-rail complement for the second pull-down
@@ -18,6 +18,12 @@ XMP2 SET SETB AVDD AVDD sg13_hv_pmos w=0.3u l=6u  $ longer than its twin so the 
 * longer than XMP1, SET is loaded to VSS and SETB is coupled to AVDD, so OUT wakes low.
 XCUP SETB AVDD cap_cmim w=5.7u l=5.7u  $ 48 fF lifts SETB with the AVDD ramp and halves the dip that the other side couples in
 XCDN SET VSS cap_cmim w=5.7u l=5.7u  $ 48 fF holds SET at VSS during the ramp and halves the dip that the other side couples in
+
+* reset while DVDD is absent
+* With DVDD at 0 V both pull-downs are off, so SET floats and the latch keeps
+* whatever state it had. LOST from the DVDD detector holds SET at VSS, which
+* drives OUT low and keeps both output inverters out of their crowbar region.
+XMRS SET LOST VSS VSS sg13_hv_nmos w=0.3u l=0.45u  $ minimum, outruns XMP2 by more than ten times
 
 * output inverters
 XMO1P OUT SETB AVDD AVDD sg13_hv_pmos w=1u l=0.4u  $ drives one gate input
