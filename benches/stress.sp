@@ -59,14 +59,17 @@ set num_threads=1
 
 * Every net of the kit devices under XDUT, which the post script checks
 save v(avdd) v(bias_end) v(clkd) v(dvdd) v(ibias) v(inn) v(inp) v(outn) v(outp) v(track_forced)
-+ v(xdut.clkh) v(xdut.clkhb) v(xdut.enh) v(xdut.enhb) v(xdut.frc) v(xdut.kick) v(xdut.park)
-+ v(xdut.parkb) v(xdut.tfh) v(xdut.tfhb) v(xdut.trk) v(xdut.trkb) v(xdut.trkbl) v(xdut.trke)
-+ v(xdut.trky) v(xdut.xcore.sn) v(xdut.xcore.sp) v(xdut.xcore.vbp) v(xdut.xdrv.frcn)
-+ v(xdut.xdrv.holdd) v(xdut.xdrv.holdn) v(xdut.xdrv.kcka) v(xdut.xdrv.kckb) v(xdut.xdrv.na1)
-+ v(xdut.xdrv.na2) v(xdut.xdrv.nf1) v(xdut.xdrv.nh1) v(xdut.xdrv.nh2) v(xdut.xdrv.nk1)
-+ v(xdut.xdrv.nl1) v(xdut.xdrv.nt1) v(xdut.xdrv.ny1) v(xdut.xdrv.tfb) v(xdut.xdrv.trkn)
-+ v(xdut.xlsclk.inb) v(xdut.xlsclk.set) v(xdut.xlsclk.setb) v(xdut.xlsen.inb) v(xdut.xlsen.set)
-+ v(xdut.xlsen.setb) v(xdut.xlstf.inb) v(xdut.xlstf.set) v(xdut.xlstf.setb) v(xdut.xcore.xswn.block)
++ v(xdut.clkh) v(xdut.clkhb) v(xdut.enh) v(xdut.enhb) v(xdut.frc) v(xdut.kick) v(xdut.lost)
++ v(xdut.park) v(xdut.parkb) v(xdut.tfh) v(xdut.tfhb) v(xdut.trk) v(xdut.trkb) v(xdut.trkbl)
++ v(xdut.trke) v(xdut.trky) v(xdut.xcore.sn) v(xdut.xcore.sp) v(xdut.xcore.vbp) v(xdut.xdet.ng)
++ v(xdut.xdet.nk) v(xdut.xdet.pg) v(xdut.xdet.rs) v(xdut.xdet.rs1) v(xdut.xdet.rs2) v(xdut.xdet.rs3)
++ v(xdut.xdet.rs4) v(xdut.xdet.rs5) v(xdut.xdet.rs6) v(xdut.xdet.rs7) v(xdut.xdet.rs8)
++ v(xdut.xdet.rs9) v(xdut.xdet.sense) v(xdut.xdet.senseb) v(xdut.xdrv.frcn) v(xdut.xdrv.holdd)
++ v(xdut.xdrv.holdn) v(xdut.xdrv.kcka) v(xdut.xdrv.kckb) v(xdut.xdrv.na1) v(xdut.xdrv.na2)
++ v(xdut.xdrv.nf1) v(xdut.xdrv.nh1) v(xdut.xdrv.nh2) v(xdut.xdrv.nk1) v(xdut.xdrv.nl1)
++ v(xdut.xdrv.nt1) v(xdut.xdrv.ny1) v(xdut.xdrv.tfb) v(xdut.xdrv.trkn) v(xdut.xlsclk.inb)
++ v(xdut.xlsclk.set) v(xdut.xlsclk.setb) v(xdut.xlsen.inb) v(xdut.xlsen.set) v(xdut.xlsen.setb)
++ v(xdut.xlstf.inb) v(xdut.xlstf.set) v(xdut.xlstf.setb) v(xdut.xcore.xswn.block)
 + v(xdut.xcore.xswn_block) v(xdut.xcore.xswn.bot) v(xdut.xcore.xswn_bot) v(xdut.xcore.xswn.chg)
 + v(xdut.xcore.xswn_chg) v(xdut.xcore.xswn.gate) v(xdut.xcore.xswn_gate) v(xdut.xcore.xswn.nc1)
 + v(xdut.xcore.xswn_nc1) v(xdut.xcore.xswn.ng1) v(xdut.xcore.xswn_ng1) v(xdut.xcore.xswn.nk1)
