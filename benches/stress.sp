@@ -62,7 +62,7 @@ save v(avdd) v(bias_end) v(clkd) v(dvdd) v(ibias) v(inn) v(inp) v(outn) v(outp) 
 + v(xdut.clkh) v(xdut.clkhb) v(xdut.enh) v(xdut.enhb) v(xdut.frc) v(xdut.kick) v(xdut.lost)
 + v(xdut.park) v(xdut.parkb) v(xdut.tfh) v(xdut.tfhb) v(xdut.trk) v(xdut.trkb) v(xdut.trkbl)
 + v(xdut.trke) v(xdut.trky) v(xdut.xcore.sn) v(xdut.xcore.sp) v(xdut.xcore.vbp) v(xdut.xdet.ng)
-+ v(xdut.xdet.nk) v(xdut.xdet.pg) v(xdut.xdet.rs) v(xdut.xdet.rs1) v(xdut.xdet.rs2) v(xdut.xdet.rs3)
++ v(xdut.xdet.pg) v(xdut.xdet.rs) v(xdut.xdet.rs1) v(xdut.xdet.rs2) v(xdut.xdet.rs3)
 + v(xdut.xdet.rs4) v(xdut.xdet.rs5) v(xdut.xdet.rs6) v(xdut.xdet.rs7) v(xdut.xdet.rs8)
 + v(xdut.xdet.rs9) v(xdut.xdet.sense) v(xdut.xdet.senseb) v(xdut.xdrv.frcn) v(xdut.xdrv.holdd)
 + v(xdut.xdrv.holdn) v(xdut.xdrv.kcka) v(xdut.xdrv.kckb) v(xdut.xdrv.na1) v(xdut.xdrv.na2)

@@ -23,8 +23,7 @@ XCS PG VSS cap_cmim w=5.7u l=5.7u  $ 48 fF holds PG low while AVDD ramps, so the
 * sense DVDD
 XMP SENSE PG AVDD AVDD sg13_hv_pmos w=1u l=2u  $ pull-up, a copy of the reference
 XMS SENSE DVDD VSS VSS sg13_hv_nmos w=1u l=1u  $ 12 uA at 1.08 V, ss, -40 C
-XMK1 SENSE SENSEB NK AVDD sg13_hv_pmos w=0.3u l=10u  $ keeper once DVDD is gone, with XMK2 about 1.4 uA at ss, an eighth of XMS
-XMK2 NK SENSEB AVDD AVDD sg13_hv_pmos w=0.3u l=10u  $ keeper, series half
+XMK SENSE SENSEB AVDD AVDD sg13_hv_pmos w=0.3u l=20u  $ keeper once DVDD is gone, 1.4 uA at ss, an eighth of XMS; one device, as the node between two in series floated above AVDD
 
 * output buffer
 XMI1P SENSEB SENSE AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u  $ minimum logic
