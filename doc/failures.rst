@@ -116,3 +116,9 @@ Clamp that cut a clock pulse
 
 Two layout builds at once in the faults check
    The first CI run with two circuit faults (commit 4a40a47) stopped the small-capacitor fault in its build, which is no catch. The kit's PCell library writes a preprocessed module to a fixed name under TMPDIR (via_stack_code_pre.py) and removes it after loading, and the two faults' ``make layout`` ran at once, so one build removed the other's file. ``layout/draw.py`` now gives each PCell call a scratch TMPDIR of its own.
+
+Level shifters drawing current with DVDD at 0 V
+   With AVDD up and DVDD at 0 V the macro drew 1.83 uA from AVDD at the fast corner, 30 us after the AVDD ramp and still falling slowly (a hand-run ngspice deck of the schematic louvik_boundary at commit 13567f3 with every device's drain and junction currents saved). Each level shifter's OUTB inverter carried 0.61 uA and nothing else in the macro more than 0.22 nA. Both pull-downs of each latch are off without DVDD, so SET is held by leakage alone, drifts to mid-supply and holds the OUTB inverter in its crowbar region. The same floating latch keeps its last state when DVDD falls, so ENH stays at AVDD and the followers stay biased. Mended (commit c225d00): an AVDD-side detector of DVDD (``circuits/dvdd_detector.sp``) drives LOST high while DVDD is absent, and a minimum NMOS on LOST in each level shifter holds SET at VSS, which drives CLKH, ENH and TFH low. The same deck then gives 21.3 nA, of which 19 nA is the detector's own reference.
+
+Detector keeper node above AVDD
+   The detector's first keeper was two 0.3/10 um PMOS in series. In the stress bench at tt (``signoff sim signoff/louvik.toml stress --corner tt`` at commit 1a0517e) the node between them, which has no DC path once both are off, was lifted to 3.57 V by the rising SENSEB and left XMK1 193 mV over AVDD. The keeper is now one 0.3/20 um device (commit 9774676), with the same release and detect levels in a hand-run deck of the detector alone.
