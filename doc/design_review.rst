@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who worked only from the requirements and the plan, by hand and without simulation. A second review added one more case later. Every fault they could show is listed below with its fix and the test or run that covers it. Where that test comes with later work, the row says so, and the part stands in ``signoff/pending`` until it is built.
+The plan was reviewed before any design work by reviewers who had no part in it and who worked only from the requirements and the plan, by hand and without simulation. A second review added one more case later. Later reviews read two landings of the design as netlists, sign-off figures and probe waveforms (the RV rows), and two later changes of the plan in the same way as the first (the LR and MR rows). Every fault they could show is listed below with its fix and the test or run that covers it. Where that test comes with later work, the row says so, and the part stands in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,61 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - minor
      - The stress bench prints the charge kicked into the 1 kOhm source at the sampling edge as ``kick_fc``. It is bounded and not mended, because the kick capacitor, the bottom-plate pull-down and the switch's own channel charge set it, and a cure would need a slower edge or a compensating device. The datasheet gives the bound.
      - ``kick_fc`` of the stress bench at every corner: -18.2 fC at tt, -28.5 fC at slow and 20.4 fC at fast on the extracted core in the CI run of commit d8bd960.
+   * - RV-4
+     - SFDR read 82.0 dB at tt and 77.5 dB at slow on the extracted core, and probes of the sine bench showed that the sampling instant was not the cause. At the sampling edge XMB1 grounded the bottom plate while XMIN still tied it to the input and XMS was still on, so the input dipped behind its 1 kOhm source by 14, 47 and 96 mV at 0.43, 0.90 and 1.37 V (tt). Cs kept +3.3, +0.8 and -2.7 mV of that dip at tt and +3.2, 0.0 and -4.6 mV at slow, which alone gives HD3 of -81 dBc at tt and -77 dBc at slow. The aperture spread is worth only -117 dBc.
+     - serious
+     - XMIN is gated by TRKY, which falls first at hold entry, so the bottom plate is off the input before KICK and TRKB move. XMB1 grounds the bottom plate on TRKB and pulls the gate down at a rate that does not depend on the input. The top-plate recharge (XMCT, which opens XMCH) is moved to a later phase, TRKBL, which rises one starved inverter after TRKB and falls at once at track entry. The design failure "Sampling instant that follows the input" now gives the true cause.
+     - The sine bench at every corner on the extracted core in CI, with a row of the project's own configuration that requires at least 90 dB SFDR. The sine bench at the six crossings (``make crossings``) and in five mismatch samples at tt and at slow (``make mismatch-sine``), both recorded in the document Crossings and supply ramps. ``edge_charge_inp_fc`` and ``edge_charge_inn_fc`` of the stress bench, the charge drawn from each input between the clock edge and the switch's turn-off, printed beside ``kick_fc``.
+   * - RV-5
+     - In the supply-ramp bench with mismatch at tt one macro never raised READY, in each of five samples. The two macros' sequencers ran as two copies in one d_cosim instance, and when their input edges landed 15 to 35 ps apart (the kit buffers' mismatch) the d_cosim of ngspice 45 dropped every later output change of the copy whose edge came first. The wakeup bench used the same two-copy image.
+     - serious
+     - Every deck contains one macro and one single-copy sequencer. The ramp and wakeup benches run two decks side by side, each in its own folder with one ngspice thread. The two-copy image is removed.
+     - The ramp bench with five mismatch samples at tt and at the crossings (``make crossings``), and the wakeup bench at every corner in CI.
+   * - RV-6
+     - The settling bench gave no value at fast_cold and fast_large_passives, because ngspice reported a time reversal in the Icarus shim of d_cosim at 1.00 us. The row could not be judged at those two crossings.
+     - minor
+     - Mended by the CLK and PD timing of MR-1.
+     - ``make crossings``, which must give a value from every bench at every crossing.
+   * - RV-7
+     - In the CI run the sine, settling and stress benches reached their operating point only through the transient fallback of ngspice, which signoff notes as "a node may float or be unsettled", although every supply starts at 0 V.
+     - minor
+     - The input sources started at 0.9 or 1.4 V into an unpowered macro. The inputs now ramp from 0 V with the supplies in the sine, settling, stress, wakeup and power-down decks.
+     - The sign-off notes of those benches in the CI run.
+   * - RV-8
+     - With AVDD up and DVDD at 0 V the macro drew up to 1.47 uA at the fast corner (185 to 405 nA at the other ff crossings), seven times the power-down limit. A chip may power its logic down while the analog supply stays up.
+     - minor
+     - The current came from the floating latch of each level shifter, which held its output inverter in its crowbar region. An AVDD-side detector of DVDD (``circuits/dvdd_detector.sp``) resets each latch through a minimum NMOS on its SET node, so CLKH, ENH and TFH (the clock, bias enable and track force on the AVDD side) are low whenever DVDD is absent. The detector contains a self-starting reference of about 10 nA from AVDD, an hv NMOS gated by DVDD against a copy of that current, a keeper and two inverters that give LOST.
+     - The logic-supply-off bench (``dvdd_off``) at every corner, with a row that holds the AVDD current with DVDD never up to at most 200 nA.
+   * - RV-10
+     - The settling residue (0.153 mV at tt and 0.174 mV at fast against 0.25 mV) alternated in sign with the previous level. With each step moved from 0.2 us into hold to 50 ns before track the bench still read 0.15326 mV at tt, so the residue was a memory of the previous sample, about 0.3 LSB of the SAR, and not hold feedthrough.
+     - minor
+     - A probe showed that the boost voltage held the memory. At track entry XMCH still tied the top plate to AVDD for about 2 ns after the gate was boosted, while Cs gave its previous sample back into the source. XMCP is now 1/0.4 um, and XMCT, XMCC and XMCF are 1.5 um wide so that they still flip it at hold entry. CHG then reaches the top plate before the gate is boosted.
+     - The settling bench at every corner in CI and at the crossings. The probe is recorded in Design failures, under "Settling residue from the top plate at track entry".
+   * - RV-11
+     - Wrong versions of five measurements, applied to a copy, passed all 187 tests: SNDR from the largest spur alone, the NMOS junction sign and worst-of picks of the stress figures, ``ready_clocks`` from one macro only, the model's settling residue without its slew phase, and the model's clocked and DC results with signs inverted or gm off by 2. The FOM command printed nan and exited 0 for a NaN SNDR.
+     - serious
+     - A test for each with a known answer, with unequal values in both orders where a worst is picked. The FOM command calls ``post.check_finite``, and a test feeds it a NaN.
+     - pytest in CI.
+   * - RV-12
+     - On a fresh clone ``make sine``, the README's main job, failed on every row with "there is no file build/gds/louvik_core.gds", because the target built the sequencer but not the layout that the rows simulate. Neither README command installed requirements.txt.
+     - serious
+     - ``make sine`` and ``make test`` install requirements.txt and build the sequencer, the gate netlist and the layout. ``.ci/run`` runs ``make sine`` on its clean checkout before ``make test``.
+     - ``.ci/run`` on a clean clone.
+   * - MR-1
+     - A single sequencer copy in each deck did not end the d_cosim faults. The one-copy settling deck stopped with a time reversal in the Icarus shim at 1.002 and 1.003 us at fast_cold and fast_large_passives, where PD and CLK, buffered by identical kit cells on the bench's ramping supply, crossed the bridge threshold at the same instant. The sine deck had the same stimulus, and in the ramp deck PD passed half of DVDD just as CLK fell.
+     - serious
+     - Every bench holds CLK low until the supplies are up and starts it at 10 us, and PD edges are placed mid-period. Each post fails a run in which PD and CLK cross the bridge threshold within 1 ns of each other (``post.check_input_gap``).
+     - The benches of RV-5 and RV-6, and the unit tests of ``post.check_input_gap`` with a passing and a failing record in pytest.
+   * - MR-2
+     - Grounding the bottom plate later is not enough on its own. XMCT, on TRKB, opened XMCH at the sampling edge, which tied the top plate (Vin plus AVDD) to AVDD and pulled the bottom plate down through the 0.45 pF boost capacitor. XMIN supplied that charge from the input until the gate fell past Vin plus Vth. At slow with a 1.4 V input XMCH carries about 130 uA against 420 uA in XMB1, so about a third of the dip would remain, with HD3 near -87 dBc.
+     - serious
+     - XMCT is on TRKBL. Because XMIN is off before the edge, nothing that the boost capacitor draws reaches the input.
+     - The sine bench at every corner and crossing, and ``edge_charge_inp_fc`` and ``edge_charge_inn_fc`` of the stress bench.
+   * - MR-3
+     - When DVDD fell during operation, PD, CLK and both inputs of each level shifter fell to 0 V together. PD then read as released and each latch kept its last state, because the power-up skew acts only at power-up. At fast and 85 C with READY high, BIAS_EN stays at AVDD and the followers and mirror draw about 6 uA, thirty times the limit. A deck that ramps AVDD with DVDD never up cannot show this.
+     - serious
+     - The DVDD detector of RV-8, which holds CLKH, ENH and TFH low whenever DVDD is absent, also after DVDD falls with READY high.
+     - The logic-supply-off bench (``dvdd_off``) at every corner, with a row that holds the AVDD current after DVDD falls with READY high to at most 200 nA, and a row that requires READY on the 65th or 66th clock after the release that follows.
    * - LR-1
      - Once the core has its layout key, a circuit fault that patches only the schematic leaves the extraction unchanged, so the faults check fails on a sound design.
      - serious
@@ -107,3 +162,5 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - minor
      - A 7 by 7 grid inside a ring of dummy units, its centre column on the axis holding 7 dummies, each unit's mirror image holding the same capacitor of the other side, and each capacitor's centroid exactly at the array's centre. The core is 311.5 by 232.9 um (``make layout`` at commit a337462), larger than the plan's 170 by 210 um, because each block is one row of devices under its own channel of tracks.
      - The layout script's centroid check, which stops the build on any offset, and the layout picture in the README.
+
+RV-9, the drawing of the whole macro with its LEF, belongs to later work and is open, listed in ``signoff/pending``.
