@@ -34,27 +34,27 @@ XMT2N TRK KICK VSS VSS sg13_hv_nmos w=1u l=0.45u  $ NOR2 pull-down
 XMEP TRKE TRKN AVDD AVDD sg13_hv_pmos w=1u l=0.4u  $ two small gates of load, and no faster, because KICK must fall after TRKY rises
 XMEN TRKE TRKN VSS VSS sg13_hv_nmos w=0.5u l=0.45u  $ two small gates of load
 
-* drive TRKY, track with TRKBL released
-* The gate pre-charge waits for TRKBL, so the bottom plate is free before
-* XMIN turns on.
-XMY1P TRKY TRKBL NY1 AVDD sg13_hv_pmos w=2u l=0.4u  $ NOR2, series pull-up
+* drive TRKY, track with TRKB released
+* XMIN and the gate pre-charge wait for TRKB, so XMB1 has let the bottom plate
+* go before XMIN ties it to the input. Waiting for TRKBL instead put TRKY's
+* rise beside KICK's fall, which pushed the gate and the charge gate 0.3 V
+* below VSS.
+XMY1P TRKY TRKB NY1 AVDD sg13_hv_pmos w=2u l=0.4u  $ NOR2, series pull-up
 XMY2P NY1 TRKN AVDD AVDD sg13_hv_pmos w=2u l=0.4u  $ NOR2, series pull-up
-XMY1N TRKY TRKBL VSS VSS sg13_hv_nmos w=1u l=0.45u  $ NOR2 pull-down
+XMY1N TRKY TRKB VSS VSS sg13_hv_nmos w=1u l=0.45u  $ NOR2 pull-down
 XMY2N TRKY TRKN VSS VSS sg13_hv_nmos w=1u l=0.45u  $ NOR2 pull-down
 
 * drive KICK
 * KICK stays low in forced track, where the pass gate sits at the input and a
-* falling KICK would push it below VSS. At track entry its fall must come
-* after TRKY's rise, which waits for TRKBL, or it pushes the gate and the
-* charge gate 0.3 V below VSS, so the taper stage is slow to rise.
+* falling KICK would push it below VSS.
 XMK1P NK1 FRC AVDD AVDD sg13_hv_pmos w=1.5u l=0.4u  $ NOR2, series pull-up
 XMK2P KCKA TRKE NK1 AVDD sg13_hv_pmos w=1.5u l=0.4u  $ NOR2, series pull-up
-XMK1N KCKA TRKE VSS VSS sg13_hv_nmos w=0.5u l=0.45u  $ NOR2 pull-down
+XMK1N KCKA TRKE VSS VSS sg13_hv_nmos w=0.3u l=1.2u  $ weak, so KICK falls after TRKY has risen at track entry, and pushes no floating node below VSS
 XMK2N KCKA FRC VSS VSS sg13_hv_nmos w=0.5u l=0.45u  $ NOR2 pull-down
-XMK4P KCKB KCKA AVDD AVDD sg13_hv_pmos w=0.5u l=0.4u  $ weak, so KICK falls after TRKY has risen at track entry
+XMK4P KCKB KCKA AVDD AVDD sg13_hv_pmos w=2u l=0.4u  $ taper stage
 XMK4N KCKB KCKA VSS VSS sg13_hv_nmos w=1u l=0.45u  $ taper stage
 XMK5P KICK KCKB AVDD AVDD sg13_hv_pmos w=8u l=0.4u ng=2  $ drives the two 37 fF kick capacitors
-XMK5N KICK KCKB VSS VSS sg13_hv_nmos w=1.5u l=0.45u  $ a slower fall, which the gate pre-charge absorbs
+XMK5N KICK KCKB VSS VSS sg13_hv_nmos w=4u l=0.45u  $ drives the two 37 fF kick capacitors
 
 * drive TRKB
 XMH1P HOLDN TRKN AVDD AVDD sg13_hv_pmos w=1.5u l=0.4u  $ NAND3 pull-up, rising HOLDN starts track

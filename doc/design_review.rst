@@ -163,4 +163,4 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A 7 by 7 grid inside a ring of dummy units, its centre column on the axis holding 7 dummies, each unit's mirror image holding the same capacitor of the other side, and each capacitor's centroid exactly at the array's centre. The core is 311.5 by 232.9 um (``make layout`` at commit a337462), larger than the plan's 170 by 210 um, because each block is one row of devices under its own channel of tracks.
      - The layout script's centroid check, which stops the build on any offset, and the layout picture in the README.
 
-RV-9, the drawing of the whole macro with its LEF, belongs to later work and is open, listed in ``signoff/pending``.
+RV-9 (the whole macro drawn, with its LEF), MR-4 (the routed sequencer against its LVS schematic) and MR-5 (the sensor input range) belong to the whole macro and the sensor channel, which are not built yet. They are open and listed in ``signoff/pending``.
