@@ -75,6 +75,8 @@ Capacitor plates over the wrong tracks
 Sampling instant that follows the input
    With the gate pull-down ending on the bottom plate, the sine bench at tt fell to 78.1 dB SFDR on the extracted core (HD3 -78 dBc, ``signoff sim signoff/louvik.toml sine --corner tt`` at commit f546e44). The pull-down's source sits at the input until the bottom plate is grounded, so the gate falls at a rate that depends on the input, and so does the sampling instant. A stronger device grounding the bottom plate pulls the gate towards VSS at a rate set by AVDD alone, but it also pulls on the input through the bottom-plate switch while that is still on. On the extracted core at tt a 2 um device gave 91.3 dB SFDR and 0.253 mV of settling error, over the 0.25 mV limit, and a 1 um device gives 82.3 dB and 0.158 mV. The 1 um device is kept. At commit 2f1c0f9 (1 um) the slow corner gives 77.9 dB and 0.144 mV and the fast corner 84.4 dB and 0.179 mV (``signoff sim signoff/louvik.toml sine --corner C`` and ``settling --corner C``).
 
+   That reading of the cause was wrong. A probe of the extracted core at commit af5c2e5 (design review, RV-4) showed that XMB1, on TRKB, grounded the bottom plate while XMIN still tied it to the input and XMS was still on, so the input dipped behind its 1 kOhm by 14 to 96 mV in proportion to its level, and Cs kept +3.3 to -2.7 mV of the dip at tt. That term alone gave HD3 of -81 dBc at tt and -77 dBc at slow. The aperture spread was worth only -117 dBc, a 3.125 kHz input kept the same HD3, and a 1 mOhm source raised SFDR to 106 dB. The stronger ground device above gained SFDR because it ended the dip sooner, not because the gate fell at a rate set by AVDD. The sampling edge that replaced it is described under "Bottom plate lifted at the sampling edge".
+
 Settling residue from the top plate at track entry
    The settling bench reads 0.282 mV at tt and 0.391 mV at fast against 0.25 mV (``signoff sim signoff/louvik.toml settling --corner C`` at commit 13567f3), and each alternating sample is off in the direction of the step from the previous one. Copies of those runs with the core's inner nodes saved, run with ``ngspice -b``, placed each candidate mechanism against the last steady sample of the same level:
 
@@ -134,7 +136,28 @@ Settling residue from the top plate at track entry
         - 0.036 mV
         - 0.045 mV
 
-   With XMCH out of the race the boost memory falls from 52 to 58 mV to about 8 mV at tt and from 67 to 74 mV to about 10 mV at fast, and with the stronger XMCP to 3.6 and 4.5 mV. The mend belongs to the sampling edge, in the switch and its phases: the top plate must float before TRKY and KICK raise the gate. Until that lands, the settling row misses at tt and fast. A stronger XMCP fights XMCT at hold entry, as the ratioed pass latch above did, so it must pass the stress bench, the slow corner and the mismatch runs before it lands.
+   With XMCH out of the race the boost memory falls from 52 to 58 mV to about 8 mV at tt and from 67 to 74 mV to about 10 mV at fast, and with the stronger XMCP to 3.6 and 4.5 mV. The mend belongs to the sampling edge, in the switch and its phases: the top plate must float before TRKY and KICK raise the gate. XMCP is now 1/0.4 um, and XMCT, XMCC and XMCF are 1.5 um, so that they still flip it at hold entry against the stronger pull-up. The settling bench then read 0.036 mV at tt (``signoff sim signoff/louvik.toml settling --corner tt``, circuit of commit 3265ef8 before its channel order), and 0.016 mV at tt with the sampling edge of commit 95db1ef.
+
+Bottom plate lifted at the sampling edge
+   The first reordered edge kept XMIN on the gate and moved XMB1 and XMCT to a later phase, TRKBL. Three attempts followed, each read with ``signoff sim signoff/louvik.toml sine --corner C`` on the extracted core:
+
+   1. TRKBL rose 0.76 ns after TRKB (commit abb46dd). SFDR was 78.1 dB at tt and 65.2 dB at slow, because TRKBL came before the switch was off. A starved inverter then put TRKBL some 14 ns after TRKB (commit fbe9769), which gave 89.3 dB at tt and 81.1 dB at slow.
+   2. The gate pull-down was doubled (XMGT 2 um, XMGC 4 um, commit 13567f3), which gave 89.1 dB at tt, 84.5 dB at slow and 80.7 dB at fast.
+   3. PASS was moved two tracks away from the bottom plate, where it had coupled 9.2 fF (1.8 fF after), and the top plate was released sooner at track entry (commit 3265ef8). This gave 84.7 dB at slow and 86.4 dB at fast.
+
+   Copies of the fast run of attempt 2 with the switch's nodes saved, run with ``ngspice -b``, showed the cause. With XMIN off the gate, nothing held the bottom plate once TRKB rose. The gate's charge, which XMGT pours into the bottom plate, and the lift of PASS at the kick raised the bottom plate by 0.5 to 0.9 V within a nanosecond. XMIN then fed that charge into the input while the switch was still on (the input rose 100 to 118 mV behind its 1 kOhm). The gate fell only to the lifted bottom plate, so the switch turned off over some 20 ns, until TRKBL grounded the plate. A 1 mOhm source raised SFDR at fast from 80.7 to 99.0 dB. A 1 pF capacitor from each bottom plate to VSS, added to the copy, held the plate (it rose 0.1 V) and gave 95.2 dB at fast, but 80.2 dB at slow and 88.7 dB at tt. At slow the switch then turned off about 0.7 ns later at 1.4 V than at 0.4 V (gate 1.13 V against 0.09 V over the sampled node, 21.5 ns after the clock edge), because XMGT's overdrive is AVDD less the input less its threshold, and the sampling instant followed the input.
+
+   The mend takes the bottom plate off the input before the edge instead. XMIN is gated by TRKY, which falls first at hold entry, and XMB1 grounds the bottom plate on TRKB, so the gate falls at a rate set by AVDD and what the bottom plate draws no longer reaches the input. The same change in a copy of the extracted netlist read 107.8 dB at slow and 104.6 dB at fast, and the redrawn core (commit 95db1ef) reads 107.7 dB at tt, 109.5 dB at slow and 105.0 dB at fast. The stress bench's charge drawn from each input before the switch turns off fell from about -39 fC to 7 to 10 fC at fast.
+
+Switch stress after the reordered edge
+   The new TRKBL phase raised the stress bench at fast to 570 mV over AVDD and 570 mV below VSS (commit 13567f3), because the long device of its starved inverter, switched by TRKB, pushed HOLDD below VSS through its own gate capacitance when TRKB fell. The issue reopened the two rows after the first three attempts (above), and four more followed, each read with ``signoff sim signoff/louvik.toml stress --corner C`` on the extracted core:
+
+   4. A short switching device with the long starving device below it took HOLDD out of the worst case (444 mV and -418 mV at fast). What remained was the charge gate and the bottom plate at track entry. A TRKBL that fell only after TRKB, tried next, made KICK fall before TRKY rose and pushed the gate to -0.31 V, so it was dropped.
+   5. The channel order of the switch block was changed (commit 3265ef8 and the redraw after it). With TRKE beside TRKY, TRKY's rise lifted TRKE 0.4 V over AVDD at track entry (481 mV at fast), and with PARK beside the phases, PARK fell to -0.30 V. Empty tracks now part every pair of phases that switch together, and PARK and FRC have 1 um pull-downs. A stronger TRKE driver, tried with them, made KICK fall as TRKB fell and was dropped. This gave 323 mV at fast and 350 mV at slow, both at the charge gate's stack node NC1 at track entry.
+   6. The reordered sampling edge (commit 95db1ef) and TRKY on TRKB (commit a4a3395) left 325 mV at fast, 345 mV at slow and 342 mV at tt, with the undershoot equal to the overstress, because KICK's fall came beside TRKY's rise and pushed the gate and the charge gate, which TRKBL had just released, below VSS. A weaker taper stage that delayed every fall of KICK made PASS fall to -0.38 V at forced-track entry, where FRC holds PASS before KICK falls, and was dropped.
+   7. A weak TRKE input to KICK's NOR delays KICK's fall at normal track entry only (commit a4a3395). KICK now falls after TRKY has risen, and the figures are 342 mV and -284 mV at tt, 363 mV and -291 mV at slow, and 307 mV and -302 mV at fast, the overstress at BLOCK's pull-up XMKP, whose gate CHG dips while its source is the top plate, and the undershoot at NC1.
+
+   Every case that remains is a node of the charge-gate latch (CHG, NC1, BLOCK) that TRKBL releases at track entry, pushed by the channel charge of XMCT, now 1.5 um so that it can flip the stronger XMCP of the settling mend, and by the phases that move within the same nanosecond. Holding them would need a phase that releases the latch only after every other phase has settled, while the top plate must still float before the gate is boosted, which the settling row needs. The rows stay open with these figures.
 
 Feedback through KICK
    The first phase generator made KICK from TRK and TRKY, while TRK and TRKB waited for KICK, so two loops closed through it. The wakeup bench on the extracted core then found no operating point at tt. KICK now follows TRKN through four stages with no feedback, which keeps the phase order, because TRK and TRKY fall in one stage at hold entry and KICK falls one stage after TRKY rises at track entry.
@@ -161,7 +184,7 @@ Transfer bench with no operating point at the slow corner
    ``signoff sim signoff/louvik.toml transfer --corner slow --samples 0`` stopped with no operating point, because the clock driver's stack nodes between two off devices are held by leakage alone at -40 C, as the noise bench found before. CI runs the transfer bench only at tt with mismatch, so the sign-off never met it. The transfer and model DC decks now carry the noise bench's 1 TOhm shunt on every node, and the slow corner then gives HD3 of -113.3 dBc (same command with the decks of commit 3c6366b). At tt the figures did not move.
 
 Follower headroom under the budget at the fast corner
-   The plan keeps at least 1 V across each follower at the bottom of the input range. The transfer bench at the fast corner (``signoff sim signoff/louvik.toml transfer --corner fast --samples 0``, extracted core, design and deck of commit 51c4273) puts the lowest output at 0.871 V with an input side at 0.4 V, because the follower's |Vgs| at 85 C and ff is about 0.47 V. It is not mended. The follower is in weak inversion, where it stays saturated above a few tenths of a volt, and its static HD3 at that corner is -108.1 dBc in the same run, so the shortfall costs no linearity. At the slow corner the load keeps 0.861 V with an input side at 1.4 V (same command at the slow corner with the deck of commit 3c6366b), above the 0.85 V of the budget.
+   The plan keeps at least 1 V across each follower at the bottom of the input range. The transfer bench at the fast corner (``signoff sim signoff/louvik.toml transfer --corner fast --samples 0``, extracted core, design and deck of commit 51c4273) puts the lowest output at 0.871 V with an input side at 0.4 V, because the follower's ``|Vgs|`` at 85 C and ff is about 0.47 V. It is not mended. The follower is in weak inversion, where it stays saturated above a few tenths of a volt, and its static HD3 at that corner is -108.1 dBc in the same run, so the shortfall costs no linearity. At the slow corner the load keeps 0.861 V with an input side at 1.4 V (same command at the slow corner with the deck of commit 3c6366b), above the 0.85 V of the budget.
 
 Logic leakage in power-down
    With the synthesised sequencer as kit cells (ten flip-flops, a latch clock gate and 22 gates), held in power-down with the clock running, the logic draws 306 nA from DVDD at the fast corner, and the macro 339 nA against the 200 nA of the specification (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit 40d51fb). The plan took 2.4 nA a flip-flop from the slow Liberty at 125 C, but at ff and 85 C a hand-run ngspice deck of single cells gives 21 nA for sg13g2_dfrbpq_1 held in reset, 18 nA for sg13g2_lgcp_1 and 1.4 nA for sg13g2_inv_1. Fewer flip-flops cannot reach the limit, because eight would still leak about 170 nA with the clock gate. Mended (commits 2bef7b2 and e7d3eb7): the flip-flops and gates now sit on a switched supply VDDL. A 16/0.45 um hv PMOS header opens it in power-down, and a minimum hv NMOS parks it at VSS. The same hand-run deck gives 39 pA for a 4 um hv header at ff and 85 C, against 14 nA for an lv one. The clock gate, a power-good gate (PDL = PD or not VDDL), the header's control, a gate that passes CLK_GATED only while VDDL is up, and three clamps that hold the other outputs low while PDL is high stay on DVDD. By the single-cell deck they leak about 41 nA together: 17 nA for the clock gate, 4.4 nA for the power-good gate, 6.7 nA for the header's control, 5.3 nA for the clock's gate and 2.8 nA for each clamp. The macro now draws 80.1 nA at the fast corner, 78.3 nA of it from DVDD (same command at commit fa9db18).
