@@ -7,12 +7,10 @@ Louvik sine bench
 * input's common mode, so the operating point is found with every node at
 * 0 V. From a DC start the solver found no operating point for some netlists
 * of the extracted core.
-* AVDD takes 3 us, because with 2 us the solver stopped at 0.75 us at the fast
-* corner with "timestep too small" once the logic-supply detector was added.
-VAVDD avdd 0 PWL(0 0 3u {vdd})
+VAVDD avdd 0 PWL(0 0 2u {vdd})
 VDVDD dvdd 0 PWL(0 0 2u {vddd})
 VBENCH vbench 0 PWL(0 0 2u {vddd})
-VBIAS vbias 0 PWL(0 0 3u {vdd})
+VBIAS vbias 0 PWL(0 0 2u {vdd})
 
 * Reference from a kit NMOS mirror, on for the whole run
 IREF vbias nref PWL(0 0 2u 1u)

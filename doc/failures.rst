@@ -159,6 +159,9 @@ Switch stress after the reordered edge
 
    Every case that remains is a node of the charge-gate latch (CHG, NC1, BLOCK) that TRKBL releases at track entry, pushed by the channel charge of XMCT, now 1.5 um so that it can flip the stronger XMCP of the settling mend, and by the phases that move within the same nanosecond. Holding them would need a phase that releases the latch only after every other phase has settled, while the top plate must still float before the gate is boosted, which the settling row needs. The rows stay open with these figures.
 
+Solver stopped by the detector's start-up
+   Once the logic-supply detector was in, the sine and wakeup benches stopped at the fast corner with "timestep too small" at 0.748 us, 0.75 us into the 2 us supply ramp, naming the bench's reference node (``signoff sim signoff/louvik.toml sine --corner fast`` at commit a4a3395 and ``wakeup --corner fast`` at commit f318121). The settling, noise and stress benches ran at the same corner. A 3 us AVDD ramp moved the failure out of the sine bench (commit f318121), and so did 48 fF from the detector reference's NG node to VSS, in hand-run copies of both failing decks, so the reference's start-up snap was what the solver could not follow. The capacitor is kept, on NG beside the one on PG, and the sine bench's ramp is back at 2 us.
+
 Feedback through KICK
    The first phase generator made KICK from TRK and TRKY, while TRK and TRKB waited for KICK, so two loops closed through it. The wakeup bench on the extracted core then found no operating point at tt. KICK now follows TRKN through four stages with no feedback, which keeps the phase order, because TRK and TRKY fall in one stage at hold entry and KICK falls one stage after TRKY rises at track entry.
 
