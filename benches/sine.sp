@@ -9,7 +9,11 @@ Louvik sine bench
 * of the extracted core.
 VAVDD avdd 0 PWL(0 0 2u {vdd})
 VDVDD dvdd 0 PWL(0 0 2u {vddd})
-VBENCH vbench 0 PWL(0 0 2u {vddd})
+* The bench buffers' supply is up from the start, so PD reaches the
+* sequencer high from time zero. Ramped with DVDD, PD crossed the bridge
+* threshold at 1.006 us, and d_cosim stopped there with a time reversal in
+* the Icarus shim at the slow corner.
+VBENCH vbench 0 {vddd}
 VBIAS vbias 0 PWL(0 0 2u {vdd})
 
 * Reference from a kit NMOS mirror, on for the whole run
