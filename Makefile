@@ -133,12 +133,13 @@ pd-edge: rtl $(LAYOUT_GDS)
 		--out build/crossings/runs/pd_edge_CORNER > build/crossings/logs/pd_edge_CORNER.log 2>&1' || status=1; \
 	for corner in fast slow; do cat build/crossings/logs/pd_edge_$$corner.log; done; exit $$status
 
-# Sine bench at typical and slow with five fixed mismatch seeds each
+# Sine bench at typical and slow with five fixed mismatch seeds each, one
+# ngspice thread a corner
 mismatch-sine: rtl $(LAYOUT_GDS)
 	@mkdir -p build/crossings/logs
 	@echo "mismatch-sine: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with changes')"
 	@status=0; \
-	printf 'tt\nslow\n' | xargs -P 2 -I CORNER sh -c 'signoff sim $(CROSSINGS) sine --corner CORNER --samples 5 -j 2 \
+	printf 'tt\nslow\n' | xargs -P 2 -I CORNER sh -c 'signoff sim $(CROSSINGS) sine --corner CORNER --samples 5 -j 1 \
 		--out build/crossings/runs/sine_mismatch_CORNER > build/crossings/logs/sine_mismatch_CORNER.log 2>&1' || status=1; \
 	for corner in tt slow; do cat build/crossings/logs/sine_mismatch_$$corner.log; done; exit $$status
 
