@@ -71,7 +71,7 @@ Ports
 Operation
 ---------
 
-While CLK is high the switches track the inputs and the followers drive the outputs. The falling edge of CLK opens the switches and freezes the sample on the sampling capacitors. The sampling instant, fitted to a sine near Nyquist, lies 16.6 to 17.7 ns after the falling edge at the three corners. The outputs settle within 1 us, and your SAR reads them from then until CLK rises. Each output must see no more than the 0.5 pF of a SAR input, which every testbench places on it.
+While CLK is high the switches track the inputs and the followers drive the outputs. The falling edge of CLK opens the switches and freezes the sample on the sampling capacitors. The sampling instant, fitted to a sine near Nyquist, lies 17.0 to 18.0 ns after the falling edge at the three corners. The outputs settle within 1 us, and your SAR reads them from then until CLK rises. Each output must see no more than the 0.5 pF of a SAR input, which every testbench places on it.
 
 .. list-table::
    :header-rows: 1
@@ -82,13 +82,13 @@ While CLK is high the switches track the inputs and the followers drive the outp
    * - Track phase
      - CLK high, 5 us at 100 kHz
    * - Sampling instant
-     - 16.6 to 17.7 ns after CLK falls (``aperture_ns`` of the sine bench)
+     - 17.0 to 18.0 ns after CLK falls (``aperture_ns`` of the sine bench)
    * - Read window
      - From 1 us after CLK falls until CLK rises
    * - Wake-up
      - READY on the 65th rising edge of CLK after PD falls, the 66th at worst
 
-The switch is bootstrapped, so its gate follows the input at one AVDD above it during track, and its resistance does not change with the signal. A cross-coupled off dummy on each sampled node cancels the feedthrough from the moving input in hold. At the sampling edge each input takes a kick of at most 28.5 fC (``kick_fc`` of the stress bench at the slow corner, CI run of commit d8bd960), which your driver must absorb.
+The switch is bootstrapped, so its gate follows the input at one AVDD above it during track, and its resistance does not change with the signal. A cross-coupled off dummy on each sampled node cancels the feedthrough from the moving input in hold. The sampling edge runs in this order. TRKY falls first and takes the boost capacitor's bottom plate off the input, KICK then opens the path from the top plate to the gate, and TRKB grounds the bottom plate and pulls the gate down at a rate set by AVDD alone. So the switch opens at an instant that does not follow the input, and whatever the boost capacitor draws afterwards never reaches the input. The top plate is recharged on a later phase, TRKBL, about 12 ns after the switch is open. Each input takes a kick of at most 10.7 fC at the edge (``kick_fc`` of the stress bench at the fast corner, commit a4a3395), which your driver must absorb.
 
 Power-down and wake-up
 ----------------------
@@ -102,7 +102,7 @@ PD may rise at any time, in track or in hold. BIAS_EN, TRACK_FORCE and READY fal
 Results
 -------
 
-The table gives every figure of the specification at the three corners. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow (ss, 3.0 V, -40 C, DVDD 1.08 V, capacitors and resistors at their worst case) and fast (ff, 3.6 V, 85 C, DVDD 1.32 V, capacitors and resistors at their best case). The noise row runs at 85 C at every corner. Unless a row says otherwise, a figure comes from the CI run of commit d8bd960 on a clean clone, in which every row simulated the extraction of the drawn core, with the clock driver, the level shifters and the kit's cells as schematics. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The CI runs of commits 1fbaa8d, 39874bc and a47c70c gave the same value for every row of this table that names no other run, on the same netlists, and the runs of 39874bc and a47c70c also gave the power-down, model, sequencer and flow rows as they stand.
+The table gives every figure of the specification at the three corners. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow (ss, 3.0 V, -40 C, DVDD 1.08 V, capacitors and resistors at their worst case) and fast (ff, 3.6 V, 85 C, DVDD 1.32 V, capacitors and resistors at their best case). The noise row runs at 85 C at every corner. Every row simulates the extraction of the drawn core, with the clock driver, the level shifters, the logic-supply detector and the kit's cells as schematics. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis. Each figure names the run that made it in the notes below the table. A blank cell was not run at that corner outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -116,92 +116,167 @@ The table gives every figure of the specification at the three corners. The corn
      - Source
    * - SFDR, 2 Vpp differential at 15/32 fs
      - at least 74 dB
-     - 82.0 dB
-     - 77.5 dB
-     - 84.0 dB
-     - sine bench, extracted core
+     - 107.4 dB
+     - 109.3 dB
+     - 105.0 dB
+     - sine bench (1)
+   * - SFDR, own margin row
+     - at least 90 dB
+     - 107.4 dB
+     - 109.3 dB
+     - 105.0 dB
+     - sine bench (1)
    * - SNDR of the noiseless transient
      - reported
-     - 82.0 dB
-     - 77.5 dB
-     - 84.0 dB
-     - sine bench, extracted core
+     - 106.2 dB
+     - 107.4 dB
+     - 104.2 dB
+     - sine bench (1)
    * - Sample error after a fit of gain, offset and delay
      - at most 2 mV
-     - 0.079 mV
-     - 0.132 mV
-     - 0.065 mV
-     - sine bench, extracted core
+     - 0.0066 mV
+     - 0.0057 mV
+     - 0.0077 mV
+     - sine bench (1)
    * - Supply power, AVDD and DVDD
      - at most 60 uW at tt
-     - 21.2 uW
-     - 19.0 uW
-     - 23.5 uW
-     - sine bench, extracted core
+     - 21.8 uW
+     - 19.4 uW
+     - 24.4 uW
+     - sine bench (1)
    * - Track-plus-hold output noise at 85 C
      - at most 120 uVrms
      - 92.9 uVrms
      - 89.2 uVrms
      - 97.4 uVrms
-     - noise bench, extracted core, estimate
+     - noise bench, estimate (2)
    * - Gate coupling k of the floating follower gate
      - at most 0.05
      - 0.028
      - 0.024
      - 0.032
-     - noise bench, extracted core
+     - noise bench (2)
    * - Settling error after alternating +/-1 V steps
      - at most 0.25 mV
-     - 0.153 mV
-     - 0.134 mV
-     - 0.174 mV
-     - settling bench, extracted core
+     - 0.014 mV
+     - 0.010 mV
+     - 0.018 mV
+     - settling bench (3)
    * - HD2 of the DC transfer, worst of 30 mismatch samples
      - at most -74 dBc
      - -149.0 dBc
      -
      -
-     - transfer bench, extracted core
+     - transfer bench (4)
    * - Output offset, 3 sigma of 30 mismatch samples
      - reported
      - -2.0 to 2.5 mV
      -
      -
-     - transfer bench, extracted core
+     - transfer bench (4)
    * - Power-down current, AVDD and DVDD, with the sequencer as kit cells
      - at most 200 nA at fast
-     - 7.13 nA
-     - 4.98 nA
-     - 80.1 nA
-     - wakeup bench's power-down deck, extracted core, sequencer as kit cells (CI runs of commits 39874bc and a47c70c; ``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit fa9db18 gave the same 80.1 nA)
+     - 36.4 nA
+     -
+     - 82.1 nA
+     - wakeup bench's power-down deck (5)
    * - Clocks from release to READY
      - at most 66
      - 65
+     -
      - 65
-     - 65
-     - wakeup bench's wake-up deck, extracted core, sequencer as RTL (CI run; the same deck at commit fa9db18 gave 65 and 0.174 mV at fast)
+     - wakeup bench's wake-up decks (5)
    * - First sample after READY against the 20th
      - at most 0.5 mV
-     - 0.154 mV
-     - 0.141 mV
-     - 0.173 mV
-     - as above
+     - 0.264 mV
+     -
+     - 0.018 mV
+     - as above (5)
+   * - AVDD current with DVDD never up
+     - at most 200 nA
+     - 20.9 nA
+     - 24.4 nA
+     - 20.4 nA
+     - logic-supply-off bench (6)
+   * - AVDD current after DVDD falls with READY high
+     - at most 200 nA
+     - 21.1 nA
+     - 24.4 nA
+     - 21.0 nA
+     - logic-supply-off bench (6)
+   * - Clocks to READY after DVDD returns and PD is released
+     - 65 or 66
+     - 65
+     - 65
+     - 65
+     - logic-supply-off bench (6)
+   * - Largest excess over AVDD of any device
+     - at most 0 mV, open
+     - 342 mV
+     - 363 mV
+     - 307 mV
+     - stress bench (7)
+   * - Lowest node below VSS
+     - at least -300 mV, open at fast
+     - -284 mV
+     - -291 mV
+     - -302 mV
+     - stress bench (7)
+   * - Largest junction or n-well reverse bias
+     - at most 6.0 V
+     - 4.69 V
+     - 4.45 V
+     - 4.92 V
+     - stress bench (7)
    * - SNDR of the model, noise included
      - at least 74 dB (stretch)
-     - 76.2 dB
+     - 77.3 dB
      -
      -
-     - model bench, model with parameters from the extracted core (``signoff sim signoff/louvik.toml model --corner tt`` at commit 6aca661)
+     - model bench (8)
    * - Model SNDR against transistor SNDR
      - at most 3 dB
-     - 0.60 dB
+     - 0.67 dB
      -
      -
-     - model bench, as above
+     - model bench (8)
+
+The runs behind the table, each ``signoff sim signoff/louvik.toml BENCH --corner C``:
+
+- (1) sine at commit a4a3395 at tt and slow, and at commit f318121 at fast, whose sine bench ramped AVDD over 3 us. A hand-run copy of the fast run with the circuit of commit 4451f0e and the 2 us ramp gave the same 105.0 dB.
+- (2) noise at commit f318121 at tt and fast. The slow figures are from the CI run of commit d8bd960, before the sampling edge changed, and were not run again outside CI.
+- (3) settling at commit f318121.
+- (4) transfer in the CI run of commit d8bd960, before the sampling edge changed, and not run again outside CI. Forced track, which this bench runs, holds the gate statically and does not use the sampling edge.
+- (5) wakeup at tt on the branch that added the logic-supply detector (commit b256f4f, before the sampling edge changed), and at fast at commit 4451f0e. The detector draws about 20 nA of the power-down current.
+- (6) dvdd_off on the branch that added the detector (commit b256f4f).
+- (7) stress at commit a4a3395.
+- (8) model at commit 7cbebf0, before the sampling edge changed, and not run again outside CI.
 
 The sequencer's self-checking testbench counts no failure and its reset test no unknown output, both in Icarus. The stock OpenROAD flow routes the sequencer with no violation, with a worst setup slack of 7998.6 ns and a worst hold slack of 0.12 ns over the slow and fast corners with a 5 % derate (``signoff sim signoff/louvik.toml flow --corner tt`` at commit 37ca6cb).
 
-Two rows of the project's own stress bench are not met. The largest excess of any device voltage over AVDD is 359 to 384 mV at clock edges, against a limit of 0 mV, and the lowest node reaches 351 to 360 mV below VSS, against a limit of 300 mV. Both last a few hundred picoseconds at the switch's edges. The junction reverse bias of the boosted nodes stays at 4.80 V or less, against 6.0 V. The document Design failures records the attempts.
+Two rows of the project's own stress bench are not met. The largest excess of any device voltage over AVDD is 307 to 363 mV at clock edges, against a limit of 0 mV, and the lowest node reaches 302 mV below VSS at fast, against a limit of 300 mV, while tt and slow meet it. Both last a few hundred picoseconds at track entry, in the charge-gate latch of each switch. The junction reverse bias of the boosted nodes stays at 4.92 V or less, against 6.0 V. The document Design failures records seven attempts, and both rows stand in ``signoff/pending`` as out of reach with their best figures.
+
+Source resistance
+~~~~~~~~~~~~~~~~~
+
+The sampling edge draws almost nothing from your driver before the switch opens: the stress bench counts 4 to 10 fC from each input between the falling clock edge and the switch's turn-off, and at most 10.7 fC of kick at the edge itself (commit a4a3395). SFDR therefore holds with a weaker driver. The sine bench with 2 kOhm in place of 1 kOhm (``--at rsource=2k``) gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Source resistance, each side
+     - tt
+     - slow
+     - Run
+   * - 1 kOhm
+     - 107.4 dB
+     - 109.3 dB
+     - commit a4a3395
+   * - 2 kOhm
+     - 109.7 dB
+     - 109.0 dB
+     - commit f318121 at tt, ebf9d2b at slow
 
 Figure of merit
 ---------------
@@ -223,8 +298,8 @@ SNDR is the power ratio. Cin counts every capacitance that one input charges eac
      - Source of Louvik's figure
    * - Power dissipation
      - 25 uW
-     - 21.2 uW
-     - sine bench, extracted core
+     - 21.8 uW
+     - sine bench, extracted core, commit a4a3395
    * - Drive power
      - 39 uW
      - 8.0 uW
@@ -232,15 +307,15 @@ SNDR is the power ratio. Cin counts every capacitance that one input charges eac
    * - Track mode noise
      - 21 uVrms
      - 68 uVrms
-     - noise bench at 27 C, extracted core, estimate
+     - noise bench at 27 C, extracted core, estimate, commit f318121
    * - Hold mode noise
      - 22 uVrms
      - 50 uVrms
-     - noise bench at 27 C, extracted core, estimate
+     - noise bench at 27 C, extracted core, estimate, commit f318121
    * - SFDR
      - 92.2 dB
-     - 82.0 dB
-     - sine bench, extracted core
+     - 107.4 dB
+     - sine bench, extracted core, commit a4a3395
    * - SNDR
      - 86.1 dB
      - 76.8 dB
@@ -255,11 +330,11 @@ The paper's design samples onto 23 pF for a 2 V range, where Louvik uses 1.75 pF
 Curves
 ------
 
-Every curve below was made by ``python3 -m louvik.plots`` from the records of the CI run of commit d8bd960 (spectrum, transfer error, settling) and of the model bench at tt at commit 6aca661 (noise density, model spectrum). Each PNG names its source in a text chunk.
+Every curve below was made by the functions of ``louvik/plots.py`` from the records of ``signoff sim signoff/louvik.toml sine --corner tt`` at commit a4a3395 (spectrum) and ``settling --corner tt`` at commit f318121 (settling), of the CI run of commit d8bd960 (transfer error, which forced track does not change) and of the model bench at tt at commit 6aca661 (noise density, model spectrum). Each PNG names its source in a text chunk.
 
 .. figure:: plots/spectrum.png
 
-   Output spectrum of the 32 held samples at tt. HD3 in bin 13 sets the SFDR.
+   Output spectrum of the 32 held samples at tt. HD3 in bin 13 sets the SFDR, at 107 dB below the signal.
 
 .. figure:: plots/transfer_error.png
 
@@ -279,7 +354,7 @@ Every curve below was made by ``python3 -m louvik.plots`` from the records of th
 
 .. figure:: layout.png
 
-   The drawn core, 311.5 by 232.9 um.
+   The drawn core, 311.5 by 235.5 um.
 
 Model
 -----

@@ -20,33 +20,36 @@ CLK high is track and its falling edge samples. The SAR may read the outputs fro
 
 The datasheet (doc/datasheet.rst) is the user guide to the macro. It gives the operation and timing, power-down and wake-up, the results at every corner with the run behind each figure, the figure of merit and its comparison with the reference paper, and the main curves.
 
-The analog figures below come from the CI run of commit d8bd960 (`.ci/run` on a clean clone, 992 s, verdicts SIGNOFF PASS for louvik_core and SIGNOFF OPEN for louvik), in which every row simulated the extraction of the drawn core. The clock driver, the level shifters and the kit's cells are schematics, which is why `signoff` labels the whole-circuit rows "schematic". The typical corner is tt, 3.3 V, 27 C, DVDD 1.2 V, and the worst of the three corners is given beside it.
+The analog figures below come from `signoff sim signoff/louvik.toml BENCH --corner C` runs of the circuit as it stands, at the commits named in the last column, and every one of them simulated the extraction of the drawn core. The clock driver, the level shifters, the logic-supply detector and the kit's cells are schematics, which is why `signoff` labels the whole-circuit rows "schematic". The typical corner is tt, 3.3 V, 27 C, DVDD 1.2 V, and the worst of the three corners is given beside it. The datasheet gives every corner.
 
-| Figure | Limit | Typical | Worst corner | Bench | Source |
+| Figure | Limit | Typical | Worst corner | Bench | Run |
 |---|---|---|---|---|---|
-| SFDR, 2 Vpp differential at 15/32 fs | at least 74 dB | 82.0 dB | 77.5 dB (slow) | sine | extracted core |
-| Sample error after a fit of gain, offset and delay | at most 2 mV | 0.079 mV | 0.132 mV (slow) | sine | extracted core |
-| Supply power, AVDD and DVDD | at most 60 uW | 21.2 uW | typical only | sine | extracted core |
-| Track-plus-hold output noise at 85 C, .noise estimate | at most 120 uVrms | 92.9 uVrms | 97.4 uVrms (fast) | noise | extracted core |
-| Gate coupling k | at most 0.05 | 0.028 | 0.032 (fast) | noise | extracted core |
-| Settling error after alternating +/-1 V steps | at most 0.25 mV | 0.153 mV | 0.174 mV (fast) | settling | extracted core |
-| HD2 of the DC transfer, worst of 30 mismatch samples | at most -74 dBc | -149.0 dBc | typical only | transfer | extracted core |
-| Output offset, 3 sigma of 30 mismatch samples | reported | -2.0 to 2.5 mV | typical only | transfer | extracted core |
-| Power-down current, sequencer as kit cells | at most 200 nA at fast | | 80.1 nA (fast) | wakeup | extracted core (4) |
-| Clocks from release to READY | at most 66 | 65 | 65 | wakeup | extracted core |
-| First sample after READY against the 20th | at most 0.5 mV | 0.154 mV | 0.174 mV (fast) | wakeup | extracted core |
-| Largest excess over AVDD of any device | at most 0 mV | 371 mV | 384 mV (fast), open | stress | extracted core |
-| Largest junction or n-well reverse bias | at most 6.0 V | 4.59 V | 4.80 V (fast) | stress | extracted core |
-| Lowest node below VSS | at least -300 mV | -360 mV | -360 mV (tt), open | stress | extracted core |
-| Drawn core DRC, LVS, extraction | zero errors, match | pass | | louvik_core | layout |
-| Model SNDR against transistor SNDR | at most 3 dB | 0.60 dB | typical only | model | model, parameters from the extracted core (1) |
-| Model SNDR, stretch | at least 74 dB | 76.2 dB | typical only | model | model (1) |
-| Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | no corners | sequencer | RTL in Icarus (2) |
-| Sequencer route violations, setup and hold slack | 0, at least 0 ns | 0, 7998.6 ns, 0.12 ns | slow and fast Liberty | flow | stock OpenROAD flow (3) |
+| SFDR, 2 Vpp differential at 15/32 fs | at least 74 dB, own row 90 dB | 107.4 dB | 105.0 dB (fast) | sine | a4a3395, fast at f318121 |
+| Sample error after a fit of gain, offset and delay | at most 2 mV | 0.0066 mV | 0.0077 mV (fast) | sine | as above |
+| Supply power, AVDD and DVDD | at most 60 uW | 21.8 uW | typical only | sine | a4a3395 |
+| SFDR with 2 kOhm sources | reported | 109.7 dB | 109.0 dB (slow) | sine, `--at rsource=2k` | f318121, slow at ebf9d2b |
+| Track-plus-hold output noise at 85 C, .noise estimate | at most 120 uVrms | 92.9 uVrms | 97.4 uVrms (fast) | noise | f318121 |
+| Gate coupling k | at most 0.05 | 0.028 | 0.032 (fast) | noise | f318121 |
+| Settling error after alternating +/-1 V steps | at most 0.25 mV | 0.014 mV | 0.018 mV (fast) | settling | f318121 |
+| Power-down current, sequencer as kit cells | at most 200 nA at fast | 36.4 nA | 82.1 nA (fast) | wakeup | tt at b256f4f (1), fast at 4451f0e |
+| Clocks from release to READY | at most 66 | 65 | 65 | wakeup | as above |
+| First sample after READY against the 20th | at most 0.5 mV | 0.264 mV | 0.018 mV (fast) | wakeup | as above |
+| AVDD current with DVDD at 0 V, never up and fallen | at most 200 nA | 21.1 nA | 24.4 nA (slow) | dvdd_off | b256f4f (1) |
+| Largest excess over AVDD of any device | at most 0 mV | 342 mV | 363 mV (slow), open | stress | a4a3395 |
+| Lowest node below VSS | at least -300 mV | -284 mV | -302 mV (fast), open | stress | a4a3395 |
+| Largest junction or n-well reverse bias | at most 6.0 V | 4.69 V | 4.92 V (fast) | stress | a4a3395 |
+| Charge drawn from an input before the switch opens, kick at the edge | reported | 8.0 fC, 8.4 fC | 9.6 fC, 10.7 fC (fast) | stress | a4a3395 |
+| HD2 of the DC transfer, worst of 30 mismatch samples | at most -74 dBc | -149.0 dBc | typical only | transfer | CI run of d8bd960 (2) |
+| Output offset, 3 sigma of 30 mismatch samples | reported | -2.0 to 2.5 mV | typical only | transfer | CI run of d8bd960 (2) |
+| Model SNDR against transistor SNDR | at most 3 dB | 0.67 dB | typical only | model | 7cbebf0 (2) |
+| Model SNDR, stretch | at least 74 dB | 77.3 dB | typical only | model | 7cbebf0 (2) |
+| Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | no corners | sequencer | 695ec6e |
+| Sequencer route violations, setup and hold slack | 0, at least 0 ns | 0, 7998.6 ns, 0.12 ns | slow and fast Liberty | flow | 37ca6cb |
+| Drawn core DRC, LVS, extraction | zero errors, match | pass | | louvik_core | `signoff run signoff/louvik_core.toml --only lvs,drc` at 95db1ef |
 
-The last CI run, of commit a47c70c on a clean clone with an empty HOME (856 s; the run of commit 39874bc, 895 s, gave the same figures; SIGNOFF PASS for louvik_core, SIGNOFF OPEN for louvik with 18 of 20 rows met and overstress and undershoot open, all three faults of louvik and the layout fault of louvik_core caught), gave every figure of this table again, the power-down row and the model, sequencer and flow rows included. (1) `signoff sim signoff/louvik.toml model --corner tt` at commit 6aca661. (2) `signoff sim signoff/louvik.toml sequencer --corner tt` at commit 695ec6e. (3) `signoff sim signoff/louvik.toml flow --corner tt` at commit 37ca6cb. (4) `signoff sim signoff/louvik.toml wakeup --corner fast` at commit fa9db18 and the CI runs of commits 39874bc and a47c70c, whose power-down deck runs the sequencer as kit cells on its switched supply; in the CI run of commit 1fbaa8d, with every kit cell on DVDD, this row read 339 nA and failed.
+(1) The branch that added the logic-supply detector, before the sampling edge changed. (2) Not run again outside CI since the sampling edge changed: forced track, which the transfer bench runs, holds the gate statically, and the model's parameters come from its own runs of the core. The CI run at the end of the work on this circuit judges every row again.
 
-The drawn core is 311.5 by 232.9 um, 72,529 um2 with its substrate ring in the same run. Its own sign-off (`signoff run signoff/louvik_core.toml`) passes DRC, LVS, extraction, the noise row and the planted layout fault, and the project's own LU.b and wide-metal spacing checks count no violation. The overstress and undershoot rows stay open in `signoff/pending` after three recorded attempts, as the design failures describe. The power-down row is met with the sequencer as kit cells, because its flip-flops and gates sit on a supply that a thick-oxide header opens in power-down; the clock gate, a power-good gate and the output clamps stay on DVDD. That switched supply is simulated but not drawn, since the stock flow lays the sequencer out on one supply, and it stands in `signoff/pending`. The crossings of the specification's ranges, the supply ramps of DR-10 and a five-seed sine run are in the document Crossings and supply ramps, outside CI.
+The drawn core is 311.5 by 235.5 um with its substrate ring. The overstress and undershoot rows stay open in `signoff/pending` after seven recorded attempts, as the design failures describe, marked out of reach with their records. The power-down row is met with the sequencer as kit cells, because its flip-flops and gates sit on a supply that a thick-oxide header opens in power-down; the clock gate, a power-good gate and the output clamps stay on DVDD. That switched supply is simulated but not drawn, since the stock flow lays the sequencer out on one supply, and it stands in `signoff/pending`. The crossings of the specification's ranges, the supply ramps of DR-10 and the mismatch sine runs are in the document Crossings and supply ramps, outside CI.
 
 ![louvik_core, drawn by layout/louvik_core.py](doc/layout.png)
 
