@@ -154,8 +154,8 @@ Switch stress after the reordered edge
 
    4. A short switching device with the long starving device below it took HOLDD out of the worst case (444 mV and -418 mV at fast). What remained was the charge gate and the bottom plate at track entry. A TRKBL that fell only after TRKB, tried next, made KICK fall before TRKY rose and pushed the gate to -0.31 V, so it was dropped.
    5. The channel order of the switch block was changed (commit 3265ef8 and the redraw after it). With TRKE beside TRKY, TRKY's rise lifted TRKE 0.4 V over AVDD at track entry (481 mV at fast), and with PARK beside the phases, PARK fell to -0.30 V. Empty tracks now part every pair of phases that switch together, and PARK and FRC have 1 um pull-downs. A stronger TRKE driver, tried with them, made KICK fall as TRKB fell and was dropped. This gave 323 mV at fast and 350 mV at slow, both at the charge gate's stack node NC1 at track entry.
-   6. The reordered sampling edge (commit 95db1ef) and TRKY on TRKB (commit a4a3395) left 325 mV at fast, 345 mV at slow and 342 mV at tt, with the undershoot equal to the overstress, because KICK's fall came beside TRKY's rise and pushed the gate and the charge gate, which TRKBL had just released, below VSS. A weaker taper stage that delayed every fall of KICK made PASS fall to -0.38 V at forced-track entry, where FRC holds PASS before KICK falls, and was dropped.
-   7. A weak TRKE input to KICK's NOR delays KICK's fall at normal track entry only (commit a4a3395). KICK now falls after TRKY has risen, and the figures are 342 mV and -284 mV at tt, 363 mV and -291 mV at slow, and 307 mV and -302 mV at fast, the overstress at BLOCK's pull-up XMKP, whose gate CHG dips while its source is the top plate, and the undershoot at NC1.
+   6. The reordered sampling edge (commit 95db1ef), with TRKY then moved onto TRKB, left 325 mV at fast, 345 mV at slow and 342 mV at tt, with the undershoot equal to the overstress, because KICK's fall came beside TRKY's rise and pushed the gate and the charge gate, which TRKBL had just released, below VSS. A weaker taper stage that delayed every fall of KICK made PASS fall to -0.38 V at forced-track entry, where FRC holds PASS before KICK falls, and was dropped.
+   7. A weak TRKE input to KICK's NOR delays KICK's fall at normal track entry only (commit a4a3395, which also holds TRKY on TRKB). KICK now falls after TRKY has risen, and the figures are 342 mV and -284 mV at tt, 363 mV and -291 mV at slow, and 307 mV and -302 mV at fast, the overstress at BLOCK's pull-up XMKP, whose gate CHG dips while its source is the top plate, and the undershoot at NC1.
 
    Every case that remains is a node of the charge-gate latch (CHG, NC1, BLOCK) that TRKBL releases at track entry, pushed by the channel charge of XMCT, now 1.5 um so that it can flip the stronger XMCP of the settling mend, and by the phases that move within the same nanosecond. Holding them would need a phase that releases the latch only after every other phase has settled, while the top plate must still float before the gate is boosted, which the settling row needs. The rows stay open with these figures.
 
