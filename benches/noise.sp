@@ -69,9 +69,11 @@ XCLOCKED inp_c inn_c outp_c outn_c ibias_c clk_c high tf_c avdd dvdd 0 louvik_an
 * At -40 C the stack nodes of the clock driver that sit between two off
 * devices are held by leakage alone, and the operating point failed. A 1 TOhm
 * shunt on every node holds them; its noise lies below 1 Hz on these nodes.
-* The clocked copy also needs the stress bench's tighter truncation and pivoting
-* to leave forced track at 2 us.
-.option rshunt=1e12 trtol=1 pivrel=1e-2 pivtol=1e-11
+* The clocked copy also needs the stress bench's looser truncation to leave
+* forced track at 2 us. The stress bench's pivoting (pivrel=1e-2) is left out,
+* because with the bottom-plate ground on TRKB the operating point failed with
+* it at -40 C (slow, fast_cold, slow_small_passives) and solved without it.
+.option rshunt=1e12 trtol=1
 
 .control
 set num_threads=1
