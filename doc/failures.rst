@@ -162,6 +162,9 @@ Switch stress after the reordered edge
 Solver stopped by the detector's start-up
    Once the logic-supply detector was in, the sine and wakeup benches stopped at the fast corner with "timestep too small" at 0.748 us, 0.75 us into the 2 us supply ramp, naming the bench's reference node (``signoff sim signoff/louvik.toml sine --corner fast`` at commit a4a3395 and ``wakeup --corner fast`` at commit f318121). The settling, noise and stress benches ran at the same corner. A 3 us AVDD ramp moved the failure out of the sine bench (commit f318121), and so did 48 fF from the detector reference's NG node to VSS, in hand-run copies of both failing decks, so the reference's start-up snap was what the solver could not follow. The capacitor is kept, on NG beside the one on PG, and the sine bench's ramp is back at 2 us.
 
+Noise bench without an operating point at -40 C
+   With the bottom plate grounded on TRKB, the noise bench found no operating point at ``slow``, ``fast_cold`` and ``slow_small_passives`` (``make crossings`` at commit ebf9d2b): gmin and source stepping failed and the transient fallback ran into the time-out. Forced track holds the same DC state whichever phase drives XMB1, and a copy with XMB1 on TRKBL solved, so the failure lay in the solver's path. In copies of the slow run, the default sparse solver without the bench's ``pivrel=1e-2 pivtol=1e-11`` solved, and so did KLU, which ngspice refuses for .noise, and a 10 GOhm shunt, which moved k from 0.024 to 0.016. The noise bench now runs without the tight pivoting (commit f2ba000), and reads 89.2 uVrms and k of 0.024 at slow.
+
 Feedback through KICK
    The first phase generator made KICK from TRK and TRKY, while TRK and TRKB waited for KICK, so two loops closed through it. The wakeup bench on the extracted core then found no operating point at tt. KICK now follows TRKN through four stages with no feedback, which keeps the phase order, because TRK and TRKY fall in one stage at hold entry and KICK falls one stage after TRKY rises at track entry.
 
