@@ -62,7 +62,7 @@ Crossing corners
 
 DVDD is at the low end of its range at every crossing, because the level shifters' pull-downs are weakest there. The corners are kept in ``benches/crossings.toml``, which includes the sign-off configuration for its cells, benches and rows. The file lies outside ``signoff/`` so that CI, which runs every configuration there, never runs it, and the corners of the locked limits are left as they are.
 
-Four benches serve as the shortest bench of each block:
+Five benches serve as the shortest bench of each block:
 
 .. list-table::
    :header-rows: 1
@@ -83,6 +83,9 @@ Four benches serve as the shortest bench of each block:
    * - stress
      - the switch chain and the core over wake-up, clocking and PD rising in track and in hold
      - overstress, junction and undershoot rows
+   * - sine
+     - the whole circuit with the sequencer, clocked at 100 kHz
+     - SFDR at 15/32 fs, the dynamic figure that the sampling edge sets
 
 Every bench runs on the extracted core (``build/gds/louvik_core.gds``) with the clock driver, level shifters and kit buffers as schematics, like the sign-off run.
 
@@ -97,7 +100,7 @@ Build the sequencer and the layout first, then run the crossings and the mismatc
    make crossings
    make mismatch-sine
 
-``make crossings`` makes 33 runs of ``signoff sim``, two at a time with one core each, and takes more than an hour on this machine, most of it in the supply ramps. Each run has its own folder under ``build/crossings/runs/`` and its own log under ``build/crossings/logs/``. The target prints every log at the end and fails if any run failed or missed a row, after all runs have finished. ``make mismatch-sine`` runs the sine bench at the typical corner with five mismatch samples on two cores.
+``make crossings`` makes 39 runs of ``signoff sim`` (five benches at six crossings and nine supply-ramp runs), two at a time with one core each unless ``CROSSING_JOBS`` says otherwise, and takes more than an hour on this machine, most of it in the supply ramps. Each run has its own folder under ``build/crossings/runs/`` and its own log under ``build/crossings/logs/``. The target prints every log at the end and fails if any run failed or missed a row, after all runs have finished. ``make mismatch-sine`` runs the sine bench at ``tt`` and at ``slow`` with five mismatch samples each, one core a corner.
 
 To repeat one run, call ``signoff sim`` with the same arguments, for example:
 
@@ -108,7 +111,129 @@ To repeat one run, call ``signoff sim`` with the same arguments, for example:
 Results
 -------
 
-The crossings ran again with ``make crossings`` on a clean clone of commit 4d66a24, whose circuit is the one that the CI run of commit d8bd960 signed, with the transfer bench's 1 TOhm shunt added. The table gives the figure of each bench at each crossing, on the extracted core. Every bench ran to its end, except the settling bench at two crossings.
+The crossings ran with ``make crossings`` at commit ebf9d2b, whose circuit has the reordered sampling edge (XMIN on TRKY, XMB1 on TRKB, the top-plate recharge on TRKBL) and the logic-supply detector, with the sine bench added to the benches of each crossing. The noise bench at ``slow``, ``fast_cold`` and ``slow_small_passives`` found no operating point in that run and ran into its time-out (Design failures, noise bench without an operating point at -40 C), and at ``fast_large_passives`` it ran with a solver setting that was tried and dropped. Those four were run again with the noise bench of commit f2ba000 (``signoff sim benches/crossings.toml noise --corner C --samples 0 -j 1``), and their figures stand in the table. Every bench then gave a value at every crossing, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 11 11 8 10 16 16
+
+   * - Crossing
+     - SFDR
+     - HD3 (DC, no mismatch)
+     - Noise at 85 C
+     - k
+     - Settling error
+     - Overstress, undershoot
+     - Junction, kick
+   * - ``slow``
+     - 109.3 dB
+     - -113.3 dBc
+     - 89.2 uVrms
+     - 0.024
+     - 0.010 mV
+     - 363 mV, -291 mV
+     - 4.45 V, -7.0 fC
+   * - ``fast_3v0``
+     - 105.0 dB
+     - -107.5 dBc
+     - 97.8 uVrms
+     - 0.032
+     - 0.015 mV
+     - 290 mV, -260 mV
+     - 4.33 V, -8.3 fC
+   * - ``slow_3v6``
+     - 108.8 dB
+     - -115.8 dBc
+     - 88.7 uVrms
+     - 0.024
+     - 0.013 mV
+     - 379 mV, -307 mV
+     - 5.05 V, -9.0 fC
+   * - ``fast_cold``
+     - 109.4 dB
+     - -114.5 dBc
+     - 97.4 uVrms
+     - 0.030
+     - 0.021 mV
+     - 325 mV, -305 mV
+     - 4.93 V, -9.2 fC
+   * - ``slow_small_passives``
+     - 113.3 dB
+     - -113.3 dBc
+     - 98.2 uVrms
+     - 0.029
+     - 0.014 mV
+     - 341 mV, -294 mV
+     - 4.37 V, -7.1 fC
+   * - ``fast_large_passives``
+     - 104.4 dB
+     - -108.1 dBc
+     - 88.4 uVrms
+     - 0.027
+     - 0.014 mV
+     - 329 mV, -302 mV
+     - 5.02 V, -10.4 fC
+
+SFDR is 104.4 dB or more at every crossing, against the 74 dB limit and the project's own 90 dB row, and HD3 sets it everywhere. The charge drawn from each input between the clock edge and the switch's turn-off is 4.1 to 9.6 fC. Settling uses at most 8 % of its limit. The stress bench misses the overstress row at every crossing (290 to 379 mV over AVDD, worst at ``slow_3v6``), and the undershoot row at ``slow_3v6``, ``fast_cold`` and ``fast_large_passives`` (-302 to -307 mV), in the same charge-gate latch as at the sign-off corners.
+
+The supply ramps of the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 18 20
+
+   * - Corner
+     - AVDD current, AVDD first and DVDD at 0 V
+     - Power-down current, both supplies up
+     - ENH at AVDD while DVDD rises, AVDD first
+     - READY, AVDD first and DVDD first
+   * - ``tt``
+     - 23.6 nA
+     - 34.0 nA
+     - none
+     - 65, 65
+   * - ``slow``
+     - 26.7 nA
+     - 38.9 nA
+     - none
+     - 65, 65
+   * - ``fast``
+     - 22.2 nA
+     - 31.5 nA
+     - 2.37 us
+     - 65, 65
+   * - ``fast_3v0``
+     - 17.3 nA
+     - 24.4 nA
+     - none
+     - 65, 65
+   * - ``slow_3v6``
+     - 33.9 nA
+     - 50.1 nA
+     - none
+     - 65, 65
+   * - ``fast_cold``
+     - 41.8 nA
+     - 63.0 nA
+     - none
+     - 65, 65
+   * - ``slow_small_passives``
+     - 26.6 nA
+     - 38.9 nA
+     - none
+     - 65, 65
+   * - ``fast_large_passives``
+     - 22.3 nA
+     - 31.6 nA
+     - none
+     - 65, 65
+
+With DVDD at 0 V the AVDD current is now 17 to 42 nA at every corner, against up to 1.47 uA before the logic-supply detector (commit 4d66a24), and most of it is the detector's own reference. The power-down current of the ramp deck rises by the same amount, to 24 to 63 nA. READY comes on the 65th clock after the release in both supply orders at every corner. At ``fast`` ENH still goes to AVDD for 2.4 us while DVDD rises after AVDD, from the co-simulated sequencer's unknown state through the BIAS_EN buffer, as in the earlier run, and at the other hot crossings it no longer does.
+
+The earlier run
+~~~~~~~~~~~~~~~
+
+The crossings ran before with ``make crossings`` on a clean clone of commit 4d66a24, whose circuit is the one that the CI run of commit d8bd960 signed, with the transfer bench's 1 TOhm shunt added. The table gives the figure of each bench at each crossing, on the extracted core. Every bench ran to its end, except the settling bench at two crossings.
 
 .. list-table::
    :header-rows: 1
@@ -458,46 +583,61 @@ The figures with DVDD at 0 V do not depend on the sequencer. Read from the waves
 
 With one macro and one single-copy sequencer a deck (``signoff sim benches/crossings.toml ramp --corner tt -j 1`` at commit 19454be), all five samples finished, and READY rose on the 65th clock after the release in both supply orders in every sample. ENH with AVDD first and DVDD at 0 V peaks at 0.172 to 0.198 V (the ``ramp_mismatch`` row), and the AVDD current in that state is 7.9 to 10.9 nA.
 
-Five-seed sine
---------------
+With the reordered sampling edge and the logic-supply detector (``signoff sim benches/crossings.toml ramp --corner tt --samples 5 -j 5`` at commit ebf9d2b, run beside ``make crossings``), all five samples finished again, and READY rose on the 65th clock after the release in both supply orders in every sample. ENH with AVDD first and DVDD at 0 V peaks at 0.139 to 0.166 V, and the AVDD current in that state is 17.3 to 32.3 nA, most of it the detector's reference.
 
-``make mismatch-sine`` runs the sine bench at ``tt`` once without mismatch and then with the kit's mismatch models at seeds 1 to 5, against the SFDR limit of 74 dB and the sample error limit of 2 mV. It ran on a clean clone of commit 708b95b, whose circuit is that of commit a337462, the one CI signed. Every sample meets the function, SFDR and power rows.
+Mismatch sine
+-------------
+
+``make mismatch-sine`` runs the sine bench at ``tt`` and at ``slow``, each once without mismatch and then with the kit's mismatch models at seeds 1 to 5, against the SFDR limit of 74 dB, the project's 90 dB row and the sample error limit of 2 mV. It ran at commit 522ac46, whose circuit is that of commit ebf9d2b. Every sample meets the function, SFDR and power rows.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 28 18 18 18 18
 
    * - Figure
-     - Without mismatch
-     - Seeds 1 to 5
+     - tt, no mismatch
+     - tt, seeds 1 to 5
+     - slow, no mismatch
+     - slow, seeds 1 to 5
    * - SFDR
-     - 81.97 dB
-     - 82.08 to 82.25 dB
+     - 107.13 dB
+     - 106.95 to 107.57 dB
+     - 109.28 dB
+     - 108.74 to 109.45 dB
    * - HD2
-     - -121.9 dBc
-     - -102.1 to -96.4 dBc
+     - -111.8 dBc
+     - -114.6 to -113.2 dBc
+     - -112.5 dBc
+     - -116.6 to -111.8 dBc
    * - HD3
-     - -81.97 dBc
-     - -82.25 to -82.08 dBc
+     - -107.1 dBc
+     - -107.6 to -107.0 dBc
+     - -109.3 dBc
+     - -109.5 to -108.7 dBc
    * - Sample error
-     - 0.079 mV
-     - 0.085 to 0.090 mV
+     - 0.0094 mV
+     - 0.0062 to 0.0071 mV
+     - 0.0058 mV
+     - 0.0050 to 0.0091 mV
    * - Sampling instant after the falling edge
-     - 16.9 ns
-     - 16.7 to 17.3 ns
+     - 17.3 ns
+     - 17.2 to 17.4 ns
+     - 18.0 ns
+     - 17.9 to 18.1 ns
    * - Supply power
-     - 21.2 uW
-     - 21.0 to 21.3 uW
+     - 21.8 uW
+     - 21.7 to 22.0 uW
+     - 19.4 uW
+     - 19.3 to 19.6 uW
 
-HD3 of the switch sets the SFDR in every sample, and mismatch moves it by under 0.2 dB. Mismatch raises HD2 by about 25 dB, still 14 dB under HD3.
+HD3 still sets SFDR in every sample, and mismatch moves it by under 0.7 dB. The earlier run at commit 708b95b, with the first drawn sampling edge, read 82.08 to 82.25 dB at tt.
 
 Open items
 ----------
 
-The run of commit 4d66a24 leaves these items for the design:
+The run of commit ebf9d2b leaves these items for the design:
 
-- The stress bench misses the overstress row (323 to 414 mV over AVDD) and the undershoot row (-323 to -390 mV) at every crossing, worst at ``slow_3v6``, as at the sign-off corners.
-- Settling gives no value at ``fast_cold`` and ``fast_large_passives``, because ngspice reports a time reversal in the Icarus shim of the co-simulated sequencer. The other crossings use up to 84 % of the limit.
-- With AVDD up and DVDD at 0 V, the macro draws up to 1.47 uA from AVDD (at ``fast``), against 1.0 to 1.6 nA in power-down. Which node carries the current was not read.
-- At fast and hot, the BIAS_EN level shifter passes the co-simulated sequencer's unknown state during the DVDD ramp for up to 5.1 us. A ramp bench with the sequencer as kit cells would show what the logic does there.
-- One macro's READY never rose in every sample of the ramp bench with mismatch, while it rose at every corner without mismatch. At commit fe0494c the same pattern pointed to the co-simulation, but this run does not show whether the cause lies there or in the circuit.
+- The stress bench misses the overstress row at every crossing (290 to 379 mV over AVDD, worst at ``slow_3v6``) and the undershoot row at three (-302 to -307 mV), as at the sign-off corners, where both rows stand in ``signoff/pending`` as out of reach with their records.
+- At ``fast`` ENH goes to AVDD for 2.4 us while DVDD rises after AVDD, which the co-simulated sequencer's unknown state causes. A ramp bench with the sequencer as kit cells would show what the logic does there.
+
+The items of the run of commit 4d66a24 are mended: settling gives a value at every crossing, the AVDD current with DVDD at 0 V is at most 42 nA, and READY rises in both supply orders at every corner.

@@ -244,7 +244,7 @@ The table gives every figure of the specification at the three corners. The corn
 The runs behind the table, each ``signoff sim signoff/louvik.toml BENCH --corner C``:
 
 - (1) sine at commit a4a3395 at tt and slow, and at commit f318121 at fast, whose sine bench ramped AVDD over 3 us. A hand-run copy of the fast run with the circuit of commit 4451f0e and the 2 us ramp gave the same 105.0 dB.
-- (2) noise at commit f318121 at tt and fast. The slow figures are from the CI run of commit d8bd960, before the sampling edge changed, and were not run again outside CI.
+- (2) noise at commit f2ba000, whose noise bench leaves out the tight pivoting (Design failures, noise bench without an operating point at -40 C).
 - (3) settling at commit f318121.
 - (4) transfer in the CI run of commit d8bd960, before the sampling edge changed, and not run again outside CI. Forced track, which this bench runs, holds the gate statically and does not use the sampling edge.
 - (5) wakeup at tt on the branch that added the logic-supply detector (commit b256f4f, before the sampling edge changed), and at fast at commit 4451f0e. The detector draws about 20 nA of the power-down current.
@@ -307,11 +307,11 @@ SNDR is the power ratio. Cin counts every capacitance that one input charges eac
    * - Track mode noise
      - 21 uVrms
      - 68 uVrms
-     - noise bench at 27 C, extracted core, estimate, commit f318121
+     - noise bench at 27 C, extracted core, estimate, commit f2ba000
    * - Hold mode noise
      - 22 uVrms
      - 50 uVrms
-     - noise bench at 27 C, extracted core, estimate, commit f318121
+     - noise bench at 27 C, extracted core, estimate, commit f2ba000
    * - SFDR
      - 92.2 dB
      - 107.4 dB

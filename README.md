@@ -28,8 +28,8 @@ The analog figures below come from `signoff sim signoff/louvik.toml BENCH --corn
 | Sample error after a fit of gain, offset and delay | at most 2 mV | 0.0066 mV | 0.0077 mV (fast) | sine | as above |
 | Supply power, AVDD and DVDD | at most 60 uW | 21.8 uW | typical only | sine | a4a3395 |
 | SFDR with 2 kOhm sources | reported | 109.7 dB | 109.0 dB (slow) | sine, `--at rsource=2k` | f318121, slow at ebf9d2b |
-| Track-plus-hold output noise at 85 C, .noise estimate | at most 120 uVrms | 92.9 uVrms | 97.4 uVrms (fast) | noise | f318121 |
-| Gate coupling k | at most 0.05 | 0.028 | 0.032 (fast) | noise | f318121 |
+| Track-plus-hold output noise at 85 C, .noise estimate | at most 120 uVrms | 92.9 uVrms | 97.4 uVrms (fast) | noise | f2ba000 |
+| Gate coupling k | at most 0.05 | 0.028 | 0.032 (fast) | noise | f2ba000 |
 | Settling error after alternating +/-1 V steps | at most 0.25 mV | 0.014 mV | 0.018 mV (fast) | settling | f318121 |
 | Power-down current, sequencer as kit cells | at most 200 nA at fast | 36.4 nA | 82.1 nA (fast) | wakeup | tt at b256f4f (1), fast at 4451f0e |
 | Clocks from release to READY | at most 66 | 65 | 65 | wakeup | as above |
