@@ -47,7 +47,7 @@ The analog figures below come from `signoff sim signoff/louvik.toml BENCH --corn
 | Sequencer route violations, setup and hold slack | 0, at least 0 ns | 0, 7998.6 ns, 0.12 ns | slow and fast Liberty | flow | 37ca6cb |
 | Drawn core DRC, LVS, extraction | zero errors, match | pass | | louvik_core | `signoff run signoff/louvik_core.toml --only lvs,drc` at 95db1ef |
 
-(1) The branch that added the logic-supply detector, before the sampling edge changed. (2) Not run again outside CI since the sampling edge changed: forced track, which the transfer bench runs, holds the gate statically, and the model's parameters come from its own runs of the core. The CI run at the end of the work on this circuit judges every row again.
+(1) The branch that added the logic-supply detector, before the sampling edge changed. (2) Not run again outside CI since the sampling edge changed: forced track, which the transfer bench runs, holds the gate statically, and the model's parameters come from its own runs of the core. CI judges every row at every corner on each landing.
 
 The drawn core is 311.5 by 235.5 um with its substrate ring. The overstress and undershoot rows stay open in `signoff/pending` after seven recorded attempts, as the design failures describe, marked out of reach with their records. The power-down row is met with the sequencer as kit cells, because its flip-flops and gates sit on a supply that a thick-oxide header opens in power-down; the clock gate, a power-good gate and the output clamps stay on DVDD. That switched supply is simulated but not drawn, since the stock flow lays the sequencer out on one supply, and it stands in `signoff/pending`. The crossings of the specification's ranges, the supply ramps of DR-10 and the mismatch sine runs are in the document Crossings and supply ramps, outside CI.
 
