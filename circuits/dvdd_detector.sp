@@ -19,7 +19,6 @@ XRS8 RS8 VSS RS7 AVDD sg13_hv_pmos w=0.3u l=10u  $ triode
 XRS9 RS9 VSS RS8 AVDD sg13_hv_pmos w=0.3u l=10u  $ triode
 XRS10 RS VSS RS9 AVDD sg13_hv_pmos w=0.3u l=10u  $ triode, ten in all
 XCS PG VSS cap_cmim w=5.7u l=5.7u  $ 48 fF holds PG low while AVDD ramps, so the reference starts
-XCN NG VSS cap_cmim w=5.7u l=5.7u  $ 48 fF slows NG as the reference starts, since its snap at 0.75 us into a 2 us ramp stopped the solver at fast
 
 * sense DVDD
 XMP SENSE PG AVDD AVDD sg13_hv_pmos w=1u l=2u  $ pull-up, a copy of the reference
