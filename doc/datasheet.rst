@@ -178,7 +178,7 @@ The table gives every figure of the specification at the three corners. The corn
      - at most 200 nA at fast
      - 36.4 nA
      -
-     - 82.1 nA
+     - 107.9 nA
      - wakeup bench's power-down deck (5)
    * - Clocks from release to READY
      - at most 66
@@ -230,27 +230,27 @@ The table gives every figure of the specification at the three corners. The corn
      - stress bench (7)
    * - SNDR of the model, noise included
      - at least 74 dB (stretch)
-     - 77.3 dB
+     - 77.5 dB
      -
      -
      - model bench (8)
    * - Model SNDR against transistor SNDR
      - at most 3 dB
-     - 0.67 dB
+     - 0.90 dB
      -
      -
      - model bench (8)
 
 The runs behind the table, each ``signoff sim signoff/louvik.toml BENCH --corner C``:
 
-- (1) sine at commit a4a3395 at tt and slow, and at commit f318121 at fast, whose sine bench ramped AVDD over 3 us. A hand-run copy of the fast run with the circuit of commit 4451f0e and the 2 us ramp gave the same 105.0 dB.
+- (1) sine at commit a4a3395 at tt and slow, and at commit 972526e at fast (105.0 dB, the same figure as at commit f318121, whose sine bench ramped AVDD over 3 us).
 - (2) noise at commit f2ba000, whose noise bench leaves out the tight pivoting (Design failures, noise bench without an operating point at -40 C).
 - (3) settling at commit f318121.
 - (4) transfer in the CI run of commit d8bd960, before the sampling edge changed, and not run again outside CI. Forced track, which this bench runs, holds the gate statically and does not use the sampling edge.
-- (5) wakeup at tt on the branch that added the logic-supply detector (commit b256f4f, before the sampling edge changed), and at fast at commit 4451f0e. The detector draws about 20 nA of the power-down current.
-- (6) dvdd_off on the branch that added the detector (commit b256f4f).
+- (5) wakeup at tt on the branch that added the logic-supply detector (commit b256f4f, before the sampling edge changed), and at fast at commit 972526e. The detector draws about 20 to 30 nA of the power-down current.
+- (6) dvdd_off at commit 972526e at tt and slow, and on the branch that added the detector (commit b256f4f) at fast.
 - (7) stress at commit a4a3395.
-- (8) model at commit 7cbebf0, before the sampling edge changed, and not run again outside CI.
+- (8) model at commit 972526e.
 
 The sequencer's self-checking testbench counts no failure and its reset test no unknown output, both in Icarus. The stock OpenROAD flow routes the sequencer with no violation, with a worst setup slack of 7998.6 ns and a worst hold slack of 0.12 ns over the slow and fast corners with a 5 % derate (``signoff sim signoff/louvik.toml flow --corner tt`` at commit 37ca6cb).
 

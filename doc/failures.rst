@@ -160,7 +160,7 @@ Switch stress after the reordered edge
    Every case that remains is a node of the charge-gate latch (CHG, NC1, BLOCK) that TRKBL releases at track entry, pushed by the channel charge of XMCT, now 1.5 um so that it can flip the stronger XMCP of the settling mend, and by the phases that move within the same nanosecond. Holding them would need a phase that releases the latch only after every other phase has settled, while the top plate must still float before the gate is boosted, which the settling row needs. The rows stay open with these figures.
 
 Solver stopped by the detector's start-up
-   Once the logic-supply detector was in, the sine and wakeup benches stopped at the fast corner with "timestep too small" at 0.748 us, 0.75 us into the 2 us supply ramp, naming the bench's reference node (``signoff sim signoff/louvik.toml sine --corner fast`` at commit a4a3395 and ``wakeup --corner fast`` at commit f318121). The settling, noise and stress benches ran at the same corner. A 3 us AVDD ramp moved the failure out of the sine bench (commit f318121), and so did 48 fF from the detector reference's NG node to VSS (commit 4451f0e). That capacitor was wrong. In the CI run of commit af7cad3 the reference no longer started at tt and slow, so the macro drew 2.6 and 6.0 uA after DVDD fell with READY high (the AVDD current with DVDD never up read 1.7 nA, without the reference's own 20 nA), and the model bench's clocked deck stopped at 280 us with "timestep too small". The capacitor is gone. With the bench buffers powered from the start, so that PD reaches the sequencer high from time zero (commit ebf9d2b), the sine bench at fast runs through the ramp without it (105.0 dB, ``signoff sim signoff/louvik.toml sine --corner fast`` after the removal), the wakeup bench at fast runs too, and the sine bench's ramp is back at 2 us.
+   Once the logic-supply detector was in, the sine and wakeup benches stopped at the fast corner with "timestep too small" at 0.748 us, 0.75 us into the 2 us supply ramp, naming the bench's reference node (``signoff sim signoff/louvik.toml sine --corner fast`` at commit a4a3395 and ``wakeup --corner fast`` at commit f318121). The settling, noise and stress benches ran at the same corner. A 3 us AVDD ramp moved the failure out of the sine bench (commit f318121), and so did 48 fF from the detector reference's NG node to VSS (commit 4451f0e). That capacitor was wrong. In the CI run of commit af7cad3 the reference no longer started at tt and slow, so the macro drew 2.6 and 6.0 uA after DVDD fell with READY high (the AVDD current with DVDD never up read 1.7 nA, without the reference's own 20 nA), and the model bench's clocked deck stopped at 280 us with "timestep too small". The capacitor is gone. With the bench buffers powered from the start, so that PD reaches the sequencer high from time zero (commit ebf9d2b), the sine bench at fast runs through the ramp without it (105.0 dB, ``signoff sim signoff/louvik.toml sine --corner fast`` at commit 972526e), the wakeup bench at fast runs too, and the sine bench's ramp is back at 2 us.
 
 Noise bench without an operating point at -40 C
    With the bottom plate grounded on TRKB, the noise bench found no operating point at ``slow``, ``fast_cold`` and ``slow_small_passives`` (``make crossings`` at commit ebf9d2b): gmin and source stepping failed and the transient fallback ran into the time-out. Forced track holds the same DC state whichever phase drives XMB1, and a copy with XMB1 on TRKBL solved, so the failure lay in the solver's path. In copies of the slow run, the default sparse solver without the bench's ``pivrel=1e-2 pivtol=1e-11`` solved, and so did KLU, which ngspice refuses for .noise, and a 10 GOhm shunt, which moved k from 0.024 to 0.016. The noise bench now runs without the tight pivoting (commit f2ba000), and reads 89.2 uVrms and k of 0.024 at slow.
