@@ -67,13 +67,12 @@ XMB2P TRKB HOLDN AVDD AVDD sg13_hv_pmos w=12u l=0.4u ng=3  $ rising TRKB is the 
 XMB2N TRKB HOLDN VSS VSS sg13_hv_nmos w=4u l=0.45u  $ half the pull-up, the falling edge starts track
 
 * drive TRKBL, late hold
-* TRKBL grounds the bottom plate and recharges the top plate only after the
-* switch and XMIN are off, so the boost capacitor draws nothing from the input
-* before the sample is taken. It rises a slow inverter after TRKB and falls
-* with HOLDN, one stage after track starts, so the bottom plate never holds
-* against a boosted gate. The starving device sits below the switching one,
-* because a long device switched by TRKB pushed HOLDD 0.57 V below VSS
-* through its own gate capacitance when TRKB fell.
+* TRKBL recharges the top plate (XMCT, which opens XMCH) only after the
+* switch is off, so that charge never meets the sample. It rises a slow
+* inverter after TRKB and falls with HOLDN, one stage after track starts, so
+* CHG is free before the gate is boosted. The starving device sits below the
+* switching one, because a long device switched by TRKB pushed HOLDD 0.57 V
+* below VSS through its own gate capacitance when TRKB fell.
 XMD1P HOLDD TRKB AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u  $ minimum, the rising edge is not timed
 XMD1N HOLDD TRKB NDS VSS sg13_hv_nmos w=0.3u l=0.45u  $ short, so the edges of TRKB couple little into HOLDD
 XMDS NDS AVDD VSS VSS sg13_hv_nmos w=0.3u l=8u  $ starved, about 10 uA into the load below

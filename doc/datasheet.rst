@@ -102,7 +102,7 @@ PD may rise at any time, in track or in hold. BIAS_EN, TRACK_FORCE and READY fal
 Results
 -------
 
-The table gives every figure of the specification at the three corners. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow (ss, 3.0 V, -40 C, DVDD 1.08 V, capacitors and resistors at their worst case) and fast (ff, 3.6 V, 85 C, DVDD 1.32 V, capacitors and resistors at their best case). The noise row runs at 85 C at every corner. Every row simulates the extraction of the drawn core, with the clock driver, the level shifters, the logic-supply detector and the kit's cells as schematics. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis. Each figure names the run that made it in the notes below the table. A blank cell was not run at that corner outside CI.
+The table gives every figure of the specification at the three corners. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow (ss, 3.0 V, -40 C, DVDD 1.08 V, capacitors and resistors at their worst case) and fast (ff, 3.6 V, 85 C, DVDD 1.32 V, capacitors and resistors at their best case). The noise row runs at 85 C at every corner. Every figure comes from the CI run of commit e3f10a6 on a clean clone with an empty HOME, in which every row simulated the extraction of the drawn core, with the clock driver, the level shifters, the logic-supply detector and the kit's cells as schematics. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis. A blank cell is a row that the specification sets at tt alone.
 
 .. list-table::
    :header-rows: 1
@@ -119,138 +119,127 @@ The table gives every figure of the specification at the three corners. The corn
      - 107.4 dB
      - 109.3 dB
      - 105.0 dB
-     - sine bench (1)
+     - sine bench
    * - SFDR, own margin row
      - at least 90 dB
      - 107.4 dB
      - 109.3 dB
      - 105.0 dB
-     - sine bench (1)
+     - sine bench
    * - SNDR of the noiseless transient
      - reported
      - 106.2 dB
      - 107.4 dB
      - 104.2 dB
-     - sine bench (1)
+     - sine bench
    * - Sample error after a fit of gain, offset and delay
      - at most 2 mV
      - 0.0066 mV
      - 0.0057 mV
      - 0.0077 mV
-     - sine bench (1)
+     - sine bench
    * - Supply power, AVDD and DVDD
      - at most 60 uW at tt
      - 21.8 uW
      - 19.4 uW
      - 24.4 uW
-     - sine bench (1)
+     - sine bench
    * - Track-plus-hold output noise at 85 C
      - at most 120 uVrms
      - 92.9 uVrms
      - 89.2 uVrms
      - 97.4 uVrms
-     - noise bench, estimate (2)
+     - noise bench, estimate
    * - Gate coupling k of the floating follower gate
      - at most 0.05
      - 0.028
      - 0.024
      - 0.032
-     - noise bench (2)
+     - noise bench
    * - Settling error after alternating +/-1 V steps
      - at most 0.25 mV
      - 0.014 mV
      - 0.010 mV
      - 0.018 mV
-     - settling bench (3)
+     - settling bench
    * - HD2 of the DC transfer, worst of 30 mismatch samples
      - at most -74 dBc
-     - -149.0 dBc
+     - -147.6 dBc
      -
      -
-     - transfer bench (4)
+     - transfer bench
    * - Output offset, 3 sigma of 30 mismatch samples
      - reported
-     - -2.0 to 2.5 mV
+     - -2.8 to 3.0 mV
      -
      -
-     - transfer bench (4)
+     - transfer bench
    * - Power-down current, AVDD and DVDD, with the sequencer as kit cells
      - at most 200 nA at fast
-     - 36.4 nA
-     -
+     - 34.8 nA
+     - 37.6 nA
      - 107.9 nA
-     - wakeup bench's power-down deck (5)
+     - wakeup bench's power-down deck
    * - Clocks from release to READY
      - at most 66
      - 65
-     -
      - 65
-     - wakeup bench's wake-up decks (5)
+     - 65
+     - wakeup bench's wake-up decks
    * - First sample after READY against the 20th
      - at most 0.5 mV
-     - 0.264 mV
-     -
+     - 0.014 mV
+     - 0.010 mV
      - 0.018 mV
-     - as above (5)
+     - wakeup bench's wake-up decks
    * - AVDD current with DVDD never up
      - at most 200 nA
      - 20.9 nA
      - 24.4 nA
-     - 20.4 nA
-     - logic-supply-off bench (6)
+     - 20.5 nA
+     - logic-supply-off bench
    * - AVDD current after DVDD falls with READY high
      - at most 200 nA
      - 21.1 nA
      - 24.4 nA
      - 21.0 nA
-     - logic-supply-off bench (6)
+     - logic-supply-off bench
    * - Clocks to READY after DVDD returns and PD is released
      - 65 or 66
      - 65
      - 65
      - 65
-     - logic-supply-off bench (6)
+     - logic-supply-off bench
    * - Largest excess over AVDD of any device
      - at most 0 mV, open
      - 342 mV
      - 363 mV
      - 307 mV
-     - stress bench (7)
+     - stress bench
    * - Lowest node below VSS
      - at least -300 mV, open at fast
      - -284 mV
      - -291 mV
      - -302 mV
-     - stress bench (7)
+     - stress bench
    * - Largest junction or n-well reverse bias
      - at most 6.0 V
      - 4.69 V
      - 4.45 V
      - 4.92 V
-     - stress bench (7)
+     - stress bench
    * - SNDR of the model, noise included
      - at least 74 dB (stretch)
      - 77.5 dB
      -
      -
-     - model bench (8)
+     - model bench
    * - Model SNDR against transistor SNDR
      - at most 3 dB
      - 0.90 dB
      -
      -
-     - model bench (8)
-
-The runs behind the table, each ``signoff sim signoff/louvik.toml BENCH --corner C``:
-
-- (1) sine at commit a4a3395 at tt and slow, and at commit 972526e at fast (105.0 dB, the same figure as at commit f318121, whose sine bench ramped AVDD over 3 us).
-- (2) noise at commit f2ba000, whose noise bench leaves out the tight pivoting (Design failures, noise bench without an operating point at -40 C).
-- (3) settling at commit f318121.
-- (4) transfer in the CI run of commit d8bd960, before the sampling edge changed, and not run again outside CI. Forced track, which this bench runs, holds the gate statically and does not use the sampling edge.
-- (5) wakeup at tt on the branch that added the logic-supply detector (commit b256f4f, before the sampling edge changed), and at fast at commit 972526e. The detector draws about 20 to 30 nA of the power-down current.
-- (6) dvdd_off at commit 972526e at tt and slow, and on the branch that added the detector (commit b256f4f) at fast.
-- (7) stress at commit a4a3395.
-- (8) model at commit 972526e.
+     - model bench
 
 The sequencer's self-checking testbench counts no failure and its reset test no unknown output, both in Icarus. The stock OpenROAD flow routes the sequencer with no violation, with a worst setup slack of 7998.6 ns and a worst hold slack of 0.12 ns over the slow and fast corners with a 5 % derate (``signoff sim signoff/louvik.toml flow --corner tt`` at commit 37ca6cb).
 

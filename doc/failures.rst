@@ -165,6 +165,9 @@ Solver stopped by the detector's start-up
 Noise bench without an operating point at -40 C
    With the bottom plate grounded on TRKB, the noise bench found no operating point at ``slow``, ``fast_cold`` and ``slow_small_passives`` (``make crossings`` at commit ebf9d2b): gmin and source stepping failed and the transient fallback ran into the time-out. Forced track holds the same DC state whichever phase drives XMB1, and a copy with XMB1 on TRKBL solved, so the failure lay in the solver's path. In copies of the slow run, the default sparse solver without the bench's ``pivrel=1e-2 pivtol=1e-11`` solved, and so did KLU, which ngspice refuses for .noise, and a 10 GOhm shunt, which moved k from 0.024 to 0.016. The noise bench now runs without the tight pivoting (commit f2ba000), and reads 89.2 uVrms and k of 0.024 at slow.
 
+PD crossing the bridge during the supply ramp
+   The sine bench at ``slow`` stopped with "time reversal (1.0064 us) in Icarus Shim VPI" in ``make crossings`` at commit f318121, and so did ``signoff sim signoff/louvik.toml sine --corner slow --at rsource=2k`` at commit a4a3395, although no two sequencer inputs changed together. PD is high from time zero and came through a kit buffer on the bench's supply, which ramped with DVDD, so PD crossed the bridge threshold (half of DVDD) at 1.006 us, in the middle of the ramp, and d_cosim could not follow the solver's step back past that event. The bench buffers of the sine, settling and wakeup benches are now on a supply that is up from time zero (commit ebf9d2b), so PD reaches the sequencer high from the start. The crossings and the 2 kOhm run at slow then ran through.
+
 Feedback through KICK
    The first phase generator made KICK from TRK and TRKY, while TRK and TRKB waited for KICK, so two loops closed through it. The wakeup bench on the extracted core then found no operating point at tt. KICK now follows TRKN through four stages with no feedback, which keeps the phase order, because TRK and TRKY fall in one stage at hold entry and KICK falls one stage after TRKY rises at track entry.
 

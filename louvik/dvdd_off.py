@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from louvik.post import SUPPLY_SETTLED, check_finite, crossings, first_crossing, format_value, window_mean
+from louvik.post import SUPPLY_SETTLED, crossings, first_crossing, report, window_mean
 from louvik.waves import read_wave
 
 COLUMNS = ["time", "avdd", "dvdd", "clk", "pd", "ready", "enh", "tfh", "clkh", "lost", "i_avdd", "i_dvdd"]
@@ -110,16 +110,7 @@ def main(arguments=None):
         return 2
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
 
-    # Compute every figure before printing any
-    try:
-        figures = check_finite(dvdd_off_bench(folder))
-    except (ValueError, OSError) as error:
-        print(f"dvdd_off: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {format_value(value)}")
-    return 0
+    return report("dvdd_off", lambda: dvdd_off_bench(folder))
 
 
 if __name__ == "__main__":

@@ -223,11 +223,16 @@ def main(arguments=None):
         return 2
     folder = Path(arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", "."))
 
+    return report(arguments[0], lambda: BENCHES[arguments[0]](folder))
+
+
+def report(bench, compute, errors=(ValueError, OSError)):
+    """Print a post's figures as name = value, or its error, and return the exit status."""
     # Compute every figure before printing any
     try:
-        figures = check_finite(BENCHES[arguments[0]](folder))
-    except (ValueError, OSError) as error:
-        print(f"{arguments[0]}: {error}", file=sys.stderr)
+        figures = check_finite(compute())
+    except errors as error:
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():

@@ -20,34 +20,32 @@ CLK high is track and its falling edge samples. The SAR may read the outputs fro
 
 The datasheet (doc/datasheet.rst) is the user guide to the macro. It gives the operation and timing, power-down and wake-up, the results at every corner with the run behind each figure, the figure of merit and its comparison with the reference paper, and the main curves.
 
-The analog figures below come from `signoff sim signoff/louvik.toml BENCH --corner C` runs of the circuit as it stands, at the commits named in the last column, and every one of them simulated the extraction of the drawn core. The clock driver, the level shifters, the logic-supply detector and the kit's cells are schematics, which is why `signoff` labels the whole-circuit rows "schematic". The typical corner is tt, 3.3 V, 27 C, DVDD 1.2 V, and the worst of the three corners is given beside it. The datasheet gives every corner.
+The analog figures below come from the CI run of commit e3f10a6 (`.ci/run` on a clean clone with an empty HOME, 1287 s, SIGNOFF PASS for louvik_core and SIGNOFF OPEN for louvik with 22 of 24 rows met and the two stress rows open, all three faults of louvik and the layout fault of louvik_core caught), in which every row simulated the extraction of the drawn core. The clock driver, the level shifters, the logic-supply detector and the kit's cells are schematics, which is why `signoff` labels the whole-circuit rows "schematic". The typical corner is tt, 3.3 V, 27 C, DVDD 1.2 V, and the worst of the three corners is given beside it. The datasheet gives every corner.
 
-| Figure | Limit | Typical | Worst corner | Bench | Run |
+| Figure | Limit | Typical | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
-| SFDR, 2 Vpp differential at 15/32 fs | at least 74 dB, own row 90 dB | 107.4 dB | 105.0 dB (fast) | sine | a4a3395, fast at 972526e |
-| Sample error after a fit of gain, offset and delay | at most 2 mV | 0.0066 mV | 0.0077 mV (fast) | sine | as above |
-| Supply power, AVDD and DVDD | at most 60 uW | 21.8 uW | typical only | sine | a4a3395 |
-| SFDR with 2 kOhm sources | reported | 109.7 dB | 109.0 dB (slow) | sine, `--at rsource=2k` | f318121, slow at ebf9d2b |
-| Track-plus-hold output noise at 85 C, .noise estimate | at most 120 uVrms | 92.9 uVrms | 97.4 uVrms (fast) | noise | f2ba000 |
-| Gate coupling k | at most 0.05 | 0.028 | 0.032 (fast) | noise | f2ba000 |
-| Settling error after alternating +/-1 V steps | at most 0.25 mV | 0.014 mV | 0.018 mV (fast) | settling | f318121 |
-| Power-down current, sequencer as kit cells | at most 200 nA at fast | 36.4 nA | 107.9 nA (fast) | wakeup | tt at b256f4f (1), fast at 972526e |
-| Clocks from release to READY | at most 66 | 65 | 65 | wakeup | as above |
-| First sample after READY against the 20th | at most 0.5 mV | 0.264 mV | 0.018 mV (fast) | wakeup | as above |
-| AVDD current with DVDD at 0 V, never up and fallen | at most 200 nA | 21.1 nA | 24.4 nA (slow) | dvdd_off | 972526e, fast at b256f4f (1) |
-| Largest excess over AVDD of any device | at most 0 mV | 342 mV | 363 mV (slow), open | stress | a4a3395 |
-| Lowest node below VSS | at least -300 mV | -284 mV | -302 mV (fast), open | stress | a4a3395 |
-| Largest junction or n-well reverse bias | at most 6.0 V | 4.69 V | 4.92 V (fast) | stress | a4a3395 |
-| Charge drawn from an input before the switch opens, kick at the edge | reported | 8.0 fC, 8.4 fC | 9.6 fC, 10.7 fC (fast) | stress | a4a3395 |
-| HD2 of the DC transfer, worst of 30 mismatch samples | at most -74 dBc | -149.0 dBc | typical only | transfer | CI run of d8bd960 (2) |
-| Output offset, 3 sigma of 30 mismatch samples | reported | -2.0 to 2.5 mV | typical only | transfer | CI run of d8bd960 (2) |
-| Model SNDR against transistor SNDR | at most 3 dB | 0.90 dB | typical only | model | 972526e |
-| Model SNDR, stretch | at least 74 dB | 77.5 dB | typical only | model | 972526e |
-| Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | no corners | sequencer | 695ec6e |
-| Sequencer route violations, setup and hold slack | 0, at least 0 ns | 0, 7998.6 ns, 0.12 ns | slow and fast Liberty | flow | 37ca6cb |
-| Drawn core DRC, LVS, extraction | zero errors, match | pass | | louvik_core | `signoff run signoff/louvik_core.toml --only lvs,drc` at 95db1ef |
+| SFDR, 2 Vpp differential at 15/32 fs | at least 74 dB, own row 90 dB | 107.4 dB | 105.0 dB (fast) | sine | extracted core |
+| Sample error after a fit of gain, offset and delay | at most 2 mV | 0.0066 mV | 0.0077 mV (fast) | sine | extracted core |
+| Supply power, AVDD and DVDD | at most 60 uW | 21.8 uW | typical only | sine | extracted core |
+| Track-plus-hold output noise at 85 C, .noise estimate | at most 120 uVrms | 92.9 uVrms | 97.4 uVrms (fast) | noise | extracted core |
+| Gate coupling k | at most 0.05 | 0.028 | 0.032 (fast) | noise | extracted core |
+| Settling error after alternating +/-1 V steps | at most 0.25 mV | 0.014 mV | 0.018 mV (fast) | settling | extracted core |
+| HD2 of the DC transfer, worst of 30 mismatch samples | at most -74 dBc | -147.6 dBc | typical only | transfer | extracted core |
+| Output offset, 3 sigma of 30 mismatch samples | reported | -2.8 to 3.0 mV | typical only | transfer | extracted core |
+| Power-down current, sequencer as kit cells | at most 200 nA at fast | 34.8 nA | 107.9 nA (fast) | wakeup | extracted core |
+| Clocks from release to READY | at most 66 | 65 | 65 | wakeup | extracted core |
+| First sample after READY against the 20th | at most 0.5 mV | 0.014 mV | 0.018 mV (fast) | wakeup | extracted core |
+| AVDD current with DVDD at 0 V, never up and fallen | at most 200 nA | 21.1 nA | 24.4 nA (slow) | dvdd_off | extracted core |
+| Largest excess over AVDD of any device | at most 0 mV | 342 mV | 363 mV (slow), open | stress | extracted core |
+| Lowest node below VSS | at least -300 mV | -284 mV | -302 mV (fast), open | stress | extracted core |
+| Largest junction or n-well reverse bias | at most 6.0 V | 4.69 V | 4.92 V (fast) | stress | extracted core |
+| Model SNDR against transistor SNDR | at most 3 dB | 0.90 dB | typical only | model | model, parameters from the extracted core |
+| Model SNDR, stretch | at least 74 dB | 77.5 dB | typical only | model | model |
+| Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | no corners | sequencer | RTL in Icarus |
+| Sequencer route violations, setup and hold slack | 0, at least 0 ns | 0, 7998.6 ns, 0.12 ns | slow and fast Liberty | flow | stock OpenROAD flow |
+| Drawn core DRC, LVS, extraction | zero errors, match | pass | | louvik_core | layout |
 
-(1) The branch that added the logic-supply detector, before the sampling edge changed. (2) Not run again outside CI since the sampling edge changed, because forced track, which the transfer bench runs, holds the gate statically. CI judges every row at every corner on each landing.
+The sine bench with 2 kOhm sources in place of 1 kOhm reads 109.7 dB at tt (`signoff sim signoff/louvik.toml sine --corner tt --at rsource=2k` at commit f318121) and 109.0 dB at slow (the same at commit ebf9d2b). Each input gives up 4 to 10 fC between the clock edge and the switch's turn-off, and takes at most 10.7 fC of kick at the edge (stress bench, same CI run).
 
 The drawn core is 311.5 by 235.5 um with its substrate ring. The overstress and undershoot rows stay open in `signoff/pending` after seven recorded attempts, as the design failures describe, marked out of reach with their records. The power-down row is met with the sequencer as kit cells, because its flip-flops and gates sit on a supply that a thick-oxide header opens in power-down; the clock gate, a power-good gate and the output clamps stay on DVDD. That switched supply is simulated but not drawn, since the stock flow lays the sequencer out on one supply, and it stands in `signoff/pending`. The crossings of the specification's ranges, the supply ramps of DR-10 and the mismatch sine runs are in the document Crossings and supply ramps, outside CI.
 
