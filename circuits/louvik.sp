@@ -1,5 +1,5 @@
 * Louvik track-and-hold macro
-.include louvik_analog.sp
+.include louvik_boundary.sp
 
 .subckt louvik INP INN OUTP OUTN IBIAS CLK PD READY AVDD DVDD VSS
 
@@ -15,18 +15,6 @@ ADOUT [ready_d track_force_d bias_en_d clk_gated_d] [ready_a track_force_a bias_
 
 XBND INP INN OUTP OUTN IBIAS ready_a track_force_a bias_en_a clk_gated_a READY AVDD DVDD VSS louvik_boundary
 .ends louvik
-
-.subckt louvik_boundary INP INN OUTP OUTN IBIAS READY_A TRACK_FORCE_A BIAS_EN_A CLK_GATED_A READY AVDD DVDD VSS
-
-* Boundary buffers
-XBCLK CLKD CLK_GATED_A DVDD VSS sg13g2_buf_1
-XBEN BIAS_END BIAS_EN_A DVDD VSS sg13g2_buf_1
-XBTF TRACK_FORCED TRACK_FORCE_A DVDD VSS sg13g2_buf_1
-XBRDY READY READY_A DVDD VSS sg13g2_buf_2
-
-* Analog level
-XANA INP INN OUTP OUTN IBIAS CLKD BIAS_END TRACK_FORCED AVDD DVDD VSS louvik_analog
-.ends louvik_boundary
 
 * Bridges at the sequencer
 * Equal thresholds keep unknown states out of the RTL, where a 0 to x to 1
