@@ -51,12 +51,16 @@ $(GATES_SPICE): $(GATES_NETLIST) louvik/gates.py | $(REQUIREMENTS)
 # Drawn core
 # Device cells are made again on every build, so a changed PCell call never
 # leaves a stale cell behind.
-LAYOUT_SOURCES = layout/louvik_core.py layout/draw.py layout/cells.py
-layout: $(LAYOUT_GDS) doc/layout.png
+LAYOUT_SOURCES = layout/louvik_core.py layout/leaves.py layout/draw.py layout/cells.py
+LEAVES = clock_driver level_shifter dvdd_detector
+LEAF_GDS = $(LEAVES:%=build/gds/%.gds)
+layout: $(LAYOUT_GDS) $(LEAF_GDS) doc/layout.png
 
-$(LAYOUT_GDS): $(LAYOUT_SOURCES) | $(REQUIREMENTS)
+# Core and leaves in one recipe, so the device cells are shared and made fresh
+$(LAYOUT_GDS) $(LEAF_GDS) &: $(LAYOUT_SOURCES) | $(REQUIREMENTS)
 	rm -rf build/gds/cells
 	$(PYTHON) layout/louvik_core.py
+	$(PYTHON) layout/leaves.py
 
 # Layout picture for the documents
 doc/layout.png: $(LAYOUT_GDS) layout/render.py
@@ -89,10 +93,12 @@ flow:
 
 # LU.b and the wide metal spacing, measured by the project's own scripts
 # Run both scripts before failing, so that one report shows both rules.
-layout-rules: $(LAYOUT_GDS)
+layout-rules: $(LAYOUT_GDS) $(LEAF_GDS)
 	@status=0; \
-	$(PYTHON) layout/check_latchup.py $(LAYOUT_GDS) --cell louvik_core || status=1; \
-	$(PYTHON) layout/check_wide_spacing.py $(LAYOUT_GDS) --cell louvik_core || status=1; \
+	for cell in louvik_core $(LEAVES); do \
+		$(PYTHON) layout/check_latchup.py build/gds/$$cell.gds --cell $$cell || status=1; \
+		$(PYTHON) layout/check_wide_spacing.py build/gds/$$cell.gds --cell $$cell || status=1; \
+	done; \
 	exit $$status
 
 # Crossings of the supply, temperature and passive ranges, outside CI

@@ -133,8 +133,13 @@ def kit_cell(pcell, **parameters):
     library = gdstk.read_gds(str(path))
     source = {cell.name: cell for cell in library.cells}[name]
     cell = gdstk.Cell(name)
+
+    # Drop repeated shapes, because the thin-oxide pmos PCell draws its gate and strips twice
+    seen = set()
     for polygon in source.polygons:
-        if (polygon.layer, polygon.datatype) not in DROPPED:
+        key = (polygon.layer, polygon.datatype, tuple(map(tuple, polygon.points.round(4).tolist())))
+        if (polygon.layer, polygon.datatype) not in DROPPED and key not in seen:
+            seen.add(key)
             cell.add(polygon)
     return cell
 
