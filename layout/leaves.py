@@ -241,7 +241,7 @@ def level_shifter():
 
 def dvdd_detector():
     chain = [f"RS{index}" for index in range(1, 10)]
-    nets = ["DVDD", "", *chain, "RS", "NG", "", "SENSE", "", "SENSEB", "", "LOST", "", "PG"]
+    nets = ["DVDD", "", *chain, "RS", "NG", "", "SENSE", "", "", "SENSEB", "", "LOST", "", "PG"]
     nets += rails("VSS", "AVDD")[1:]
     resistors = []
     for index in range(1, 11):
@@ -250,17 +250,17 @@ def dvdd_detector():
         resistors.append(hv(f"XRS{index}", "p", 0.3, 10, (drain, "VSS", source, "AVDD")))
     groups = [
         ("n", "VSS", True, [
-            hv("XMS", "n", 1, 1, ("SENSE", "DVDD", "VSS", "VSS")),
             hv("XMN1", "n", 1, 2, ("PG", "NG", "VSS", "VSS")),
             hv("XMN2", "n", 1, 2, ("NG", "NG", "VSS", "VSS")),
-            hv("XMI1N", "n", 0.3, 0.45, ("SENSEB", "SENSE", "VSS", "VSS")),
             hv("XMI2N", "n", 0.3, 0.45, ("LOST", "SENSEB", "VSS", "VSS")),
+            hv("XMI1N", "n", 0.3, 0.45, ("SENSEB", "SENSE", "VSS", "VSS")),
+            hv("XMS", "n", 1, 1, ("SENSE", "DVDD", "VSS", "VSS")),
         ]),
         ("p", "AVDD", True, [
-            hv("XMI2P", "p", 0.6, 0.4, ("LOST", "SENSEB", "AVDD", "AVDD")),
-            hv("XMI1P", "p", 0.3, 0.4, ("SENSEB", "SENSE", "AVDD", "AVDD")),
             hv("XMK", "p", 0.3, 20, ("SENSE", "SENSEB", "AVDD", "AVDD")),
             hv("XMP", "p", 1, 2, ("SENSE", "PG", "AVDD", "AVDD")),
+            hv("XMI1P", "p", 0.3, 0.4, ("SENSEB", "SENSE", "AVDD", "AVDD")),
+            hv("XMI2P", "p", 0.6, 0.4, ("LOST", "SENSEB", "AVDD", "AVDD")),
             hv("XMR1", "p", 1, 2, ("PG", "PG", "AVDD", "AVDD")),
             hv("XMR2", "p", 1, 2, ("NG", "PG", "RS", "AVDD"), ng=4),
             *reversed(resistors),
