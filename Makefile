@@ -6,11 +6,13 @@ KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER = build/rtl/wake_sequencer.vvp
-GATES_NETLIST = build/rtl/wake_sequencer_gates.v
-GATES_SPICE = build/rtl/wake_sequencer_gates.sp
 LAYOUT_GDS = build/gds/louvik_core.gds
+FLOW_RESULTS = build/flow/results/ihp-sg13g2/wake_sequencer_core/base
+BLOCK_GDS = build/gds/wake_sequencer_core.gds
+BLOCK_SPICE = build/gds/wake_sequencer_core.sp
+SUPPLY_GDS = build/gds/sequencer_supply.gds
 REQUIREMENTS = build/requirements.stamp
-SEQUENCER_SOURCES = rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv \
+SEQUENCER_SOURCES = rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv rtl/wake_sequencer_core.sv \
 	$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
 
 .PHONY: all requirements rtl sequencer layout tables pytest signoff test sine flow layout-rules crossings pd-edge mismatch-sine long-spectrum clean
@@ -25,11 +27,11 @@ $(REQUIREMENTS): requirements.txt
 	mkdir -p build
 	touch $@
 
-# Sequencer for d_cosim, and as kit cells for the wakeup bench
+# Sequencer for d_cosim
 # The kit's cell models draw many "sorry: ifnone" warnings from iverilog.
-rtl: $(SEQUENCER) $(GATES_SPICE)
+rtl: $(SEQUENCER)
 
-$(SEQUENCER): rtl/wake_sequencer.sv rtl/wake_sequencer_cosim.sv
+$(SEQUENCER): rtl/wake_sequencer.sv rtl/wake_sequencer_core.sv rtl/wake_sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s wake_sequencer_cosim -o $@ $(SEQUENCER_SOURCES) 2> $@.log \
 		|| { grep -v "sorry: ifnone" $@.log; rm -f $@; exit 1; }
@@ -38,25 +40,34 @@ $(SEQUENCER): rtl/wake_sequencer.sv rtl/wake_sequencer_cosim.sv
 sequencer:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m louvik.sequencer build/sequencer
 
-# Gate-level sequencer and its SPICE subcircuit
-# abc writes its scratch files under TMPDIR.
-$(GATES_NETLIST): rtl/wake_sequencer.sv rtl/synth.tcl
-	mkdir -p build/rtl
-	TMPDIR=/tmp LIBERTY=$(KIT_LIBERTY) GATES_NETLIST=$@ yosys -q -l $@.log -c rtl/synth.tcl \
-		|| { tail -20 $@.log; rm -f $@; exit 1; }
-
-$(GATES_SPICE): $(GATES_NETLIST) louvik/gates.py | $(REQUIREMENTS)
-	$(PYTHON) -m louvik.gates --cells $(KIT_SPICE) --switched VDDL --always-on clock_gate $< $@
-
 # Drawn core
 # Device cells are made again on every build, so a changed PCell call never
 # leaves a stale cell behind.
 LAYOUT_SOURCES = layout/louvik_core.py layout/draw.py layout/cells.py
-layout: $(LAYOUT_GDS) doc/layout.png
+layout: $(LAYOUT_GDS) doc/layout.png $(BLOCK_GDS) $(BLOCK_SPICE) $(SUPPLY_GDS)
 
 $(LAYOUT_GDS): $(LAYOUT_SOURCES) | $(REQUIREMENTS)
 	rm -rf build/gds/cells
 	$(PYTHON) layout/louvik_core.py
+
+# Sequencer registers routed by the stock flow, and their kit-cell view
+# The view is typed from the routed netlist, so it holds the clock tree and
+# the port buffers that the layout holds.
+FLOW_SOURCES = rtl/wake_sequencer_core.sv flow/config.mk flow/constraint.sdc flow/pdn.tcl flow/pins.tcl \
+	flow/run.sh flow/timing.tcl louvik/flow.py
+$(BLOCK_GDS): $(FLOW_SOURCES) | $(REQUIREMENTS)
+	flow/run.sh build/flow
+	mkdir -p build/gds
+	cp $(FLOW_RESULTS)/6_final.gds $@
+
+$(BLOCK_SPICE): $(BLOCK_GDS) louvik/gates.py
+	$(PYTHON) -m louvik.gates --cells $(KIT_SPICE) --supplies VDDL VSS --subckt wake_sequencer_core \
+		$(FLOW_RESULTS)/6_final.v $@
+
+# Sequencer supply cell
+# It reads the device cells that the core's build makes.
+$(SUPPLY_GDS): layout/sequencer_supply.py layout/draw.py $(LAYOUT_GDS) | $(REQUIREMENTS)
+	$(PYTHON) layout/sequencer_supply.py
 
 # Layout picture for the documents
 doc/layout.png: $(LAYOUT_GDS) layout/render.py
@@ -83,7 +94,7 @@ test: pytest layout-rules signoff
 sine: $(REQUIREMENTS) rtl $(LAYOUT_GDS)
 	signoff sim signoff/louvik.toml sine --corner tt
 
-# Sequencer through the stock OpenROAD flow, slow and fast corners
+# Sequencer registers through the stock OpenROAD flow, slow and fast corners
 flow:
 	flow/run.sh build/flow
 
@@ -125,7 +136,7 @@ crossings: rtl $(LAYOUT_GDS)
 # more inside the bracket where the gated clock first passes a pulse; both
 # corners at once and four runs at a time in each, every run in its own
 # folder with one thread.
-pd-edge: rtl $(LAYOUT_GDS)
+pd-edge: rtl $(LAYOUT_GDS) $(BLOCK_SPICE)
 	@mkdir -p build/crossings/logs
 	@echo "pd-edge: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with changes')"
 	@status=0; \

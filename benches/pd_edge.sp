@@ -2,7 +2,7 @@ Louvik PD-on-a-clock-edge bench
 .include circuits/louvik.sp
 .include circuits/louvik_gates.sp
 .include circuits/sequencer_supply.sp
-.include build/rtl/wake_sequencer_gates.sp
+.include build/gds/wake_sequencer_core.sp
 
 * PD rising near a rising clock edge, with the sequencer as kit cells
 * The macro is released at 27.5 us as in the power-down deck, so its bias is
@@ -56,13 +56,13 @@ XDUTA inp_a inn_a outp_a outn_a ibias_a clk pd_a ready_a avdd_a dvdd_a 0 louvik_
 
 .control
 set num_threads=1
-save v(clk) v(pd_a) v(xduta.clk_gated) v(xduta.xbnd.xana.clkh) v(xduta.xseq.vddl)
+save v(clk) v(pd_a) v(xduta.clk_gated) v(xduta.xbnd.xana.clkh) v(xduta.vddl)
 tran 10n 56u 0 100n
 let clk = v(clk)
 let pd_a = v(pd_a)
 let clk_gated_a = v(xduta.clk_gated)
 let clkh_a = v(xduta.xbnd.xana.clkh)
-let vddl_a = v(xduta.xseq.vddl)
+let vddl_a = v(xduta.vddl)
 set wr_singlescale
 set wr_vecnames
 wrdata edge.txt clk pd_a clk_gated_a clkh_a vddl_a

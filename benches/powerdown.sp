@@ -2,7 +2,7 @@ Louvik power-down bench
 .include circuits/louvik.sp
 .include circuits/louvik_gates.sp
 .include circuits/sequencer_supply.sp
-.include build/rtl/wake_sequencer_gates.sp
+.include build/gds/wake_sequencer_core.sp
 
 * A macro with its sequencer as kit cells
 * The power-down window and a mid-period release as in the wake-up deck's
@@ -61,7 +61,7 @@ XDUTA inp_a inn_a outp_a outn_a ibias_a clk pd_a ready_a avdd_a dvdd_a 0 louvik_
 .control
 set num_threads=1
 save v(clk) v(pd_a) v(ready_a) v(xduta.clk_gated) v(xduta.bias_en) v(xduta.track_force)
-+ v(xduta.xseq.vddl) v(xduta.xseq.pdl) i(vavdda) i(vdvdda)
++ v(xduta.vddl) v(xduta.pdl) i(vavdda) i(vdvdda)
 tran 10n 47u 0 100n
 let clk = v(clk)
 let pd_a = v(pd_a)
@@ -69,8 +69,8 @@ let ready_a = v(ready_a)
 let clk_gated_a = v(xduta.clk_gated)
 let bias_en_a = v(xduta.bias_en)
 let track_force_a = v(xduta.track_force)
-let vddl_a = v(xduta.xseq.vddl)
-let pdl_a = v(xduta.xseq.pdl)
+let vddl_a = v(xduta.vddl)
+let pdl_a = v(xduta.pdl)
 let i_a = -i(vavdda) - i(vdvdda)
 let id_a = -i(vdvdda)
 set wr_singlescale

@@ -1,11 +1,15 @@
-* Wake-up sequencer on a switched logic supply
-* In power-down a header opens the flip-flops' supply VDDL and a pull-down
-* holds it at VSS, because at ff and 85 C each kit flip-flop leaks about
-* 21 nA and ten of them would take the whole power-down limit. The clock
-* gate stays on DVDD, so CLK is gated ahead of the flip-flops and the level
-* shifter as before.
+* Sequencer supply cell
+* The always-on row of the wake-up sequencer on DVDD, with the header of the
+* registers' supply VDDL. The registers themselves are the routed block
+* wake_sequencer_core, which sits beside this cell on VDDL alone, and the
+* macro's transistor view wires the two together (louvik_gates).
 *
-* PDL, the logic's own power-down, is PD or VDDL not yet up. It resets the
+* In power-down the header opens VDDL and a pull-down holds it at VSS,
+* because at ff and 85 C each kit flip-flop leaks about 21 nA and ten of them
+* would take the whole power-down limit. The clock gate stays on DVDD, so CLK
+* is gated ahead of the flip-flops and the level shifter.
+*
+* PDL, the registers' reset, is PD or VDDL not yet up. It resets the
 * flip-flops while their supply comes up and clamps BIAS_EN, TRACK_FORCE and
 * READY low at once when PD rises.
 *
@@ -13,7 +17,15 @@
 * up enabled passes no clock while PD holds VDDL down. A pulse that has begun
 * when PD rises must still end with CLK, so the header stays closed until
 * CLK_GATED falls: HG, which opens it, is PD and not CLK_GATED.
-.subckt sequencer_supply CLK PD CLK_GATED BIAS_EN TRACK_FORCE READY DVDD VSS
+.subckt sequencer_supply CLK PD CLK_GATED BIAS_EN TRACK_FORCE READY VDDL PDL GCLK BIAS_EN_L TRACK_FORCE_L
++ READY_L DVDD VSS
+
+* clock gate
+* The kit's latch-based gate passes a release that arrives while CLK is high
+* only from the next rising edge, so no shortened pulse reaches the level
+* shifter or the flip-flops.
+XPDB PDB PD DVDD VSS sg13g2_inv_1
+XCG GCLK CLK PDB DVDD VSS sg13g2_lgcp_1
 
 * supply switch
 XHG HG CLK_GATED PD DVDD VSS sg13g2_nor2b_1
@@ -24,13 +36,10 @@ XMPDN VDDL HG VSS VSS sg13_hv_nmos w=0.3u l=0.45u  $ minimum: only discharges VD
 * power good, PDL = PD or not VDDL
 XPG PDL PD VDDL DVDD VSS sg13g2_nand2b_1
 
-* synthesised sequencer, clock gate on DVDD, the rest on VDDL
-XSEQ CLK PDL CLK_GATED_L BIAS_EN_L TRACK_FORCE_L READY_L DVDD VDDL VSS wake_sequencer_gates
-
 * outputs on DVDD
-* CLK_GATED = the clock gate's output and VDDL up; the others = their logic
+* CLK_GATED = the clock gate's output and VDDL up; the others = the block's
 * output and not PDL
-XCKO CLK_GATED CLK_GATED_L VDDL DVDD VSS sg13g2_and2_1
+XCKO CLK_GATED GCLK VDDL DVDD VSS sg13g2_and2_1
 XISEN BIAS_EN PDL BIAS_EN_L DVDD VSS sg13g2_nor2b_1
 XISTF TRACK_FORCE PDL TRACK_FORCE_L DVDD VSS sg13g2_nor2b_1
 XISRD READY PDL READY_L DVDD VSS sg13g2_nor2b_1

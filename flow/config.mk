@@ -1,12 +1,12 @@
-# Wake-up sequencer in the stock flow
+# Wake-up sequencer registers in the stock flow
 LOUVIK_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
 PDK_ROOT ?= /opt/pdk
 KIT_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
-export DESIGN_NAME = wake_sequencer
-export DESIGN_NICKNAME = wake_sequencer
+export DESIGN_NAME = wake_sequencer_core
+export DESIGN_NICKNAME = wake_sequencer_core
 export PLATFORM = ihp-sg13g2
-export VERILOG_FILES = $(LOUVIK_FLOW)/../rtl/wake_sequencer.sv
+export VERILOG_FILES = $(LOUVIK_FLOW)/../rtl/wake_sequencer_core.sv
 export SDC_FILE = $(LOUVIK_FLOW)/constraint.sdc
 
 # Repair at both extremes of the kit
@@ -20,13 +20,18 @@ export HOLD_SLACK_MARGIN = 0.1
 # Decap cells leak in power-down and break rule M1.b.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
-# Floorplan
-# The kit's power ring needs a core of 100 um or more, 20 um inside the die.
-export DIE_AREA = 0 0 150 150
-export CORE_AREA = 20 20 130 130
-export PLACE_DENSITY = 0.5
+# Floorplan of ten rows
+# The platform's power ring needs a core of 100 um, so the block has a grid
+# of its own: the rails and one strap pair on TopMetal1, which are its pins.
+export DIE_AREA = 0 0 49.44 45.36
+export CORE_AREA = 4.8 3.78 44.64 41.58
+export PLACE_DENSITY = 0.65
+export PDN_TCL = $(LOUVIK_FLOW)/pdn.tcl
+export MAX_ROUTING_LAYER = Metal4
+
+# Signal pins on the bottom edge, towards the supply cell
+export IO_CONSTRAINTS = $(LOUVIK_FLOW)/pins.tcl
 
 # Clock tree within the kit's fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-export PRE_CTS_TCL = $(LOUVIK_FLOW)/pre_cts.tcl

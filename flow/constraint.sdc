@@ -1,7 +1,7 @@
-# Wake-up sequencer constraints
-current_design wake_sequencer
+# Wake-up sequencer register constraints
+current_design wake_sequencer_core
 
-# Sample clock, 100 kHz
+# Gated sample clock, 100 kHz
 set clk_period 10000
 create_clock -name CLK -period $clk_period [get_ports CLK]
 set_clock_uncertainty -setup 0.2 [get_clocks CLK]
@@ -11,7 +11,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks CLK]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Kit buffers drive the inputs, level shifter buffers load the outputs
+# The always-on row drives the inputs, level shifter buffers load the outputs
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 
@@ -20,7 +20,7 @@ set outputs [get_ports {BIAS_EN TRACK_FORCE READY}]
 set_output_delay -max [expr {0.2 * $clk_period}] -clock CLK $outputs
 set_output_delay -min 0 -clock CLK $outputs
 
-# PD is asynchronous to CLK. Its rise resets the registers at once, and its
-# fall is taken by the clock gate's latch and the two-flop synchroniser, so
-# no path from it is timed.
-set_false_path -from [get_ports PD]
+# PDL is asynchronous to the clock. Its rise resets the registers at once,
+# and its fall follows PD's, which the clock gate's latch takes ahead of the
+# two-flop synchroniser, so no path from it is timed.
+set_false_path -from [get_ports PDL]

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Wake-up sequencer through the stock OpenROAD flow
+# Wake-up sequencer registers through the stock OpenROAD flow
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -38,7 +38,7 @@ echo "flow: commit $commit, run folder $run"
 rm -rf "$run/logs" "$run/objects" "$run/reports" "$run/results" "$run"/timing_*.log "$run/flow.log"
 
 # Run the flow from RTL to GDS
-echo "flow: running the stock flow on rtl/wake_sequencer.sv (log in flow.log)"
+echo "flow: running the stock flow on rtl/wake_sequencer_core.sv (log in flow.log)"
 if ! flow_make > "$run/flow.log" 2>&1; then
     tail -n 30 "$run/flow.log" >&2
     fail "the flow failed, see $run/flow.log"
@@ -46,7 +46,7 @@ fi
 echo "flow: routed in $((SECONDS - start)) s"
 
 # Time the routed design at each corner
-results="$run/results/ihp-sg13g2/wake_sequencer/base"
+results="$run/results/ihp-sg13g2/wake_sequencer_core/base"
 for corner in slow fast; do
     key="${corner^^}_LIB_FILES"
     liberty=$(flow_make "print-$key" | sed -n "s/^$key: //p")

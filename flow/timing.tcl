@@ -3,7 +3,7 @@ foreach liberty $::env(LIBERTY) {
   read_liberty $liberty
 }
 read_verilog $::env(NETLIST)
-link_design wake_sequencer
+link_design wake_sequencer_core
 read_sdc $::env(SDC)
 read_spef $::env(SPEF)
 set_propagated_clock [all_clocks]

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
-LOGS = Path("logs/ihp-sg13g2/wake_sequencer/base")
+LOGS = Path("logs/ihp-sg13g2/wake_sequencer_core/base")
 TREE_LOG = LOGS / "4_1_cts.log"
 ROUTE_LOG = LOGS / "5_2_route.log"
 

@@ -22,20 +22,36 @@ def kit_cell_path():
 
 def read_cell_pins(path):
     """Pin order of every subcircuit header in a SPICE file."""
+    return read_cells(path)[0]
+
+
+def read_cells(path):
+    """Pin order of every subcircuit, and the cells that hold no element and have only supply pins."""
     path = Path(path)
     if not path.is_file():
         raise GatesError(f"{path}: no such file")
     cells = {}
+    empty = set()
+    current = None
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         tokens = line.split()
-        if not tokens or tokens[0].lower() != ".subckt":
+        if not tokens or tokens[0].startswith("*"):
             continue
-        if len(tokens) < 2 or any("=" in token for token in tokens):
-            raise GatesError(f"{path}:{number}: unparsed .subckt line")
-        cells[tokens[1]] = [pin.upper() for pin in tokens[2:]]
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            if len(tokens) < 2 or any("=" in token for token in tokens):
+                raise GatesError(f"{path}:{number}: unparsed .subckt line")
+            current = tokens[1]
+            cells[current] = [pin.upper() for pin in tokens[2:]]
+            empty.add(current)
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("+"):
+            empty.discard(current)
     if not cells:
         raise GatesError(f"{path}: no subcircuits")
-    return cells
+    fill = {name for name in empty if set(cells[name]) <= set(KIT_SUPPLIES)}
+    return cells, fill
 
 
 def tokenize(text):
@@ -255,13 +271,10 @@ def resolve_nets(module):
     return nodes
 
 
-def instance_lines(module, cells, supplies, switched=None, always_on=()):
-    """One line a cell; with a switched supply, every cell but those in always_on sits on it."""
+def instance_lines(module, cells, supplies, fill=()):
+    """One line a cell, leaving out fill cells, which hold no devices."""
     nodes = resolve_nets(module)
     supply_nodes = dict(zip(KIT_SUPPLIES, supplies))
-    unknown = set(always_on) - {name for _, name, _ in module.instances}
-    if unknown:
-        raise GatesError(f"no instance {sorted(unknown)[0]} to keep on the main supply")
     lines = []
     touches = {}
     names = set()
@@ -272,13 +285,14 @@ def instance_lines(module, cells, supplies, switched=None, always_on=()):
         for pin in pins:
             if pin not in order or pin in supply_nodes:
                 raise GatesError(f"{name}: {cell} has no signal pin {pin}")
+        if cell in fill:
+            continue
 
         # Every signal pin, in the kit's order
-        power = supplies[0] if switched is None or name in always_on else switched
         connected = []
         for pin in order:
             if pin in supply_nodes:
-                connected.append(power if pin == KIT_SUPPLIES[0] else supply_nodes[pin])
+                connected.append(supply_nodes[pin])
                 continue
             if pins.get(pin) is None:
                 raise GatesError(f"{name}: pin {pin} of {cell} is unconnected")
@@ -303,16 +317,15 @@ def instance_lines(module, cells, supplies, switched=None, always_on=()):
     return lines
 
 
-def write_subcircuit(module, cells, name, supplies, source, switched=None, always_on=()):
-    power, ground = supplies
-    ports = [spice_name(port) for port in module.ports()] + [power] + ([switched] if switched else []) + [ground]
+def write_subcircuit(module, cells, name, supplies, source, fill=()):
+    ports = [spice_name(port) for port in module.ports()] + list(supplies)
     lines = [f"* {module.name} in kit standard cells",
              f"* Written by louvik/gates.py from {Path(source).name}"]
-    if switched:
-        kept = ", ".join(sorted(always_on)) or "no cell"
-        lines.append(f"* Every cell sits on {switched}, the switched supply, but {kept} on {power}")
+    left_out = sorted({cell for cell, _, _ in module.instances if cell in fill})
+    if left_out:
+        lines.append(f"* Fill cells left out, as they hold no devices: {', '.join(left_out)}")
     lines.append(f".subckt {name} {' '.join(ports)}")
-    lines += instance_lines(module, cells, supplies, switched, always_on)
+    lines += instance_lines(module, cells, supplies, fill)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -324,26 +337,21 @@ def main(arguments=None):
     parser.add_argument("--subckt", help="subcircuit name, the module's name with _gates by default")
     parser.add_argument("--cells", type=Path, default=None, help="SPICE file with the kit's cell subcircuits")
     parser.add_argument("--supplies", nargs=2, default=("DVDD", "VSS"), metavar=("POWER", "GROUND"))
-    parser.add_argument("--switched", metavar="NET", help="a switched supply port that every cell sits on")
-    parser.add_argument("--always-on", action="append", default=[], metavar="INSTANCE",
-                        help="an instance that stays on POWER with --switched (repeat for more)")
     options = parser.parse_args(arguments)
-    if options.always_on and not options.switched:
-        parser.error("--always-on needs --switched")
 
     try:
-        cells = read_cell_pins(options.cells or kit_cell_path())
+        cells, fill = read_cells(options.cells or kit_cell_path())
         module = read_netlist(options.netlist)
         name = options.subckt or f"{module.name}_gates"
-        text = write_subcircuit(module, cells, name, options.supplies, options.netlist,
-                                options.switched, options.always_on)
+        text = write_subcircuit(module, cells, name, options.supplies, options.netlist, fill)
     except (GatesError, OSError) as error:
         print(f"gates: {error}", file=sys.stderr)
         return 1
 
     options.output.parent.mkdir(parents=True, exist_ok=True)
     options.output.write_text(text)
-    print(f"gates: wrote {options.output}, {len(module.instances)} cells as subcircuit {name}")
+    placed = sum(cell not in fill for cell, _, _ in module.instances)
+    print(f"gates: wrote {options.output}, {placed} cells as subcircuit {name}")
     return 0
 
 

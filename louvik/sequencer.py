@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-SOURCES = ["rtl/wake_sequencer.sv"]
+SOURCES = ["rtl/wake_sequencer.sv", "rtl/wake_sequencer_core.sv"]
 KIT_MODELS = ["sg13g2_stdcell.v", "sg13g2_udp.v"]
 KIT_FOLDER = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 TESTBENCHES = [

@@ -10,56 +10,24 @@ module wake_sequencer (
   output logic READY
 );
 
-  logic       release_meta;
-  logic       released;
-  logic [5:0] count;
-  logic       track;
-  logic       ready;
-
   // Gate the clock in power-down
   // The kit's latch-based gate passes a release that arrives while CLK is
   // high only from the next rising edge, so no shortened pulse reaches the
-  // level shifter or the flip-flops.
+  // level shifter or the flip-flops. In the macro this gate sits in the
+  // always-on row of the supply cell, on DVDD, and only the registers go
+  // through the stock flow.
   sg13g2_lgcp_1 clock_gate (
     .GCLK (CLK_GATED),
     .CLK  (CLK),
     .GATE (~PD)
   );
 
-  // Synchronise the release
-  always_ff @(posedge CLK_GATED or posedge PD) begin
-    if (PD) begin
-      release_meta <= 1'b0;
-      released     <= 1'b0;
-    end else begin
-      release_meta <= 1'b1;
-      released     <= release_meta;
-    end
-  end
-
-  // Count once released, saturating at 63
-  always_ff @(posedge CLK_GATED or posedge PD) begin
-    if (PD)
-      count <= 6'd0;
-    else if (released && count != 6'd63)
-      count <= count + 6'd1;
-  end
-
-  // Hold track until the 64th edge, ready from the 65th
-  // After edge k (k of 2 or more) count holds k - 2, so the checks below
-  // read 61 at edge 64 and 62 at edge 65.
-  always_ff @(posedge CLK_GATED or posedge PD) begin
-    if (PD) begin
-      track <= 1'b0;
-      ready <= 1'b0;
-    end else begin
-      track <= release_meta && count < 6'd61;
-      ready <= released && count >= 6'd62;
-    end
-  end
-
-  assign BIAS_EN     = released;
-  assign TRACK_FORCE = track;
-  assign READY       = ready;
+  wake_sequencer_core core (
+    .CLK         (CLK_GATED),
+    .PDL         (PD),
+    .BIAS_EN     (BIAS_EN),
+    .TRACK_FORCE (TRACK_FORCE),
+    .READY       (READY)
+  );
 
 endmodule

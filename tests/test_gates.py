@@ -4,11 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from louvik.gates import GatesError, kit_cell_path, main, read_cell_pins, read_netlist, write_subcircuit
+from louvik.gates import GatesError, kit_cell_path, main, read_cell_pins, read_cells, read_netlist, write_subcircuit
 
 CASES = Path(__file__).parent / "cases"
 CELLS = CASES / "gates_cells.spice"
 NETLIST = CASES / "gates_small.v"
+ROUTED = CASES / "gates_routed.v"
 
 
 def convert(text, tmp_path):
@@ -93,17 +94,25 @@ def test_kit_headers_give_the_flip_flop_pins():
     assert cells["sg13g2_lgcp_1"] == ["GCLK", "CLK", "GATE", "VDD", "VSS"]
 
 
-def test_switched_supply_keeps_named_cells_on_the_main_supply(tmp_path):
-    print("gates: every cell on the switched supply but the one named")
+def test_routed_netlist_gives_known_subcircuit(tmp_path):
+    print("gates: a routed netlist with a clock buffer, an antenna diode, a tie cell, a decap and fill")
     output = tmp_path / "toggle.sp"
-    assert main(["--cells", str(CELLS), "--switched", "VDDL", "--always-on", "_1_",
-                 str(NETLIST), str(output)]) == 0
-    assert output.read_text() == (CASES / "gates_small_switched.sp").read_text()
+    assert main(["--cells", str(CELLS), "--supplies", "VDDL", "VSS", "--subckt", "toggle",
+                 str(ROUTED), str(output)]) == 0
+    assert output.read_text() == (CASES / "gates_routed.sp").read_text()
 
 
-def test_switched_supply_with_an_unknown_instance_fails(tmp_path, capsys):
-    print("gates: an always-on instance that the netlist does not have")
-    assert main(["--cells", str(CELLS), "--switched", "VDDL", "--always-on", "nokeeper",
-                 str(NETLIST), str(tmp_path / "toggle.sp")]) == 1
-    assert "no instance nokeeper" in capsys.readouterr().err
-    assert not (tmp_path / "toggle.sp").exists()
+def test_fill_cell_with_a_connection_fails(tmp_path):
+    print("gates: a fill cell wired to a net")
+    path = tmp_path / "netlist.v"
+    path.write_text(ROUTED.read_text().replace("sg13g2_fill_1 FILLER_0_4 ();", "sg13g2_fill_1 FILLER_0_4 (.A(net1));"))
+    cells, fill = read_cells(CELLS)
+    with pytest.raises(GatesError, match="FILLER_0_4: sg13g2_fill_1 has no signal pin A"):
+        write_subcircuit(read_netlist(path), cells, "toggle", ("VDDL", "VSS"), path, fill)
+
+
+def test_kit_fill_cells_are_the_empty_ones():
+    print("gates: the kit's fill cells hold no devices, its decap and tie cells do")
+    _, fill = read_cells(kit_cell_path())
+    assert {"sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_fill_4", "sg13g2_fill_8"} <= fill
+    assert not fill & {"sg13g2_decap_4", "sg13g2_tiehi", "sg13g2_antennanp"}
