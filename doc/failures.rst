@@ -184,7 +184,7 @@ Inner nets missing on the extracted core
    The first stress post found none of the switches' inner nets once the core was extracted, because the flat extraction names a net x1/n as x1_n, and ngspice drops a save of a net it does not know without a word. The deck now saves both names of each inner net of the core, and the post reads whichever the record holds and fails when it holds neither.
 
 Clock tree skipped behind a port buffer
-   The first run of the stock flow on the sequencer built no clock tree. The tree builder reported "Net CLK_GATED already has clock buffer output4" (CTS-0105) and found no clock net, so the kit's latch gate drove the ten flip-flops and the CLK_GATED port buffer with no tree at all. The flow buffers every output port during global placement, and the tree builder takes any buffer on a clock net for a tree that was built before. The flow now removes the buffer on CLK_GATED just before the tree is built (``flow/pre_cts.tcl``), and a tree of three sg13g2_buf_4 then drives the flip-flops, with the port on its root net (``make flow`` at commit 4bfaaac: no route violation, 0.1195 ns of hold slack at the fast corner).
+   The first run of the stock flow on the sequencer built no clock tree. The tree builder reported "Net CLK_GATED already has clock buffer output4" (CTS-0105) and found no clock net, so the kit's latch gate drove the ten flip-flops and the CLK_GATED port buffer with no tree at all. The flow buffers every output port during global placement, and the tree builder takes any buffer on a clock net for a tree that was built before. The flow now removes the buffer on CLK_GATED just before the tree is built (``flow/pre_cts.tcl``), and a tree of three sg13g2_buf_4 then drives the flip-flops, with the port on its root net (``make flow`` at commit 4bfaaac: no route violation, 0.1195 ns of hold slack at the fast corner). Since the clock gate moved to the supply cell's always-on row, the block's clock enters at an input port, which the flow does not buffer, so that step is gone and the tree is rooted at the port.
 
 Model transient stopped at track entry with a small Cs
    The model bench's clocked run, with a largest step of 100 ns, stopped with "Timestep too small" at a rising clock edge in the sine part (270 us) on the copy with the sampling capacitor at a third of its area, and again at 310 us with 50 ns. Shorter runs to 320 us tried the solver settings one at a time: a looser reltol stopped at the forced-track exit, a 1 GOhm shunt and a lower integration order stopped at 270 us, and only a largest step of 20 ns passed. The deck now holds the step to 20 ns, which costs about a minute and a half of the bench's run time.
@@ -227,3 +227,12 @@ Level shifters drawing current with DVDD at 0 V
 
 Detector keeper node above AVDD
    The detector's first keeper was two 0.3/10 um PMOS in series. In the stress bench at tt (``signoff sim signoff/louvik.toml stress --corner tt`` at commit 1a0517e) the node between them, which has no DC path once both are off, was lifted to 3.57 V by the rising SENSEB and left XMK1 193 mV over AVDD. The keeper is now one 0.3/20 um device (commit 9774676), with the same release and detect levels in a hand-run deck of the detector alone.
+
+Power straps parallel to the rails
+   The sequencer block's first grid of its own put its strap pair on Metal5, and the flow stopped in its power grid step with "Unable to repair all channels" (PDN-0179), because Metal5 runs horizontally in this kit, as the Metal1 rails do, so no strap crossed a rail. The straps are now on TopMetal1, which runs vertically.
+
+Block power pin with the kit's name
+   The routed block passed DRC, but its LVS against the typed view failed with "the port VDDL has no label on a drawn shape of the top cell", because the flow names the cells' supply VDD and labels the straps with that name. The block's grid now connects the cells' VDD pins to a net VDDL, and the flow's final report, which looks up the supply by name for its IR-drop step (PSM-0028), is given VDDL's voltage. The block then passed DRC and LVS against the view typed from its routed netlist.
+
+Via centres off the grid in the supply cell
+   The supply cell's first drawing failed DRC on V1.a, V2.a and the Metal2 enclosures of both vias at three kit-cell pins, because their via centres were taken from the pin shapes at 2.5 nm steps, and snapping the via's edges to the 5 nm grid left vias of 0.185 and 0.195 um. Every pin via now sits on the 5 nm grid.

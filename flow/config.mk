@@ -27,6 +27,7 @@ export DIE_AREA = 0 0 49.44 45.36
 export CORE_AREA = 4.8 3.78 44.64 41.58
 export PLACE_DENSITY = 0.65
 export PDN_TCL = $(LOUVIK_FLOW)/pdn.tcl
+export PWR_NETS_VOLTAGES = VDDL 1.2
 export MAX_ROUTING_LAYER = Metal4
 
 # Signal pins on the bottom edge, towards the supply cell

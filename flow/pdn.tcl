@@ -1,8 +1,10 @@
 # Power grid of the sequencer block
-add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+# The cells' VDD is the switched supply VDDL, and the block's power pin takes
+# that name, so the macro wires it by name to the supply cell's header.
+add_global_connection -net {VDDL} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
-set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+set_voltage_domain -name {CORE} -power {VDDL} -ground {VSS}
 
 # Rails, and one strap pair on TopMetal1 that runs to the die's edges
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1}
