@@ -11,6 +11,9 @@ FLOW_RESULTS = build/flow/results/ihp-sg13g2/wake_sequencer_core/base
 BLOCK_GDS = build/gds/wake_sequencer_core.gds
 BLOCK_SPICE = build/gds/wake_sequencer_core.sp
 SUPPLY_GDS = build/gds/sequencer_supply.gds
+MACRO_GDS = build/gds/louvik.gds
+MACRO_LEF = build/lef/louvik.lef
+MAGIC_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech
 REQUIREMENTS = build/requirements.stamp
 SEQUENCER_SOURCES = rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv rtl/wake_sequencer_core.sv \
 	$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
@@ -46,7 +49,8 @@ sequencer:
 LAYOUT_SOURCES = layout/louvik_core.py layout/leaves.py layout/draw.py layout/cells.py
 LEAVES = clock_driver level_shifter dvdd_detector
 LEAF_GDS = $(LEAVES:%=build/gds/%.gds)
-layout: $(LAYOUT_GDS) $(LEAF_GDS) doc/layout.png $(BLOCK_GDS) $(BLOCK_SPICE) $(SUPPLY_GDS)
+layout: $(LAYOUT_GDS) $(LEAF_GDS) $(BLOCK_GDS) $(BLOCK_SPICE) $(SUPPLY_GDS) $(MACRO_GDS) $(MACRO_LEF) \
+	doc/layout.png doc/core.png
 
 # Core and leaves in one recipe, so the device cells are shared and made fresh
 $(LAYOUT_GDS) $(LEAF_GDS) &: $(LAYOUT_SOURCES) | $(REQUIREMENTS)
@@ -73,8 +77,24 @@ $(BLOCK_SPICE): $(BLOCK_GDS) louvik/gates.py
 $(SUPPLY_GDS): layout/sequencer_supply.py layout/draw.py $(LAYOUT_GDS) | $(REQUIREMENTS)
 	$(PYTHON) layout/sequencer_supply.py
 
-# Layout picture for the documents
-doc/layout.png: $(LAYOUT_GDS) layout/render.py
+# Whole macro, placed and wired from the drawn cells
+$(MACRO_GDS): layout/louvik.py layout/route.py layout/draw.py $(LAYOUT_GDS) $(LEAF_GDS) $(BLOCK_GDS) \
+		$(SUPPLY_GDS) | $(REQUIREMENTS)
+	$(PYTHON) layout/louvik.py
+
+# LEF abstract of the macro, written from its GDS by Magic
+$(MACRO_LEF): $(MACRO_GDS) layout/lef.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	GDS=$(MACRO_GDS) CELL=louvik LEF=$@ magic -dnull -noconsole -T $(MAGIC_TECH) layout/lef.tcl \
+		> $(basename $@).log 2>&1 || { tail -20 $(basename $@).log; exit 1; }
+	@test -s $@ || { tail -20 $(basename $@).log; echo "make: Magic wrote no $@"; exit 1; }
+
+# Layout pictures for the documents
+doc/layout.png: $(MACRO_GDS) layout/render.py
+	$(PYTHON) layout/render.py $(MACRO_GDS) $@
+
+doc/core.png: $(LAYOUT_GDS) layout/render.py
 	$(PYTHON) layout/render.py $(LAYOUT_GDS) $@
 
 # Sizing tables from ngspice sweeps
@@ -89,6 +109,7 @@ signoff: rtl layout
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	signoff run signoff/louvik_core.toml
+	signoff run signoff/louvik_macro.toml
 	signoff run signoff/louvik.toml
 
 # The test command: unit tests, the own layout rules, then the whole sign-off

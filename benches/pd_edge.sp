@@ -56,12 +56,12 @@ XDUTA inp_a inn_a outp_a outn_a ibias_a clk pd_a ready_a avdd_a dvdd_a 0 louvik_
 
 .control
 set num_threads=1
-save v(clk) v(pd_a) v(xduta.clk_gated) v(xduta.xbnd.xana.clkh) v(xduta.vddl)
+save v(clk) v(pd_a) v(xduta.clk_gated) v(xduta.xana.clkh) v(xduta.vddl)
 tran 10n 56u 0 100n
 let clk = v(clk)
 let pd_a = v(pd_a)
 let clk_gated_a = v(xduta.clk_gated)
-let clkh_a = v(xduta.xbnd.xana.clkh)
+let clkh_a = v(xduta.xana.clkh)
 let vddl_a = v(xduta.vddl)
 set wr_singlescale
 set wr_vecnames

@@ -14,7 +14,8 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from draw import ROOT, box, label, snap  # noqa: E402
-from route import PITCH, Placed, RouteError, Router, centre  # noqa: E402
+from louvik_core import substrate_ring  # noqa: E402
+from route import PITCH, Placed, RouteError, Router  # noqa: E402
 
 GDS = ROOT / "build" / "gds"
 OUTPUT = GDS / "louvik.gds"
@@ -35,6 +36,15 @@ RING_WIDTH = 1.0
 ANALOG_TAPS = {"INP": -74.4, "INN": -73.6, "OUTP": -72.8, "OUTN": 72.8, "IBIAS": 138.5}
 PARKB_TAP = 134.3
 CORE_SUPPLY_TAPS = {"AVDD": 139.9, "VSS": 131.0}
+# Sequencer's supply cell and block, and the nets between them by the
+# supply cell's pin and the block's
+SUPPLY_LEFT = 60.0
+BLOCK_GAP = 6.0
+BLOCK_NETS = {"GCLK": "CLK", "PDL": "PDL", "BIAS_EN_L": "BIAS_EN", "TRACK_FORCE_L": "TRACK_FORCE",
+              "READY_L": "READY"}
+SEQUENCER_OUTPUTS = ("CLK_GATED", "BIAS_EN", "TRACK_FORCE")
+LOGIC_STRAPS = {"DVDD": 56.0, "VSS": 52.0}
+
 # Supply straps on TopMetal2, 2 um wide, at these x over each level shifter
 STRAP = 2.0
 STRAP_OFFSETS = (10.0, 16.0, 22.0)
@@ -62,18 +72,26 @@ def track_y(placed, net):
 
 
 def edge_exit(router, placed, pin, side, distance, net=None):
-    """Run a pin's Metal3 track out past the cell's side and rise to Metal4; returns the point."""
+    """Run a pin's wire out past the cell's side and rise to Metal4; returns the point."""
     net = net or pin
-    _, x0, y0, x1, y1 = placed.pin(pin, side)
-    y = (y0 + y1) / 2
+    metal, x0, y0, x1, y1 = placed.pin(pin, side)
+    x, y = (x0 + x1) / 2, (y0 + y1) / 2
+    width = min(x1 - x0, y1 - y0, 0.3) if side in ("left", "right") else min(x1 - x0, 0.3)
     if side == "left":
-        x = placed.x0 - distance
-        router.line(net, "metal3", (x1, y), (x, y))
+        end = (placed.x0 - distance, y)
+        router.line(net, metal, (x1, y), end, max(width, 0.3))
+    elif side == "right":
+        end = (placed.x1 + distance, y)
+        router.line(net, metal, (x0, y), end, max(width, 0.3))
+    elif side == "top":
+        end = (x, placed.y1 + distance)
+        router.line(net, metal, (x, y0), end, max(width, 0.2))
     else:
-        x = placed.x1 + distance
-        router.line(net, "metal3", (x0, y), (x, y))
-    router.via(net, "via3", x, y)
-    return x, y
+        end = (x, placed.y0 - distance)
+        router.line(net, metal, (x, y1), end, max(width, 0.2))
+    if metal != "metal4":
+        router.stack(net, metal, "metal4", *end)
+    return end
 
 
 def rail_crossings(placed, net, x):
@@ -120,9 +138,20 @@ def main():
         x = shifters[name].x1 + CELL_GAP
     shifter_top = max(s.y1 for s in shifters.values())
 
-    # Logic-supply detector above them
-    channel3 = channel_height(2 * len(SHIFTERS) + 2)
-    detector = Placed(top, read("dvdd_detector"), "dvdd_detector").place(DRIVER_LEFT, shifter_top + channel3)
+    # Logic-supply detector above them, at the core's left
+    channel3 = channel_height(2 * len(SHIFTERS) + 3)
+    detector = Placed(top, read("dvdd_detector"), "dvdd_detector")
+    detector.place(core.x0 + RING_MARGIN, shifter_top + channel3)
+
+    # Sequencer's supply cell and its routed block side by side, pins up
+    channel4 = 2 * STRAP + 9.0
+    supply = Placed(top, read("sequencer_supply"), "sequencer_supply").place(SUPPLY_LEFT, detector.y1 + channel4)
+    block = Placed(top, read("wake_sequencer_core"), "wake_sequencer_core", quarter_turns=2)
+    block.place(supply.x1 + BLOCK_GAP, supply.y0)
+    band_top = max(supply.y1, block.y1)
+    channel5 = channel_height(len(BLOCK_NETS) + 1)
+    logic_edge = band_top + channel5 + RING_MARGIN + RING_WIDTH + 1.0
+    bottom = core.y0 - RING_MARGIN - RING_WIDTH - 1.0
 
     # Phases straight down to the core's tracks
     for index, net in enumerate(PHASES):
@@ -145,65 +174,120 @@ def main():
         nets[net] = [(*into, "below"), (*out, "above")]
     router.channel(nets, driver.y1, driver.y1 + channel2)
 
-    # LOST to every level shifter
-    lost = [(*edge_exit(router, detector, "LOST", "right", PITCH), "above")]
-    for name, _ in SHIFTERS:
-        lost.append((*edge_exit(router, shifters[name], "LOST", "left", PITCH), "below"))
-    router.channel({"LOST": lost}, shifter_top, shifter_top + channel3)
+    # LOST, the detector's DVDD and the sequencer's outputs to the level shifters
+    first = shifters[SHIFTERS[0][0]]
+    nets = {"LOST": [(*edge_exit(router, detector, "LOST", "right", PITCH), "above")],
+            "DVDD": [(*edge_exit(router, detector, "DVDD", "left", PITCH), "above"),
+                     (*edge_exit(router, first, "DVDD", "left", 3 * PITCH), "below")]}
+    for index, ((name, _), net) in enumerate(zip(SHIFTERS, SEQUENCER_OUTPUTS)):
+        nets["LOST"].append((*edge_exit(router, shifters[name], "LOST", "left", PITCH), "below"))
+        shifted = edge_exit(router, shifters[name], "IN", "left", 2 * PITCH, net)
+        nets[net] = [(*shifted, "below"), (*edge_exit(router, supply, net, "right", (index + 2) * PITCH), "above")]
+    router.channel(nets, shifter_top, shifter_top + channel3)
+
+    # Supply cell to block
+    nets = {}
+    for index, (net, pin) in enumerate(BLOCK_NETS.items()):
+        nets[net] = [(*edge_exit(router, supply, net, "top", PITCH), "below"),
+                     (*edge_exit(router, block, pin, "top", PITCH, net), "below")]
+    vddl = edge_exit(router, supply, "VDDL", "top", PITCH)
+    levels = router.channel({**nets, "VDDL": [(*vddl, "below")]}, band_top, band_top + channel5)
+    _, x0, _, x1, _ = block.pin("VDDL")
+    strap_x, level = (x0 + x1) / 2, levels["VDDL"]
+    router.line("VDDL", "metal5", (vddl[0], level), (strap_x, level))
+    router.line("VDDL", "metal5", (strap_x, level), (strap_x, block.y1 - 1.0))
+    router.via("VDDL", "topvia1", strap_x, block.y1 - 1.0)
+
+    # Logic pins up to the top edge
+    for index, net in enumerate(("PD", "CLK")):
+        point = edge_exit(router, supply, net, "left", (index + 1) * PITCH)
+        router.line(net, "metal4", point, (point[0], logic_edge))
+        label(top, "metal4", net, point[0] - 0.15, logic_edge - 0.3, point[0] + 0.15, logic_edge + 0.15)
+    point = edge_exit(router, supply, "READY", "right", PITCH)
+    router.line("READY", "metal4", point, (point[0], logic_edge))
+    label(top, "metal4", "READY", point[0] - 0.15, logic_edge - 0.3, point[0] + 0.15, logic_edge + 0.15)
 
     # Analog pins down to the bottom edge
-    bottom = core.y0 - RING_MARGIN - RING_WIDTH - 2.0
     for net, x in ANALOG_TAPS.items():
         y = track_y(core, net)
         tap(router, net, x, y)
         router.line(net, "metal4", (x, y), (x, bottom))
         label(top, "metal4", net, x - 0.15, bottom - 0.15, x + 0.15, bottom + 0.3)
 
-    # Supply straps down over each level shifter, joined in the first channel
+    # Supply straps on TopMetal2 over each level shifter
+    # They take a via stack at every crossing of a rail of their own net, and
+    # TopMetal1 joins them in the channels above the core and below the
+    # sequencer.
+    analog_join = {"AVDD": core.y1 + 4.0, "VSS": core.y1 + 8.5}
+    logic_join = {"DVDD": detector.y1 + 4.0, "VSS": detector.y1 + 4.0 + STRAP + 2.2}
     straps = {"AVDD": [], "VSS": [], "DVDD": []}
     for shifter in shifters.values():
         for offset, net in zip(STRAP_OFFSETS, ("AVDD", "VSS", "DVDD")):
             straps[net].append(shifter.x0 + offset)
-    joins = {"AVDD": core.y1 + 4.0, "VSS": core.y1 + 8.5}
-    dvdd_join = detector.y1 + 3.0
+    ends = {"AVDD": (analog_join["AVDD"], detector.y1), "VSS": (analog_join["VSS"], logic_join["VSS"]),
+            "DVDD": (driver.y1, logic_join["DVDD"])}
+    leaves = (driver, *shifters.values(), detector)
     for net, places in straps.items():
-        low = joins.get(net, driver.y1)
-        high = dvdd_join if net == "DVDD" else detector.y1
+        low, high = ends[net]
         for x in places:
             router.line(net, "topmetal2", (x, low), (x, high), STRAP)
-            for cell in (driver, *shifters.values(), detector):
+            for cell in leaves:
                 for y in rail_crossings(cell, net, x):
                     router.stack(net, "metal3", "topmetal2", x, y, 2, 2)
-            if net in joins:
-                router.via(net, "topvia2", x, low)
+            for join in (analog_join, logic_join):
+                if net in join and low <= join[net] <= high:
+                    router.via(net, "topvia2", x, join[net])
 
-    # Detector's DVDD input from the first level shifter's rail
-    first = shifters[SHIFTERS[0][0]]
-    rail = edge_exit(router, first, "DVDD", "left", 3 * PITCH)
-    sense = edge_exit(router, detector, "DVDD", "left", 3 * PITCH)
-    router.line("DVDD", "metal4", rail, sense)
-
-    # Core supplies up to the joins
+    # Core supplies up to the join above the core
     for net, x in CORE_SUPPLY_TAPS.items():
         router.stack(net, "metal3", "topmetal2", x, track_y(core, net), 2, 1)
     avdd_x = CORE_SUPPLY_TAPS["AVDD"]
-    router.line("AVDD", "topmetal2", (avdd_x, bottom), (avdd_x, joins["AVDD"]), STRAP)
-    router.via("AVDD", "topvia2", avdd_x, joins["AVDD"])
+    router.line("AVDD", "topmetal2", (avdd_x, bottom), (avdd_x, analog_join["AVDD"]), STRAP)
+    router.via("AVDD", "topvia2", avdd_x, analog_join["AVDD"])
     vss_x, vss_jog = CORE_SUPPLY_TAPS["VSS"], VSS_JOG
     router.line("VSS", "topmetal2", (vss_x, bottom), (vss_x, vss_jog[1]), STRAP)
     router.line("VSS", "topmetal2", (vss_x, vss_jog[1]), (vss_jog[0], vss_jog[1]), STRAP)
-    router.line("VSS", "topmetal2", (vss_jog[0], vss_jog[1]), (vss_jog[0], joins["VSS"]), STRAP)
-    router.via("VSS", "topvia2", vss_jog[0], joins["VSS"])
-    for x in straps["DVDD"]:
-        router.via("DVDD", "topvia2", x, dvdd_join)
-    router.line("DVDD", "topmetal1", (min(straps["DVDD"]), dvdd_join), (max(straps["DVDD"]), dvdd_join), 1.64)
-    for net, y in joins.items():
-        places = straps[net] + [avdd_x if net == "AVDD" else vss_jog[0]]
-        router.line(net, "topmetal1", (min(places), y), (max(places), y), 1.64)
+    router.line("VSS", "topmetal2", (vss_jog[0], vss_jog[1]), (vss_jog[0], analog_join["VSS"]), STRAP)
+    router.via("VSS", "topvia2", vss_jog[0], analog_join["VSS"])
+    straps["AVDD"].append(avdd_x)
+    straps["VSS"].append(vss_jog[0])
+
+    # Sequencer supplies: the supply cell's rails, and the block's VSS strap
+    for net, x in LOGIC_STRAPS.items():
+        point = edge_exit(router, supply, net, "left", supply.x0 - x)
+        router.stack(net, "metal4", "topmetal2", *point)
+        router.line(net, "topmetal2", (x, logic_join[net]), (x, logic_edge), STRAP)
+        router.via(net, "topvia2", x, logic_join[net])
+        straps[net].append(x)
+    _, x0, _, x1, _ = block.pin("VSS")
+    block_vss = (x0 + x1) / 2
+    router.line("VSS", "topmetal2", (block_vss, logic_join["VSS"]), (block_vss, block.y1 - 2.0), STRAP)
+    router.via("VSS", "topvia2", block_vss, logic_join["VSS"])
+    for y in (block.y0 + 3.0, block.y1 - 3.0):
+        router.via("VSS", "topvia2", block_vss, y)
+    straps["VSS"].append(block_vss)
+
+    # Joins on TopMetal1
+    for join in (analog_join, logic_join):
+        for net, y in join.items():
+            places = straps[net]
+            router.line(net, "topmetal1", (min(places), y), (max(places), y), 1.64)
+
+    # Supply pins
     for net, x in (("AVDD", avdd_x), ("VSS", vss_x)):
         label(top, "topmetal2", net, x - STRAP / 2, bottom - 0.15, x + STRAP / 2, bottom + 2.0)
+    for net, x in LOGIC_STRAPS.items():
+        label(top, "topmetal2", net, x - STRAP / 2, logic_edge - 2.0, x + STRAP / 2, logic_edge + 0.15)
 
-    router.check([core, driver, detector, *shifters.values()])
+    # Substrate tie ring round the whole, tied to VSS where its straps cross
+    children = [core, driver, detector, supply, block, *shifters.values()]
+    left = min(child.x0 for child in children) - RING_MARGIN - RING_WIDTH
+    right = max(child.x1 for child in children) + RING_MARGIN + RING_WIDTH
+    ring = substrate_ring(top, left, bottom + 1.0, right, logic_edge - 1.0)
+    router.stack("VSS", "metal1", "topmetal2", vss_x, ring[0], 2, 2)
+    router.stack("VSS", "metal1", "topmetal2", LOGIC_STRAPS["VSS"], ring[1], 2, 2)
+
+    router.check(children)
     library = gdstk.Library("louvik", unit=1e-6, precision=1e-9)
     for cell in top.dependencies(True):
         library.add(cell)

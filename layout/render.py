@@ -43,7 +43,8 @@ def main(arguments):
 
     # Write the picture
     view.save_image_with_options(output, 900, 700, 0, 0, 0, db.DBox(), False)
-    add_text(output, "Description", f"louvik_core drawn by layout/louvik_core.py, rendered from {source} by layout/render.py")
+    name = os.path.splitext(os.path.basename(source))[0]
+    add_text(output, "Description", f"{name} drawn by layout/{name}.py, rendered from {source} by layout/render.py")
     print(f"render.py: wrote {output}")
 
 

@@ -4,13 +4,14 @@ import math
 
 import gdstk
 
-from draw import LAYER, METALS, box, snap, via
+from draw import LAYER, METALS, VIAS, box, snap, via
 
 PIN_METALS = {LAYER[metal][0]: metal for metal in METALS}
 WIDTH = 0.3
 PITCH = 0.8
 # Wires of two nets closer than this are refused before DRC sees them
 SPACE = 0.3
+SPACING = {"topmetal1": 1.6, "topmetal2": 1.95}
 OBSTACLE_METALS = ("metal4", "metal5", "topmetal1", "topmetal2")
 
 
@@ -129,8 +130,11 @@ class Router:
                 self.wires.append((net, metal, x0, y0, x1, y1))
 
     def stack(self, net, lower, upper, x, y, columns=1, rows=1):
-        from draw import VIAS
+        """Vias from one metal up to another, with a pad of at least the minimum area on each thin metal."""
         start, stop = METALS.index(lower), METALS.index(upper)
+        for metal in METALS[start + 1:stop + 1]:
+            if metal in ("metal2", "metal3", "metal4", "metal5"):
+                self.wire(net, metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         for index in range(start, stop):
             name = VIAS[index]
             if name == "topvia2":
@@ -153,14 +157,15 @@ class Router:
             for entry in child.shapes(OBSTACLE_METALS):
                 by_metal.setdefault(entry[1], []).append((child.name, *entry))
         for metal, entries in by_metal.items():
+            space = SPACING.get(metal, 0.25)
             entries.sort(key=lambda e: e[3])
             for index, (owner, net, _, x0, y0, x1, y1) in enumerate(entries):
                 for other_owner, other, _, u0, v0, u1, v1 in entries[index + 1:]:
-                    if u0 > x1 + SPACE:
+                    if u0 > x1 + space:
                         break
                     if owner and other_owner:
                         continue
-                    if (other != net or net is None) and v0 < y1 + SPACE and v1 > y0 - SPACE:
+                    if (other != net or net is None) and v0 < y1 + space and v1 > y0 - space:
                         where = owner or other_owner or "top"
                         raise RouteError(f"{metal}: {net} at ({x0:.2f}, {y0:.2f}) meets {other} "
                                          f"at ({u0:.2f}, {v0:.2f}), in {where}")
