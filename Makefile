@@ -125,9 +125,9 @@ flow:
 
 # LU.b and the wide metal spacing, measured by the project's own scripts
 # Run both scripts before failing, so that one report shows both rules.
-layout-rules: $(LAYOUT_GDS) $(LEAF_GDS)
+layout-rules: $(LAYOUT_GDS) $(LEAF_GDS) $(SUPPLY_GDS) $(MACRO_GDS)
 	@status=0; \
-	for cell in louvik_core $(LEAVES); do \
+	for cell in louvik_core $(LEAVES) sequencer_supply louvik; do \
 		$(PYTHON) layout/check_latchup.py build/gds/$$cell.gds --cell $$cell || status=1; \
 		$(PYTHON) layout/check_wide_spacing.py build/gds/$$cell.gds --cell $$cell || status=1; \
 	done; \
