@@ -236,3 +236,6 @@ Block power pin with the kit's name
 
 Via centres off the grid in the supply cell
    The supply cell's first drawing failed DRC on V1.a, V2.a and the Metal2 enclosures of both vias at three kit-cell pins, because their via centres were taken from the pin shapes at 2.5 nm steps, and snapping the via's edges to the 5 nm grid left vias of 0.185 and 0.195 um. Every pin via now sits on the 5 nm grid.
+
+Via pads below the minimum area in the top cell
+   The first drawing of the whole macro failed DRC on M3.d and M4.d (minimum area 0.144 um2) at eight places, where the top cell's wires rose from the routed block's Metal2 pins and from the supply cell's DVDD and VSS pins to Metal4 and TopMetal2. Each via there had only its own enclosure, 0.2 by 0.29 um, on the metals in between. Every via stack of the top cell now puts a 0.4 by 0.4 um pad on each thin metal above its lowest, and the macro passes DRC and LVS (``signoff run signoff/louvik_macro.toml`` at commit d864bf0).
