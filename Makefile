@@ -108,9 +108,14 @@ pytest: $(REQUIREMENTS)
 signoff: rtl layout
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
-	signoff run signoff/louvik_core.toml
-	signoff run signoff/louvik_macro.toml
-	signoff run signoff/louvik.toml
+	@mkdir -p build/signoff
+	@echo "signoff: louvik_core and louvik_macro run beside louvik (logs in build/signoff/*.log)"
+	@signoff run signoff/louvik_core.toml > build/signoff/louvik_core.log 2>&1 & core=$$!; \
+	signoff run signoff/louvik_macro.toml > build/signoff/louvik_macro.log 2>&1 & macro=$$!; \
+	status=0; signoff run signoff/louvik.toml || status=1; \
+	wait $$core || status=1; wait $$macro || status=1; \
+	cat build/signoff/louvik_core.log build/signoff/louvik_macro.log; \
+	exit $$status
 
 # The test command: unit tests, the own layout rules, then the whole sign-off
 test: pytest layout-rules signoff
