@@ -120,23 +120,53 @@ def noise_density(folder, path, source):
     save(figure, path, source)
 
 
+def sensor_levels(folder, path, source):
+    """Output levels of the sensor range over INP, INN at 0.6 V, in forced track."""
+    wave = read_wave(folder / "wave.txt", ["vin_p", "outp", "outn"])
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(wave["vin_p"], wave["outp"], label="OUTP")
+    axes.plot(wave["vin_p"], wave["outn"], label="OUTN")
+    axes.plot(wave["vin_p"], (wave["outp"] + wave["outn"]) / 2.0, "--", label="Common mode")
+    axes.set_xlabel("INP (V), INN at 0.6 V")
+    axes.set_ylabel("Output (V)")
+    axes.set_title("Sensor range output levels, tt, forced track", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    save(figure, path, source)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet curves from the folders of a sign-off run")
-    parser.add_argument("spec", type=Path, help="spec folder of a sign-off run of the whole circuit")
-    parser.add_argument("model", type=Path, help="run folder of the model bench at tt")
-    parser.add_argument("--spec-source", required=True, help="name of the sign-off run, written into its PNGs")
-    parser.add_argument("--model-source", required=True, help="name of the model bench run, written into its PNGs")
+    parser.add_argument("spec", type=Path, nargs="?", help="spec folder of a sign-off run of the whole circuit")
+    parser.add_argument("model", type=Path, nargs="?", help="run folder of the model bench at tt")
+    parser.add_argument("--spec-source", help="name of the sign-off run, written into its PNGs")
+    parser.add_argument("--model-source", help="name of the model bench run, written into its PNGs")
+    parser.add_argument("--sensor", type=Path, help="spec folder of a run that holds the sensor transfer bench at tt")
+    parser.add_argument("--sensor-source", help="name of the sensor transfer run, written into its PNG")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     options = parser.parse_args()
+    if options.spec is None and options.sensor is None:
+        parser.error("give the spec and model folders, or --sensor, or both")
+    if options.spec is not None and (options.model is None or not options.spec_source or not options.model_source):
+        parser.error("the spec folder needs the model folder, --spec-source and --model-source")
+    if options.sensor is not None and not options.sensor_source:
+        parser.error("--sensor needs --sensor-source")
     options.out.mkdir(parents=True, exist_ok=True)
 
-    spectrum(options.spec / "sine" / "tt", options.out / "spectrum.png", options.spec_source)
-    transfer_error(options.spec / "transfer" / "tt_sample_1", options.out / "transfer_error.png", options.spec_source)
-    settling(options.spec / "settling" / "tt", options.out / "settling.png", options.spec_source)
-    noise_density(options.model, options.out / "noise_density.png", options.model_source)
-    parameters = model.Parameters(**json.loads((options.model / "model.json").read_text()))
-    long_spectrum(parameters, options.out / "model_spectrum.png", options.model_source)
+    if options.spec is not None:
+        spectrum(options.spec / "sine" / "tt", options.out / "spectrum.png", options.spec_source)
+        transfer_error(options.spec / "transfer" / "tt_sample_1", options.out / "transfer_error.png",
+                       options.spec_source)
+        settling(options.spec / "settling" / "tt", options.out / "settling.png", options.spec_source)
+        noise_density(options.model, options.out / "noise_density.png", options.model_source)
+        parameters = model.Parameters(**json.loads((options.model / "model.json").read_text()))
+        long_spectrum(parameters, options.out / "model_spectrum.png", options.model_source)
 
+    # Draw the sensor range from its transfer bench
+    if options.sensor is not None:
+        sensor_levels(options.sensor / "sensor_transfer" / "tt_sample_1", options.out / "sensor_levels.png",
+                      options.sensor_source)
 
 if __name__ == "__main__":
     main()

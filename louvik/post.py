@@ -30,6 +30,12 @@ INPUT_GAP = 1e-9
 
 WAKEUP_MACROS = ("a", "b")
 
+# Sensor range, INP from 0 to 1.2 V against INN at 0.6 V
+SENSOR_AMPLITUDE = 0.6
+SENSOR_LEVELS = {"bottom": 0.0, "middle": 0.6, "top": 1.2}
+LEVEL_TOLERANCE = 0.01
+MID_BAND = 0.1
+
 
 def crossings(time, values, threshold, direction):
     """Interpolated times where values cross threshold, rising (+1) or falling (-1)."""
@@ -98,14 +104,9 @@ def check_input_gap(time, inputs, threshold, gap=INPUT_GAP):
                              f"apart at {first * 1e6:.4f} us, within {gap * 1e9:g} ns of each other")
 
 
-def sine_bench(folder):
-    # Read and find the record
-    wave = read_wave(folder / "wave.txt", ["time", "clk", "pd", "ready", "vin_p", "vin_n", "outp", "outn",
-                                           "i_avdd", "i_dvdd", "v_avdd", "v_dvdd"])
+def sine_record(wave, ready, threshold):
+    """Spectrum and fit figures of the record after READY, and its start and stop."""
     time = wave["time"]
-    threshold = logic_threshold(wave)
-    check_input_gap(time, {"clk": wave["clk"], "pd": wave["pd"]}, threshold)
-    ready = first_crossing(time, wave["ready"], threshold, +1, "ready", SUPPLY_SETTLED)
     edges = sampling_edges(wave, ready, threshold, RECORD)
     period = clock_period(edges)
     frequency = SIGNAL_BIN / RECORD / period
@@ -126,6 +127,18 @@ def sine_bench(folder):
 
     # Report the sampling instant after the falling edge
     figures["aperture_ns"] = -fit.delay * 1e9
+    return figures, (start, stop)
+
+
+def sine_bench(folder):
+    # Read and find the record
+    wave = read_wave(folder / "wave.txt", ["time", "clk", "pd", "ready", "vin_p", "vin_n", "outp", "outn",
+                                           "i_avdd", "i_dvdd", "v_avdd", "v_dvdd"])
+    time = wave["time"]
+    threshold = logic_threshold(wave)
+    check_input_gap(time, {"clk": wave["clk"], "pd": wave["pd"]}, threshold)
+    ready = first_crossing(time, wave["ready"], threshold, +1, "ready", SUPPLY_SETTLED)
+    figures, (start, stop) = sine_record(wave, ready, threshold)
 
     # Average the supply power over the record
     power = wave["v_avdd"] * wave["i_avdd"] + wave["v_dvdd"] * wave["i_dvdd"]
@@ -139,14 +152,78 @@ def settling_bench(folder):
     threshold = logic_threshold(wave)
     check_input_gap(time, {"clk": wave["clk"], "pd": wave["pd"]}, threshold)
     ready = first_crossing(time, wave["ready"], threshold, +1, "ready", SUPPLY_SETTLED)
-    edges = sampling_edges(wave, ready, threshold)
-    if len(edges) < 5:
-        raise ValueError(f"only {len(edges)} sampling edges after READY")
+    edges = settling_edges(wave, ready, threshold)
 
     samples = np.interp(edges + READ_DELAY, time, wave["outp"] - wave["outn"])
     signs = np.interp(edges, time, wave["vin_p"] - wave["vin_n"])
     error, _ = settling_error(samples, signs)
     return {"error_mv": error * 1e3}
+
+
+def settling_edges(wave, ready, threshold):
+    edges = sampling_edges(wave, ready, threshold)
+    if len(edges) < 5:
+        raise ValueError(f"only {len(edges)} sampling edges after READY")
+    return edges
+
+
+def released_ready(wave, threshold):
+    """Rising clock edge at which the sequencer would raise READY, one period after TRACK_FORCE falls.
+
+    The sensor decks release forced track with a rising clock edge, as the
+    sequencer does, so that edge itself lies within a few ns of the release.
+    """
+    time = wave["time"]
+    release = first_crossing(time, wave["tf"], threshold, -1, "tf")
+    rising = crossings(time, wave["clk"], threshold, +1)
+    if len(rising) < 2:
+        raise ValueError("clk has fewer than two rising edges")
+    period = clock_period(rising)
+    later = rising[rising > release + period / 4]
+    if len(later) == 0:
+        raise ValueError("clk has no rising edge after tf falls")
+    return later[0]
+
+
+def sensor_sine_bench(folder):
+    wave = read_wave(folder / "wave.txt", ["time", "clk", "tf", "vin_p", "vin_n", "outp", "outn"])
+    threshold = logic_threshold(wave)
+    figures, _ = sine_record(wave, released_ready(wave, threshold), threshold)
+    return figures
+
+
+def sensor_settling_bench(folder):
+    wave = read_wave(folder / "wave.txt", ["time", "clk", "tf", "vin_p", "vin_n", "outp", "outn"])
+    time = wave["time"]
+    threshold = logic_threshold(wave)
+    edges = settling_edges(wave, released_ready(wave, threshold), threshold)
+
+    # Judge the steps, and keep the mid-range samples for the levels
+    outp = np.interp(edges + READ_DELAY, time, wave["outp"])
+    outn = np.interp(edges + READ_DELAY, time, wave["outn"])
+    inputs = np.interp(edges, time, wave["vin_p"])
+    difference = np.interp(edges, time, wave["vin_p"] - wave["vin_n"])
+    step = np.abs(difference) > MID_BAND
+    error, _ = settling_error(outp[step] - outn[step], difference[step])
+
+    figures = {"error_mv": error * 1e3}
+    figures.update(port_levels(inputs, outp, outn, SENSOR_LEVELS))
+    return figures
+
+
+def port_levels(inputs, outp, outn, levels):
+    """OUTP, OUTN and their common mode at the last of three or more samples held at each input level."""
+    figures = {}
+    for name, level in levels.items():
+        near = np.abs(np.asarray(inputs) - level) < LEVEL_TOLERANCE
+        settled = [index for index in range(2, len(near)) if np.all(near[index - 2:index + 1])]
+        if not settled:
+            raise ValueError(f"no three samples in a row at {level:g} V")
+        last = settled[-1]
+        figures[f"outp_{name}_v"] = float(outp[last])
+        figures[f"outn_{name}_v"] = float(outn[last])
+        figures[f"common_{name}_v"] = float(outp[last] + outn[last]) / 2.0
+    return figures
 
 
 def wakeup_macro(folder):
@@ -194,11 +271,19 @@ def transfer_bench(folder):
     return transfer_figures(wave["vd"], wave["outp"] - wave["outn"])
 
 
+def sensor_transfer_bench(folder):
+    wave = read_wave(folder / "wave.txt", ["vin_p", "vin_n", "outp", "outn"])
+    return transfer_figures(wave["vin_p"] - wave["vin_n"], wave["outp"] - wave["outn"], SENSOR_AMPLITUDE)
+
+
 BENCHES = {
     "sine": sine_bench,
     "settling": settling_bench,
     "wakeup": wakeup_bench,
     "transfer": transfer_bench,
+    "sensor_sine": sensor_sine_bench,
+    "sensor_settling": sensor_settling_bench,
+    "sensor_transfer": sensor_transfer_bench,
 }
 
 

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import DVDD, PERIOD, RELEASE, clock_level, held_output, step_level, time_grid, write_wave
+from cases import sensor_waves
 from louvik import post
 
 
@@ -233,3 +234,82 @@ def test_first_crossing_skips_the_supply_ramp():
     assert post.first_crossing(time, ready, 0.6, +1, "ready", post.SUPPLY_SETTLED) > 10e-6
     with pytest.raises(ValueError):
         post.first_crossing(time[:4], ready[:4], 0.6, +1, "ready", post.SUPPLY_SETTLED)
+
+
+def test_sensor_sine_bench_reads_clean_record(capsys, tmp_path):
+    print("checking sensor sine figures of a clean single-ended record")
+    code, figures, _ = run(capsys, "sensor_sine", sensor_waves.sensor_sine_wave(tmp_path))
+    assert code == 0
+    assert figures["sfdr_db"] > 200
+    assert figures["sample_error_mv"] < 1e-6
+    assert "supply_uw" not in figures
+
+
+def test_sensor_sine_bench_reads_second_harmonic(capsys, tmp_path):
+    print("checking a -80 dBc HD2 of the one moving side reads as such")
+    second = 2 * 10 ** (-80 / 20) / sensor_waves.SWING
+    code, figures, _ = run(capsys, "sensor_sine", sensor_waves.sensor_sine_wave(tmp_path, second=second))
+    assert code == 0
+    assert figures["hd2_dbc"] == pytest.approx(-80, abs=0.5)
+    assert figures["sfdr_db"] == pytest.approx(80, abs=0.5)
+
+
+def test_sensor_ready_is_one_period_after_the_release():
+    print("checking the sensor decks' READY stands one clock after forced track ends")
+    stop = 60e-6
+    grid = time_grid(stop)
+    wave = {"time": grid, "clk": clock_level(grid, stop), "tf": step_level(grid, sensor_waves.RELEASE_EDGE, DVDD, 0.0)}
+    assert post.released_ready(wave, DVDD / 2) == pytest.approx(sensor_waves.RELEASE_EDGE + PERIOD, abs=1e-9)
+
+
+def test_sensor_sine_bench_fails_without_release(capsys, tmp_path):
+    print("checking a sensor record whose forced track never ends fails")
+    code, figures, error = run(capsys, "sensor_sine", sensor_waves.sensor_sine_wave(tmp_path, release=500e-6))
+    assert code == 1 and figures == {}
+    assert "tf has no falling crossing" in error
+
+
+def test_sensor_sine_bench_fails_on_short_record(capsys, tmp_path):
+    print("checking a sensor record too short for 32 samples fails")
+    code, figures, error = run(capsys, "sensor_sine", sensor_waves.sensor_sine_wave(tmp_path, stop=300e-6))
+    assert code == 1 and figures == {}
+    assert "sampling edges" in error
+
+
+@pytest.mark.parametrize("errors", [(0.1e-3, 0.3e-3), (0.3e-3, 0.1e-3)])
+def test_sensor_settling_bench_reports_worse_end(capsys, tmp_path, errors):
+    print(f"checking sensor settling errors {errors} give the larger and the mid-range samples are left out")
+    code, figures, _ = run(capsys, "sensor_settling", sensor_waves.sensor_settling_wave(tmp_path, *errors))
+    assert code == 0
+    assert figures["error_mv"] == pytest.approx(max(errors) * 1e3, rel=1e-6)
+
+
+def test_sensor_settling_bench_reports_port_levels(capsys, tmp_path):
+    print("checking the outputs' levels at 0, 0.6 and 1.2 V on INP")
+    code, figures, _ = run(capsys, "sensor_settling", sensor_waves.sensor_settling_wave(tmp_path, 0.1e-3, 0.1e-3))
+    assert code == 0
+    shift, middle = sensor_waves.OUTPUT_SHIFT, sensor_waves.MIDDLE
+    for name, level in (("bottom", 0.0), ("middle", 0.6), ("top", 1.2)):
+        assert figures[f"outp_{name}_v"] == pytest.approx(level + shift, abs=1e-9)
+        assert figures[f"outn_{name}_v"] == pytest.approx(middle + shift, abs=1e-9)
+        assert figures[f"common_{name}_v"] == pytest.approx((level + middle) / 2 + shift, abs=1e-9)
+
+
+def test_port_levels_need_three_settled_samples():
+    print("checking a level held for two samples alone is refused")
+    inputs = np.array([0.0, 0.0, 0.0, 1.2, 1.2, 1.2, 0.6, 0.6])
+    with pytest.raises(ValueError, match="no three samples in a row at 0.6 V"):
+        post.port_levels(inputs, inputs, inputs, post.SENSOR_LEVELS)
+
+
+def test_sensor_transfer_bench_reads_sweep(capsys, tmp_path):
+    print("checking sensor transfer figures from a sweep of INP against 0.6 V")
+    vin_p = np.linspace(0.0, 1.2, 121)
+    difference = vin_p - 0.6
+    out = 0.99 * difference + 1e-3 * difference**2
+    write_wave(tmp_path / "wave.txt", {"vin_p": vin_p, "vin_n": np.full_like(vin_p, 0.6),
+                                       "outp": 1.2 + out, "outn": np.full_like(vin_p, 1.2)})
+    code, figures, _ = run(capsys, "sensor_transfer", tmp_path)
+    assert code == 0
+    assert figures["gain"] == pytest.approx(0.99)
+    assert figures["hd2_dbc"] == pytest.approx(20 * math.log10(1e-3 * 0.6 / (2 * 0.99)), abs=1e-3)
