@@ -104,9 +104,14 @@ def check_input_gap(time, inputs, threshold, gap=INPUT_GAP):
                              f"apart at {first * 1e6:.4f} us, within {gap * 1e9:g} ns of each other")
 
 
-def sine_record(wave, ready, threshold):
-    """Spectrum and fit figures of the record after READY, and its start and stop."""
+def sine_bench(folder):
+    # Read and find the record
+    wave = read_wave(folder / "wave.txt", ["time", "clk", "pd", "ready", "vin_p", "vin_n", "outp", "outn",
+                                           "i_avdd", "i_dvdd", "v_avdd", "v_dvdd"])
     time = wave["time"]
+    threshold = logic_threshold(wave)
+    check_input_gap(time, {"clk": wave["clk"], "pd": wave["pd"]}, threshold)
+    ready = first_crossing(time, wave["ready"], threshold, +1, "ready", SUPPLY_SETTLED)
     edges = sampling_edges(wave, ready, threshold, RECORD)
     period = clock_period(edges)
     frequency = SIGNAL_BIN / RECORD / period
@@ -127,18 +132,6 @@ def sine_record(wave, ready, threshold):
 
     # Report the sampling instant after the falling edge
     figures["aperture_ns"] = -fit.delay * 1e9
-    return figures, (start, stop)
-
-
-def sine_bench(folder):
-    # Read and find the record
-    wave = read_wave(folder / "wave.txt", ["time", "clk", "pd", "ready", "vin_p", "vin_n", "outp", "outn",
-                                           "i_avdd", "i_dvdd", "v_avdd", "v_dvdd"])
-    time = wave["time"]
-    threshold = logic_threshold(wave)
-    check_input_gap(time, {"clk": wave["clk"], "pd": wave["pd"]}, threshold)
-    ready = first_crossing(time, wave["ready"], threshold, +1, "ready", SUPPLY_SETTLED)
-    figures, (start, stop) = sine_record(wave, ready, threshold)
 
     # Average the supply power over the record
     power = wave["v_avdd"] * wave["i_avdd"] + wave["v_dvdd"] * wave["i_dvdd"]
@@ -146,57 +139,31 @@ def sine_bench(folder):
     return figures
 
 
-def settling_bench(folder):
+def settling_record(folder):
+    """Wave and sampling edges after READY of a settling deck."""
     wave = read_wave(folder / "wave.txt", ["time", "clk", "pd", "ready", "vin_p", "vin_n", "outp", "outn"])
     time = wave["time"]
     threshold = logic_threshold(wave)
     check_input_gap(time, {"clk": wave["clk"], "pd": wave["pd"]}, threshold)
     ready = first_crossing(time, wave["ready"], threshold, +1, "ready", SUPPLY_SETTLED)
-    edges = settling_edges(wave, ready, threshold)
+    edges = sampling_edges(wave, ready, threshold)
+    if len(edges) < 5:
+        raise ValueError(f"only {len(edges)} sampling edges after READY")
+    return wave, edges
 
+
+def settling_bench(folder):
+    wave, edges = settling_record(folder)
+    time = wave["time"]
     samples = np.interp(edges + READ_DELAY, time, wave["outp"] - wave["outn"])
     signs = np.interp(edges, time, wave["vin_p"] - wave["vin_n"])
     error, _ = settling_error(samples, signs)
     return {"error_mv": error * 1e3}
 
 
-def settling_edges(wave, ready, threshold):
-    edges = sampling_edges(wave, ready, threshold)
-    if len(edges) < 5:
-        raise ValueError(f"only {len(edges)} sampling edges after READY")
-    return edges
-
-
-def released_ready(wave, threshold):
-    """Rising clock edge at which the sequencer would raise READY, one period after TRACK_FORCE falls.
-
-    The sensor decks release forced track with a rising clock edge, as the
-    sequencer does, so that edge itself lies within a few ns of the release.
-    """
-    time = wave["time"]
-    release = first_crossing(time, wave["tf"], threshold, -1, "tf")
-    rising = crossings(time, wave["clk"], threshold, +1)
-    if len(rising) < 2:
-        raise ValueError("clk has fewer than two rising edges")
-    period = clock_period(rising)
-    later = rising[rising > release + period / 4]
-    if len(later) == 0:
-        raise ValueError("clk has no rising edge after tf falls")
-    return later[0]
-
-
-def sensor_sine_bench(folder):
-    wave = read_wave(folder / "wave.txt", ["time", "clk", "tf", "vin_p", "vin_n", "outp", "outn"])
-    threshold = logic_threshold(wave)
-    figures, _ = sine_record(wave, released_ready(wave, threshold), threshold)
-    return figures
-
-
 def sensor_settling_bench(folder):
-    wave = read_wave(folder / "wave.txt", ["time", "clk", "tf", "vin_p", "vin_n", "outp", "outn"])
+    wave, edges = settling_record(folder)
     time = wave["time"]
-    threshold = logic_threshold(wave)
-    edges = settling_edges(wave, released_ready(wave, threshold), threshold)
 
     # Judge the steps, and keep the mid-range samples for the levels
     outp = np.interp(edges + READ_DELAY, time, wave["outp"])
@@ -281,7 +248,6 @@ BENCHES = {
     "settling": settling_bench,
     "wakeup": wakeup_bench,
     "transfer": transfer_bench,
-    "sensor_sine": sensor_sine_bench,
     "sensor_settling": sensor_settling_bench,
     "sensor_transfer": sensor_transfer_bench,
 }

@@ -236,44 +236,21 @@ def test_first_crossing_skips_the_supply_ramp():
         post.first_crossing(time[:4], ready[:4], 0.6, +1, "ready", post.SUPPLY_SETTLED)
 
 
-def test_sensor_sine_bench_reads_clean_record(capsys, tmp_path):
-    print("checking sensor sine figures of a clean single-ended record")
-    code, figures, _ = run(capsys, "sensor_sine", sensor_waves.sensor_sine_wave(tmp_path))
+def test_sine_bench_reads_sensor_record(capsys, tmp_path):
+    print("checking the sine post reads a clean single-ended sensor record")
+    code, figures, _ = run(capsys, "sine", sensor_waves.sensor_sine_wave(tmp_path))
     assert code == 0
     assert figures["sfdr_db"] > 200
     assert figures["sample_error_mv"] < 1e-6
-    assert "supply_uw" not in figures
 
 
-def test_sensor_sine_bench_reads_second_harmonic(capsys, tmp_path):
+def test_sine_bench_reads_sensor_second_harmonic(capsys, tmp_path):
     print("checking a -80 dBc HD2 of the one moving side reads as such")
     second = 2 * 10 ** (-80 / 20) / sensor_waves.SWING
-    code, figures, _ = run(capsys, "sensor_sine", sensor_waves.sensor_sine_wave(tmp_path, second=second))
+    code, figures, _ = run(capsys, "sine", sensor_waves.sensor_sine_wave(tmp_path, second=second))
     assert code == 0
     assert figures["hd2_dbc"] == pytest.approx(-80, abs=0.5)
     assert figures["sfdr_db"] == pytest.approx(80, abs=0.5)
-
-
-def test_sensor_ready_is_one_period_after_the_release():
-    print("checking the sensor decks' READY stands one clock after forced track ends")
-    stop = 60e-6
-    grid = time_grid(stop)
-    wave = {"time": grid, "clk": clock_level(grid, stop), "tf": step_level(grid, sensor_waves.RELEASE_EDGE, DVDD, 0.0)}
-    assert post.released_ready(wave, DVDD / 2) == pytest.approx(sensor_waves.RELEASE_EDGE + PERIOD, abs=1e-9)
-
-
-def test_sensor_sine_bench_fails_without_release(capsys, tmp_path):
-    print("checking a sensor record whose forced track never ends fails")
-    code, figures, error = run(capsys, "sensor_sine", sensor_waves.sensor_sine_wave(tmp_path, release=500e-6))
-    assert code == 1 and figures == {}
-    assert "tf has no falling crossing" in error
-
-
-def test_sensor_sine_bench_fails_on_short_record(capsys, tmp_path):
-    print("checking a sensor record too short for 32 samples fails")
-    code, figures, error = run(capsys, "sensor_sine", sensor_waves.sensor_sine_wave(tmp_path, stop=300e-6))
-    assert code == 1 and figures == {}
-    assert "sampling edges" in error
 
 
 @pytest.mark.parametrize("errors", [(0.1e-3, 0.3e-3), (0.3e-3, 0.1e-3)])
@@ -293,6 +270,14 @@ def test_sensor_settling_bench_reports_port_levels(capsys, tmp_path):
         assert figures[f"outp_{name}_v"] == pytest.approx(level + shift, abs=1e-9)
         assert figures[f"outn_{name}_v"] == pytest.approx(middle + shift, abs=1e-9)
         assert figures[f"common_{name}_v"] == pytest.approx((level + middle) / 2 + shift, abs=1e-9)
+
+
+def test_sensor_settling_bench_fails_without_middle_level(capsys, tmp_path):
+    print("checking a sensor settling record with two samples at 0.6 V fails")
+    code, figures, error = run(capsys, "sensor_settling",
+                               sensor_waves.sensor_settling_wave(tmp_path, 0.1e-3, 0.1e-3, middle_samples=2, stop=250e-6))
+    assert code == 1 and figures == {}
+    assert "no three samples in a row at 0.6 V" in error
 
 
 def test_port_levels_need_three_settled_samples():
