@@ -227,3 +227,6 @@ Level shifters drawing current with DVDD at 0 V
 
 Detector keeper node above AVDD
    The detector's first keeper was two 0.3/10 um PMOS in series. In the stress bench at tt (``signoff sim signoff/louvik.toml stress --corner tt`` at commit 1a0517e) the node between them, which has no DC path once both are off, was lifted to 3.57 V by the rising SENSEB and left XMK1 193 mV over AVDD. The keeper is now one 0.3/20 um device (commit 9774676), with the same release and detect levels in a hand-run deck of the detector alone.
+
+Sensor decks on the analog level stopped by the solver
+   The first sensor sine and settling decks ran ``louvik_analog`` without the sequencer, from the operating point in forced track with the bias on, so that they would skip the 65-clock wake-up. Every one of them stopped with "Timestep too small" (1.25e-19 s) at a clock edge, naming the bench's reference node NREF, or IBIAS when an ideal 1 uA sink stood in for the bench's mirror. Hand runs of the sine deck of commit 814e898 at tt varied one thing at a time, and each only moved the failure: forced track released on the first clock edge after the operating point (2.0145 us), the noise bench's 1 TOhm shunt (62 us, with trtol=1 too), no shunt (252 us, also at slow), 1 pF on NREF (62 us), a largest step of 20 ns (237 us), trapezoidal integration (22.0 us), a charge tolerance of 0.1 fC (62 us), and the model bench's supply ramp with trtol=1 and the stress bench's pivoting (280 us, and 330 us with a 20 ns step). The stress bench's pivoting at the operating point found none. With the shunt, a constant INP, inputs about 0.9 V on both sides and forced track released inside a track phase all left the failure at 62 us. The cause is not found. The sensor benches now run the whole macro from power-down through wake-up, as the main sine and settling benches do, and pass at tt (``signoff sim signoff/louvik.toml sensor_sine --corner tt`` and ``sensor_settling --corner tt`` at commit 672a1a0), at the cost of the 685 us of wake-up in each run.
