@@ -267,6 +267,93 @@ The sampling edge draws almost nothing from your driver before the switch opens:
      - 109.0 dB
      - commit f318121 at tt, ebf9d2b at slow
 
+Sensor range
+------------
+
+You can also drive Louvik from a 1.2 V sensor, with no change to the macro and no mode pin. Drive INP single-ended from 0 to 1.2 V and hold INN at 0.6 V, the sensor's own mid-scale reference, so that your SAR sees +/-0.6 V differential and converts it with a 0.6 V reference. Each side keeps its 1 kOhm of source resistance. Only OUTP moves, so the outputs' common mode follows the signal, and the even-order terms of the two sides no longer cancel. HD2 therefore sets the SFDR of this range, and it is lowest at the fast corner.
+
+The held output levels below are read 1 us after CLK falls, at the last of several samples at each input level of the settling bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Output, INP level
+     - tt
+     - slow
+     - fast
+   * - OUTP at 0 V
+     - 0.602 V
+     - 0.738 V
+     - 0.466 V
+   * - OUTP at 0.6 V
+     - 1.200 V
+     - 1.336 V
+     - 1.064 V
+   * - OUTP at 1.2 V
+     - 1.799 V
+     - 1.935 V
+     - 1.663 V
+   * - OUTN, INN at 0.6 V
+     - 1.200 V
+     - 1.336 V
+     - 1.064 V
+   * - Common mode at 0 V
+     - 0.902 V
+     - 1.038 V
+     - 0.766 V
+   * - Common mode at 1.2 V
+     - 1.499 V
+     - 1.635 V
+     - 1.363 V
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 20
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Run
+   * - SFDR, 1.2 Vpp on INP at 15/32 fs
+     - at least 74 dB
+     - 81.0 dB
+     - 82.4 dB
+     - 77.0 dB
+     - sensor_sine, commit 672a1a0
+   * - HD2 of the same run
+     - reported
+     - -81.0 dBc
+     - -82.4 dBc
+     - -77.0 dBc
+     - sensor_sine, commit 672a1a0
+   * - Sample error after a fit of gain, offset and delay
+     - reported
+     - 0.072 mV
+     - 0.048 mV
+     - 0.120 mV
+     - sensor_sine, commit 672a1a0
+   * - Settling error after alternating 0 and 1.2 V steps on INP
+     - at most 0.25 mV
+     - 0.019 mV
+     - 0.013 mV
+     - 0.025 mV
+     - sensor_settling, commit 672a1a0
+   * - HD2 of the DC transfer at 0.6 V amplitude, worst of 30 mismatch samples
+     - reported
+     - -89.4 dBc
+     -
+     -
+     - sensor_transfer, commit 556d8cc
+
+Each run is ``signoff sim signoff/louvik.toml BENCH --corner C`` on the extracted core, with the clock driver, the level shifters, the logic-supply detector and the kit's cells as schematics, and the transfer run adds ``--samples 30``. The sine and settling benches run the whole macro from power-down through wake-up, as the main benches do. The DC transfer runs in forced track, with no sampling edge, and its HD2 lies about 8 dB below the sine's at tt.
+
+.. figure:: plots/sensor_levels.png
+
+   Output levels over the sensor range in forced track at tt, made by ``python3 -m louvik.plots --sensor`` from the transfer run above (mismatch sample 1).
+
 Figure of merit
 ---------------
 
