@@ -30,6 +30,12 @@ INPUT_GAP = 1e-9
 
 WAKEUP_MACROS = ("a", "b")
 
+# Sensor range, INP from 0 to 1.2 V against INN at 0.6 V
+SENSOR_AMPLITUDE = 0.6
+SENSOR_LEVELS = {"bottom": 0.0, "middle": 0.6, "top": 1.2}
+LEVEL_TOLERANCE = 0.01
+MID_BAND = 0.1
+
 
 def crossings(time, values, threshold, direction):
     """Interpolated times where values cross threshold, rising (+1) or falling (-1)."""
@@ -133,7 +139,8 @@ def sine_bench(folder):
     return figures
 
 
-def settling_bench(folder):
+def settling_record(folder):
+    """Wave and sampling edges after READY of a settling deck."""
     wave = read_wave(folder / "wave.txt", ["time", "clk", "pd", "ready", "vin_p", "vin_n", "outp", "outn"])
     time = wave["time"]
     threshold = logic_threshold(wave)
@@ -142,11 +149,48 @@ def settling_bench(folder):
     edges = sampling_edges(wave, ready, threshold)
     if len(edges) < 5:
         raise ValueError(f"only {len(edges)} sampling edges after READY")
+    return wave, edges
 
+
+def settling_bench(folder):
+    wave, edges = settling_record(folder)
+    time = wave["time"]
     samples = np.interp(edges + READ_DELAY, time, wave["outp"] - wave["outn"])
     signs = np.interp(edges, time, wave["vin_p"] - wave["vin_n"])
     error, _ = settling_error(samples, signs)
     return {"error_mv": error * 1e3}
+
+
+def sensor_settling_bench(folder):
+    wave, edges = settling_record(folder)
+    time = wave["time"]
+
+    # Judge the steps, and keep the mid-range samples for the levels
+    outp = np.interp(edges + READ_DELAY, time, wave["outp"])
+    outn = np.interp(edges + READ_DELAY, time, wave["outn"])
+    inputs = np.interp(edges, time, wave["vin_p"])
+    difference = np.interp(edges, time, wave["vin_p"] - wave["vin_n"])
+    step = np.abs(difference) > MID_BAND
+    error, _ = settling_error(outp[step] - outn[step], difference[step])
+
+    figures = {"error_mv": error * 1e3}
+    figures.update(port_levels(inputs, outp, outn, SENSOR_LEVELS))
+    return figures
+
+
+def port_levels(inputs, outp, outn, levels):
+    """OUTP, OUTN and their common mode at the last of three or more samples held at each input level."""
+    figures = {}
+    for name, level in levels.items():
+        near = np.abs(np.asarray(inputs) - level) < LEVEL_TOLERANCE
+        settled = [index for index in range(2, len(near)) if np.all(near[index - 2:index + 1])]
+        if not settled:
+            raise ValueError(f"no three samples in a row at {level:g} V")
+        last = settled[-1]
+        figures[f"outp_{name}_v"] = float(outp[last])
+        figures[f"outn_{name}_v"] = float(outn[last])
+        figures[f"common_{name}_v"] = float(outp[last] + outn[last]) / 2.0
+    return figures
 
 
 def wakeup_macro(folder):
@@ -194,11 +238,18 @@ def transfer_bench(folder):
     return transfer_figures(wave["vd"], wave["outp"] - wave["outn"])
 
 
+def sensor_transfer_bench(folder):
+    wave = read_wave(folder / "wave.txt", ["vin_p", "vin_n", "outp", "outn"])
+    return transfer_figures(wave["vin_p"] - wave["vin_n"], wave["outp"] - wave["outn"], SENSOR_AMPLITUDE)
+
+
 BENCHES = {
     "sine": sine_bench,
     "settling": settling_bench,
     "wakeup": wakeup_bench,
     "transfer": transfer_bench,
+    "sensor_settling": sensor_settling_bench,
+    "sensor_transfer": sensor_transfer_bench,
 }
 
 
