@@ -107,6 +107,11 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - minor
      - The current came from the floating latch of each level shifter, which held its output inverter in its crowbar region. An AVDD-side detector of DVDD (``circuits/dvdd_detector.sp``) resets each latch through a minimum NMOS on its SET node, so CLKH, ENH and TFH (the clock, bias enable and track force on the AVDD side) are low whenever DVDD is absent. The detector contains a self-starting reference of about 10 nA from AVDD, an hv NMOS gated by DVDD against a copy of that current, a keeper and two inverters that give LOST.
      - The logic-supply-off bench (``dvdd_off``) at every corner, with a row that holds the AVDD current with DVDD never up to at most 200 nA.
+   * - RV-9
+     - Only louvik_core was drawn. The clock driver, the level shifters, the sequencer's switched supply and the top cell had no layout and the macro no LEF, so it could not be placed, and its wiring was in no figure. The core was 311.5 by 232.9 um, twice the plan's area.
+     - minor
+     - The clock driver, the level shifter and the logic-supply detector are drawn as cells of their own (``layout/leaves.py``), the sequencer's supply cell with its always-on row of kit cells (``layout/sequencer_supply.py``), and the top cell places them with the core and the routed sequencer and wires them (``layout/louvik.py``). Magic writes the LEF abstract from the GDS. The whole-circuit rows simulate the extracted core, clock driver, level shifters and detector.
+     - ``signoff run signoff/louvik_macro.toml`` (DRC, LVS, extraction, the lef check and the power-down row at fast), the layout fault ``shifter_on_wrong_input`` caught by LVS, and each leaf's own rows in ``signoff/louvik_core.toml``.
    * - RV-10
      - The settling residue (0.153 mV at tt and 0.174 mV at fast against 0.25 mV) alternated in sign with the previous level. With each step moved from 0.2 us into hold to 50 ns before track the bench still read 0.15326 mV at tt, so the residue was a memory of the previous sample, about 0.3 LSB of the SAR, and not hold feedthrough.
      - minor
@@ -137,6 +142,16 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - The DVDD detector of RV-8, which holds CLKH, ENH and TFH low whenever DVDD is absent, also after DVDD falls with READY high.
      - The logic-supply-off bench (``dvdd_off``) at every corner, with a row that holds the AVDD current after DVDD falls with READY high to at most 200 nA, and a row that requires READY on the 65th or 66th clock after the release that follows.
+   * - MR-4
+     - The macro's LVS schematic could not match the routed sequencer. The transistor view's sequencer was the Yosys netlist with the clock gate on DVDD, while the routed block adds clock-tree and port buffers, and a flow on VDDL alone would put the clock gate on VDDL. A schematic that follows the layout instead would leave the power-down row and the PD-edge sweep judging an undrawn netlist.
+     - serious
+     - The flow hardens only the registers (``wake_sequencer_core``) on VDDL. The clock gate and the other always-on gates sit in a row of kit cells on DVDD in the supply cell, with the header, its park device and its decoupling. The registers' SPICE view is typed from the flow's final netlist by ``louvik/gates.py``, and the power-down decks and the PD-edge sweep run it.
+     - LVS of the macro in ``signoff run signoff/louvik_macro.toml`` against ``circuits/louvik_macro.sp``, the macro's power-down row on its extraction, and the wakeup bench's power-down deck.
+   * - MR-5
+     - With INN at VSS the sensor range is unipolar, 0 to +1.2 V differential, so a symmetric SAR with a 1.2 V reference loses a bit and one with a 1 V reference clips, and at fast the outputs' common mode moves from 0.46 to 1.06 V against the 1.5 V of the port table.
+     - minor
+     - INN is held at 0.6 V, the sensor's mid-scale reference, for a bipolar range of +/-0.6 V, and the port table gives both ranges' output levels.
+     - The rows ``sensor_sfdr`` and ``sensor_settling`` at every corner, and the sensor range's HD2 over 30 mismatch samples printed by ``sensor_transfer``.
    * - LR-1
      - Once the core has its layout key, a circuit fault that patches only the schematic leaves the extraction unchanged, so the faults check fails on a sound design.
      - serious
@@ -163,4 +178,3 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A 7 by 7 grid inside a ring of dummy units, its centre column on the axis holding 7 dummies, each unit's mirror image holding the same capacitor of the other side, and each capacitor's centroid exactly at the array's centre. The core is 311.5 by 232.9 um (``make layout`` at commit a337462), larger than the plan's 170 by 210 um, because each block is one row of devices under its own channel of tracks.
      - The layout script's centroid check, which stops the build on any offset, and the layout picture in the README.
 
-RV-9 (the whole macro drawn, with its LEF), MR-4 (the routed sequencer against its LVS schematic) and MR-5 (the sensor input range) belong to the whole macro and the sensor channel, which are not built yet. They are open and listed in ``signoff/pending``.

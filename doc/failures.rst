@@ -238,7 +238,7 @@ Via centres off the grid in the supply cell
    The supply cell's first drawing failed DRC on V1.a, V2.a and the Metal2 enclosures of both vias at three kit-cell pins, because their via centres were taken from the pin shapes at 2.5 nm steps, and snapping the via's edges to the 5 nm grid left vias of 0.185 and 0.195 um. Every pin via now sits on the 5 nm grid.
 
 Via pads below the minimum area in the top cell
-   The first drawing of the whole macro failed DRC on M3.d and M4.d (minimum area 0.144 um2) at eight places, where the top cell's wires rose from the routed block's Metal2 pins and from the supply cell's DVDD and VSS pins to Metal4 and TopMetal2. Each via there had only its own enclosure, 0.2 by 0.29 um, on the metals in between. Every via stack of the top cell now puts a 0.4 by 0.4 um pad on each thin metal above its lowest, and the macro passes DRC and LVS (``signoff run signoff/louvik_macro.toml`` at commit d864bf0).
+   The first drawing of the whole macro failed DRC on M3.d and M4.d (minimum area 0.144 um2) at eight places, where the top cell's wires rose from the routed block's Metal2 pins and from the supply cell's DVDD and VSS pins to Metal4 and TopMetal2. Each via there had only its own enclosure, 0.2 by 0.29 um, on the metals in between. Every via stack of the top cell now puts a 0.4 by 0.4 um pad on each thin metal above its lowest, and the macro passes DRC and LVS (``signoff run signoff/louvik_macro.toml`` at commit d0f046c).
 
 Sensor decks on the analog level stopped by the solver
    The first sensor sine and settling decks ran ``louvik_analog`` without the sequencer, from the operating point in forced track with the bias on, so that they would skip the 65-clock wake-up. Every one of them stopped with "Timestep too small" (1.25e-19 s) at a clock edge, naming the bench's reference node NREF, or IBIAS when an ideal 1 uA sink stood in for the bench's mirror. Hand runs of the sine deck of commit 814e898 at tt varied one thing at a time, and each only moved the failure: forced track released on the first clock edge after the operating point (2.0145 us), the noise bench's 1 TOhm shunt (62 us, with trtol=1 too), no shunt (252 us, also at slow), 1 pF on NREF (62 us), a largest step of 20 ns (237 us), trapezoidal integration (22.0 us), a charge tolerance of 0.1 fC (62 us), and the model bench's supply ramp with trtol=1 and the stress bench's pivoting (280 us, and 330 us with a 20 ns step). The stress bench's pivoting at the operating point found none. With the shunt, a constant INP, inputs about 0.9 V on both sides and forced track released inside a track phase all left the failure at 62 us. The cause is not found. The sensor benches now run the whole macro from power-down through wake-up, as the main sine and settling benches do, and pass at tt (``signoff sim signoff/louvik.toml sensor_sine --corner tt`` and ``sensor_settling --corner tt`` at commit 672a1a0), at the cost of the 685 us of wake-up in each run.
