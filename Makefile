@@ -101,7 +101,7 @@ doc/core.png: $(LAYOUT_GDS) layout/render.py
 tables:
 	$(PYTHON) -m louvik.sizing
 
-pytest: $(REQUIREMENTS)
+pytest: $(REQUIREMENTS) $(MACRO_LEF)
 	$(PYTHON) -m pytest -q tests
 
 # Print the open items, then run every check
