@@ -32,14 +32,14 @@ RING_MARGIN = 3.0
 RING_WIDTH = 1.0
 
 # Core pins, taken off their Metal3 tracks at these x
-ANALOG_TAPS = {"INP": -74.4, "INN": -73.6, "OUTP": -72.8, "OUTN": 72.8, "IBIAS": 138.5}
-PARKB_TAP = 134.3
-CORE_SUPPLY_TAPS = {"AVDD": 139.9, "VSS": 131.0}
+ANALOG_TAPS = {"INP": -74.4, "INN": -73.6, "OUTP": -72.8, "OUTN": 72.8, "IBIAS": 87.9}
+PARKB_TAP = 86.6
+CORE_SUPPLY_TAPS = {"AVDD": 84.8, "VSS": 81.0}
 # Supply straps on TopMetal2, 2 um wide, at these x over each level shifter
 STRAP = 2.0
 STRAP_OFFSETS = (10.0, 16.0, 22.0)
-# The core's VSS strap steps right at this height, clear of the N-side switch
-VSS_JOG = (135.9, 15.0)
+# The core's VSS strap may step sideways at this height; beside the compacted core it runs straight
+VSS_JOG = (81.0, 15.0)
 
 
 def read(name):

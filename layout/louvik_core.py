@@ -26,6 +26,13 @@ CONTROLS = ("TRKB", "TRKBL", "TRK", "TRKE", "TRKY", "KICK", "FRC", "PARK", "INP"
 
 # Trunks on Metal4 along the axis
 TRUNKS = {"VSS": [0.0], "PARK": [-1.0, 1.0], "AVDD": [-2.0, 2.0]}
+# Bias line between the mirror rows on Metal4
+BIAS_X = 3.5
+
+# Right end of the switch capacitors and inner edge of the mirror's decoupling
+CAP_END = 65.0
+MIRROR_CAP_OFFSET = 40.0
+PORT_ROOM = 3.0
 
 
 # Sampling switch, one side
@@ -94,11 +101,32 @@ def switch_block(side):
     box(block.cell, "nwell", well_start - 1.0, -2.4, block.x + 1.9, block.row_top + 0.9)
     box(block.cell, "tgo", 3.4, -2.4, block.x + 1.9, block.row_top + 0.9)
 
-    # Boost and pass-lift capacitors, outside the sampled net's reach
-    x = block.x + 4.0
-    x = block.cap("XCBK", 3.0, n("BLOCK"), n("BOT"), x) + 2.5
-    x = block.cap("XCK", 5.0, n("PASS"), "KICK", x) + 2.5
-    block.cap("XCB", 17.4, n("TOP"), n("BOT"), x)
+    # Boost and pass-lift capacitors over the channel, far from the sampled net
+    # They end CAP_END inward of the ports, so that the top cell's phase wires
+    # can come down onto the tracks next to the ports on Metal4.
+    x = CAP_END
+    for name, size, plus, minus in (("XCB", 17.4, n("TOP"), n("BOT")), ("XCK", 5.0, n("PASS"), "KICK"),
+                                    ("XCBK", 3.0, n("BLOCK"), n("BOT"))):
+        x -= size + 1.8 + 0.82
+        block.cap(name, size, plus, minus, x)
+        x -= 2.5
+
+    # Shield each capacitor from the channel below it
+    # The plates now lie over the phases' tracks, so a VSS sheet on Metal4 keeps
+    # the phases off the bottom plates, with a hole for each plate's own via.
+    hole = 0.7
+    for name, x0, y0, size in block.caps:
+        minus = {"XCB": n("BOT"), "XCK": "KICK", "XCBK": n("BOT")}[name]
+        x1, y1 = x0 + size, y0 + size
+        hx, hy = x0 + size / 2, block.track_y(minus)
+        for left, bottom, right, upper in ((x0, y0, hx - hole, y1), (hx + hole, y0, x1, y1),
+                                           (hx - hole, y0, hx + hole, hy - hole),
+                                           (hx - hole, hy + hole, hx + hole, y1)):
+            box(block.cell, "metal4", left, bottom, right, upper)
+        strap = x0 + 0.25
+        box(block.cell, "metal4", strap - 0.25, y1 - 0.3, strap + 0.25, block.track_y("VSS") + 0.3)
+        via(block.cell, "via3", strap, block.track_y("VSS"))
+        block.extend("VSS", strap)
     return block
 
 
@@ -118,32 +146,52 @@ def follower_block(side):
     return block
 
 
-def mirror_block():
-    nets = ["IBIAS", "PARKB", "PARK", "VSS", "OUTP", "VBP", "AVDD", "OUTN"]
-    block = Block("mirror", nets)
+def mirror_blocks():
+    """The bias mirror in two rows, each symmetric about its centre; returns both and their centres."""
     load = lambda name, out: Device(name, "pmosHV", 4, 16, (out, "VBP", "AVDD", "AVDD"))  # noqa: E731
-    block.place(Device("XDUMMY0", "pmosHV", 4, 16, ("AVDD", "AVDD", "AVDD", "AVDD")))
-    for index in range(5):
-        block.place(load(f"XLP{index}", "OUTP"))
-    block.place(Device("XD0", "pmosHV", 4, 16, ("VBP", "VBP", "AVDD", "AVDD")))
-    centre = block.x + Block.GAP / 2
-    block.place(Device("XD1", "pmosHV", 4, 16, ("VBP", "VBP", "AVDD", "AVDD")))
-    for index in range(5):
-        block.place(load(f"XLN{index}", "OUTN"))
-    block.place(Device("XDUMMY1", "pmosHV", 4, 16, ("AVDD", "AVDD", "AVDD", "AVDD")))
-    block.place(Device("XSW", "pmosHV", 2, 0.45, ("IBIAS", "PARK", "VBP", "AVDD")))
-    block.place(Device("XPV", "pmosHV", 1, 0.45, ("VBP", "PARKB", "AVDD", "AVDD")))
-    well_end = block.x
-    block.place(Device("XPI", "nmosHV", 1, 0.45, ("IBIAS", "PARK", "VSS", "VSS")), gap=4.0)
-    block.wire()
-    block.tap("AVDD", -0.6, well_end + 1.2, well=True)
-    block.tap("VSS", well_end + 2.6, block.x + 1.2)
-    box(block.cell, "nwell", -1.4, -2.4, well_end + 1.9, block.row_top + 0.9)
-    box(block.cell, "tgo", -1.4, -2.4, block.x + 1.9, block.row_top + 0.9)
-    x = block.x + 3.0
-    x = block.cap("XCD0", UNIT, "VBP", "AVDD", x) + 2.0
-    block.cap("XCD1", UNIT, "VBP", "AVDD", x)
-    return block, centre
+    diode = lambda name: Device(name, "pmosHV", 4, 16, ("VBP", "VBP", "AVDD", "AVDD"))  # noqa: E731
+    dummy = lambda name: Device(name, "pmosHV", 4, 16, ("AVDD", "AVDD", "AVDD", "AVDD"))  # noqa: E731
+
+    # Lower row with the diodes on the axis, and the switches at its right end
+    lower = Block("mirror", ["IBIAS", "PARKB", "PARK", "VSS", "OUTP", "VBP", "AVDD", "OUTN"])
+    lower.place(dummy("XDUMMY0"))
+    lower.place(load("XLP0", "OUTP"))
+    lower.place(load("XLP1", "OUTP"))
+    lower.place(diode("XD0"))
+    lower_centre = lower.x + Block.GAP / 2
+    lower.place(diode("XD1"))
+    lower.place(load("XLN1", "OUTN"))
+    lower.place(load("XLN0", "OUTN"))
+    lower.place(dummy("XDUMMY1"))
+    lower.place(Device("XSW", "pmosHV", 2, 0.45, ("IBIAS", "PARK", "VBP", "AVDD")))
+    lower.place(Device("XPV", "pmosHV", 1, 0.45, ("VBP", "PARKB", "AVDD", "AVDD")))
+    well_end = lower.x
+    lower.place(Device("XPI", "nmosHV", 1, 0.45, ("IBIAS", "PARK", "VSS", "VSS")), gap=4.0)
+    lower.wire()
+    lower.tap("AVDD", -0.6, well_end + 1.2, well=True)
+    lower.tap("VSS", well_end + 2.6, lower.x + 1.2)
+    box(lower.cell, "nwell", -1.4, -2.4, well_end + 1.9, lower.row_top + 0.9)
+    box(lower.cell, "tgo", -1.4, -2.4, lower.x + 1.9, lower.row_top + 0.9)
+
+    # Bias decoupling over the lower channel, one capacitor on each side
+    for name, offset in (("XCD0", -MIRROR_CAP_OFFSET - UNIT - 1.8), ("XCD1", MIRROR_CAP_OFFSET)):
+        lower.cap(name, UNIT, "VBP", "AVDD", lower_centre + offset)
+
+    # Upper row with the other loads, a dummy at each end
+    upper = Block("mirror_upper", ["OUTP", "VBP", "AVDD", "OUTN"])
+    upper.place(dummy("XDUMMY2"))
+    for index in (2, 3, 4):
+        upper.place(load(f"XLP{index}", "OUTP"))
+    upper_centre = upper.x + Block.GAP / 2
+    for index in (4, 3, 2):
+        upper.place(load(f"XLN{index}", "OUTN"))
+    upper.place(dummy("XDUMMY3"))
+    well_end = upper.x
+    upper.wire()
+    upper.tap("AVDD", -0.6, well_end + 1.2, well=True)
+    box(upper.cell, "nwell", -1.4, -2.4, well_end + 1.9, upper.row_top + 0.9)
+    box(upper.cell, "tgo", -1.4, -2.4, well_end + 1.9, upper.row_top + 0.9)
+    return (lower, lower_centre), (upper, upper_centre)
 
 
 # Capacitor array assignment
@@ -283,13 +331,14 @@ def main():
     top = gdstk.Cell("louvik_core")
 
     # Blocks
-    mirror, centre = mirror_block()
+    (mirror, centre), (upper, upper_centre) = mirror_blocks()
     followers = {side: follower_block(side) for side in "PN"}
     switches = {side: switch_block(side) for side in "PN"}
 
     # Vertical plan
     y_mirror = 0.0
-    y_follower = mirror.channel + len(mirror.nets) * Block.TRACK_PITCH + 10.0
+    y_upper = mirror.channel + len(mirror.nets) * Block.TRACK_PITCH + 4.0
+    y_follower = y_upper + upper.channel + len(upper.nets) * Block.TRACK_PITCH + 4.0
     follower_top = y_follower + followers["P"].channel + 4 * Block.TRACK_PITCH
     bus_top = follower_top + 4 * BUS_PITCH + 4.0
     y_centre = bus_top + 4.0 + 4 * PITCH + UNIT / 2 + 3.0
@@ -317,10 +366,12 @@ def main():
     for net in ("VSS", "PARK"):
         for side in "PN":
             followers[side].extend(net, 0.0)
-    mirror_shift = -centre
+    mirror_shift, upper_shift = -centre, -upper_centre
     for net, places in TRUNKS.items():
         for x in places:
             mirror.extend(net, x - mirror_shift)
+            if net in upper.nets:
+                upper.extend(net, x - upper_shift)
             for side in "PN":
                 if net in followers[side].nets:
                     followers[side].extend(net, abs(x))
@@ -331,6 +382,9 @@ def main():
     for side, sign in (("P", -1), ("N", 1)):
         followers[side].extend(f"OUT{side}", load_x)
         mirror.extend(f"OUT{side}", sign * load_x - mirror_shift)
+        upper.extend(f"OUT{side}", sign * load_x - upper_shift)
+        mirror.extend("VBP", sign * BIAS_X - mirror_shift)
+        upper.extend("VBP", sign * BIAS_X - upper_shift)
 
     # Ports at the edges
     port_x = 4 * PITCH + UNIT / 2 + 6.0
@@ -339,10 +393,15 @@ def main():
     for net in CONTROLS:
         switches["P"].extend(net, port_x)
 
-    for block in [mirror, *followers.values(), *switches.values()]:
+    # Room at the mirror's right end for the top cell's taps
+    for net in ("IBIAS", "PARKB", "AVDD", "VSS"):
+        mirror.extend(net, mirror.right + PORT_ROOM)
+
+    for block in [mirror, upper, *followers.values(), *switches.values()]:
         block.tracks()
 
     place(top, mirror, (mirror_shift, y_mirror))
+    place(top, upper, (upper_shift, y_upper))
     for side, mirror_x in (("P", True), ("N", False)):
         place(top, followers[side], (0.0, y_follower), mirror_x=mirror_x)
         place(top, switches[side], (0.0, y_switch), mirror_x=mirror_x, flip_y=True)
@@ -355,7 +414,8 @@ def main():
             stack(top, "metal3", "topmetal2", x, high)
 
     # Trunks
-    levels = [("mirror", y_mirror, mirror, False), ("follower", y_follower, followers["P"], False),
+    levels = [("mirror", y_mirror, mirror, False), ("mirror_upper", y_upper, upper, False),
+              ("follower", y_follower, followers["P"], False),
               ("switch", y_switch, switches["P"], True)]
     bottom = y_mirror + mirror.track_y("VSS") - 1.0
     for net, places in TRUNKS.items():
@@ -367,10 +427,17 @@ def main():
                 via(top, "via3", x, y)
     for side, sign in (("P", -1), ("N", 1)):
         low = y_mirror + mirror.track_y(f"OUT{side}")
+        middle = y_upper + upper.track_y(f"OUT{side}")
         high = y_follower + followers[side].track_y(f"OUT{side}")
         box(top, "metal4", sign * load_x - 0.25, low - 0.3, sign * load_x + 0.25, high + 0.3)
-        via(top, "via3", sign * load_x, low)
-        via(top, "via3", sign * load_x, high)
+        for y in (low, middle, high):
+            via(top, "via3", sign * load_x, y)
+
+        # Bias line up to the upper row
+        low, high = y_mirror + mirror.track_y("VBP"), y_upper + upper.track_y("VBP")
+        box(top, "metal4", sign * BIAS_X - 0.25, low - 0.3, sign * BIAS_X + 0.25, high + 0.3)
+        for y in (low, high):
+            via(top, "via3", sign * BIAS_X, y)
     del bottom
 
     # Port labels on Metal3
