@@ -343,7 +343,7 @@ Every curve below was made by the functions of ``louvik/plots.py`` from the reco
 
 .. figure:: layout.png
 
-   The drawn core, 311.5 by 235.5 um.
+   The drawn core, 174.1 by 243.7 um.
 
 Model
 -----

@@ -227,3 +227,6 @@ Level shifters drawing current with DVDD at 0 V
 
 Detector keeper node above AVDD
    The detector's first keeper was two 0.3/10 um PMOS in series. In the stress bench at tt (``signoff sim signoff/louvik.toml stress --corner tt`` at commit 1a0517e) the node between them, which has no DC path once both are off, was lifted to 3.57 V by the rising SENSEB and left XMK1 193 mV over AVDD. The keeper is now one 0.3/20 um device (commit 9774676), with the same release and detect levels in a hand-run deck of the detector alone.
+
+Phases under the compacted switch capacitors
+   When the core was compacted, the boost and pass-lift capacitors of each switch moved from beyond the device row onto the channel, over the tracks of every phase. The extracted core then coupled each phase more strongly to the bottom plate BOT_P than the first drawing did: TRKE from 0.04 to 0.47 fF, TRK from 0.06 to 0.43 fF, TRKBL from 0.07 to 0.43 fF, FRC from 0.99 to 1.52 fF and PARK from 0 to 0.30 fF, about 3 fF in all. These figures come from the coupling capacitors of the extracted netlists of ``signoff run signoff/louvik_core.toml --only pex`` at commit 238859e and on the redrawn core, compared net pair by net pair. A Metal4 sheet on VSS now lies under each capacitor, with a hole for its bottom plate's via (commit d5b698b). Every phase's coupling to BOT_P is then within 0.1 fF of the first drawing, and BOT_P has 31.7 fF to VSS instead of 11.9 fF.

@@ -47,7 +47,7 @@ The analog figures below come from the CI run of commit e3f10a6 (`.ci/run` on a 
 
 The sine bench with 2 kOhm sources in place of 1 kOhm reads 109.7 dB at tt (`signoff sim signoff/louvik.toml sine --corner tt --at rsource=2k` at commit f318121) and 109.0 dB at slow (the same at commit ebf9d2b). Each input gives up 4 to 10 fC between the clock edge and the switch's turn-off, and takes at most 10.7 fC of kick at the edge (stress bench, same CI run).
 
-The drawn core is 311.5 by 235.5 um with its substrate ring. The overstress and undershoot rows stay open in `signoff/pending` after seven recorded attempts, as the design failures describe, marked out of reach with their records. The power-down row is met with the sequencer as kit cells, because its flip-flops and gates sit on a supply that a thick-oxide header opens in power-down; the clock gate, a power-good gate and the output clamps stay on DVDD. That switched supply is simulated but not drawn, since the stock flow lays the sequencer out on one supply, and it stands in `signoff/pending`. The crossings of the specification's ranges, the supply ramps of DR-10 and the mismatch sine runs are in the document Crossings and supply ramps, outside CI.
+The drawn core is 174.1 by 243.7 um with its substrate ring. The overstress and undershoot rows stay open in `signoff/pending` after seven recorded attempts, as the design failures describe, marked out of reach with their records. The power-down row is met with the sequencer as kit cells, because its flip-flops and gates sit on a supply that a thick-oxide header opens in power-down; the clock gate, a power-good gate and the output clamps stay on DVDD. That switched supply is simulated but not drawn, since the stock flow lays the sequencer out on one supply, and it stands in `signoff/pending`. The crossings of the specification's ranges, the supply ramps of DR-10 and the mismatch sine runs are in the document Crossings and supply ramps, outside CI.
 
 ![louvik_core, drawn by layout/louvik_core.py](doc/layout.png)
 
