@@ -33,8 +33,6 @@ BIAS_X = 3.5
 CAP_END = 65.0
 MIRROR_CAP_OFFSET = 40.0
 PORT_ROOM = 3.0
-# Reach of the PASS and KICK tracks in the switch channel
-PASS_RUN = (14.0, 70.0)
 
 
 # Sampling switch, one side
@@ -112,13 +110,6 @@ def switch_block(side):
         x -= size + 1.8 + 0.82
         block.cap(name, size, plus, minus, x)
         x -= 2.5
-
-    # Run PASS beside KICK as far as before the compaction
-    # The 9 fF between the two tracks adds to XCK's lift of PASS at the kick,
-    # and with shorter tracks PASS fell 0.65 V below VSS in the stress bench.
-    for net in (n("PASS"), "KICK"):
-        block.extend(net, PASS_RUN[0])
-        block.extend(net, PASS_RUN[1])
 
     # Shield each capacitor from the channel below it
     # The plates now lie over the phases' tracks, so a VSS sheet on Metal4 keeps
