@@ -242,3 +242,6 @@ Via pads below the minimum area in the top cell
 
 Sensor decks on the analog level stopped by the solver
    The first sensor sine and settling decks ran ``louvik_analog`` without the sequencer, from the operating point in forced track with the bias on, so that they would skip the 65-clock wake-up. Every one of them stopped with "Timestep too small" (1.25e-19 s) at a clock edge, naming the bench's reference node NREF, or IBIAS when an ideal 1 uA sink stood in for the bench's mirror. Hand runs of the sine deck of commit 814e898 at tt varied one thing at a time, and each only moved the failure: forced track released on the first clock edge after the operating point (2.0145 us), the noise bench's 1 TOhm shunt (62 us, with trtol=1 too), no shunt (252 us, also at slow), 1 pF on NREF (62 us), a largest step of 20 ns (237 us), trapezoidal integration (22.0 us), a charge tolerance of 0.1 fC (62 us), and the model bench's supply ramp with trtol=1 and the stress bench's pivoting (280 us, and 330 us with a 20 ns step). The stress bench's pivoting at the operating point found none. With the shunt, a constant INP, inputs about 0.9 V on both sides and forced track released inside a track phase all left the failure at 62 us. The cause is not found. The sensor benches now run the whole macro from power-down through wake-up, as the main sine and settling benches do, and pass at tt (``signoff sim signoff/louvik.toml sensor_sine --corner tt`` and ``sensor_settling --corner tt`` at commit 672a1a0), at the cost of the 685 us of wake-up in each run.
+
+Phases under the compacted switch capacitors
+   When the core was compacted, the boost and pass-lift capacitors of each switch moved from beyond the device row onto the channel, over the tracks of every phase. The extracted core then coupled each phase more strongly to the bottom plate BOT_P than the first drawing did: TRKE from 0.04 to 0.47 fF, TRK from 0.06 to 0.43 fF, TRKBL from 0.07 to 0.43 fF, FRC from 0.99 to 1.52 fF and PARK from 0 to 0.30 fF, about 3 fF in all. These figures come from the coupling capacitors of the extracted netlists of ``signoff run signoff/louvik_core.toml --only pex`` at commit 238859e and on the redrawn core, compared net pair by net pair. A Metal4 sheet on VSS now lies under each capacitor, with a hole for its bottom plate's via (commit d5b698b). Every phase's coupling to BOT_P is then within 0.1 fF of the first drawing, and BOT_P has 31.7 fF to VSS instead of 11.9 fF.
