@@ -216,7 +216,10 @@ def clock_driver():
 
 
 def level_shifter():
-    nets = ["IN", "", "LOST", "", "INB", "", "OUTB", "", "OUT", "", "SETB", "SET"]
+    # LOST, static while clocked, runs between the latch's two sides as a
+    # shield, because side by side SETB coupled 9.6 fF into SET and its fall
+    # pushed SET 0.46 V below VSS.
+    nets = ["IN", "", "INB", "", "OUTB", "", "OUT", "", "SET", "LOST", "SETB", ""]
     nets += rails("VSS", "AVDD", "DVDD")
     groups = [
         ("p", "DVDD", False, [lv("XMIP", "p", 1, 0.13, ("INB", "IN", "DVDD", "DVDD"))]),

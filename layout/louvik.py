@@ -28,28 +28,32 @@ SHIFTERS = (("XLSCLK", "CLKH"), ("XLSEN", "ENH"), ("XLSTF", "TFH"))
 
 # Floorplan
 DRIVER_LEFT = -66.0
-CELL_GAP = 4.0
+CELL_GAP = 3.2
 RING_MARGIN = 3.0
 RING_WIDTH = 1.0
 
 # Core pins, taken off their Metal3 tracks at these x
 ANALOG_TAPS = {"INP": -74.4, "INN": -73.6, "OUTP": -72.8, "OUTN": 72.8, "IBIAS": 87.9}
 PARKB_TAP = 86.6
-CORE_SUPPLY_TAPS = {"AVDD": 84.8, "VSS": 81.0}
+CORE_SUPPLY_TAPS = {"AVDD": 84.8, "VSS": 80.0}
 # Sequencer's supply cell and block, and the nets between them by the
 # supply cell's pin and the block's
-SUPPLY_LEFT = 60.0
+SUPPLY_LEFT = 50.0
 BLOCK_GAP = 6.0
 BLOCK_NETS = {"GCLK": "CLK", "PDL": "PDL", "BIAS_EN_L": "BIAS_EN", "TRACK_FORCE_L": "TRACK_FORCE",
               "READY_L": "READY"}
 SEQUENCER_OUTPUTS = ("CLK_GATED", "BIAS_EN", "TRACK_FORCE")
-LOGIC_STRAPS = {"DVDD": 56.0, "VSS": 52.0}
+LOGIC_STRAPS = {"DVDD": 46.0, "VSS": 42.0}
 
-# Supply straps on TopMetal2, 2 um wide, at these x over each level shifter
+# Supply straps on TopMetal2, 2 um wide, at these x of AVDD, VSS and DVDD
+# over each level shifter. The last level shifter's AVDD and VSS straps go on
+# down as the core's own.
 STRAP = 2.0
-STRAP_OFFSETS = (10.0, 16.0, 22.0)
+STRAP_OFFSETS = ((10.0, 16.0, 22.0), (10.0, 16.0, 22.0), (None, None, 21.14))
+ANALOG_JOIN = {"AVDD": 4.0, "VSS": 8.5}
+DETECTOR_LEFT = 104.0
 # The core's VSS strap may step sideways at this height; beside the compacted core it runs straight
-VSS_JOG = (81.0, 15.0)
+VSS_JOG = (80.0, 15.0)
 
 
 def read(name):
@@ -117,6 +121,7 @@ def tap(router, net, x, y):
 def main():
     top = gdstk.Cell("louvik")
     router = Router(top)
+    detector_rails = {}
 
     # Core in its own coordinates
     core_cell = read("louvik_core")
@@ -128,24 +133,23 @@ def main():
     channel1 = channel_height(4) + 4 * STRAP + 2.0
     driver.place(DRIVER_LEFT, core.y1 + channel1)
 
-    # Level shifters in a row above the driver
+    # Level shifters in a row above the driver, from the core's left edge
     shifter_cell = read("level_shifter")
-    channel2 = channel_height(len(SHIFTERS))
+    channel2 = channel_height(len(SHIFTERS) + 2)
     shifters = {}
-    x = DRIVER_LEFT
+    x = core.x0 + RING_MARGIN
     for name, _ in SHIFTERS:
         shifters[name] = Placed(top, shifter_cell, name).place(x, driver.y1 + channel2)
         x = shifters[name].x1 + CELL_GAP
     shifter_top = max(s.y1 for s in shifters.values())
 
-    # Logic-supply detector above them, at the core's left
-    channel3 = channel_height(2 * len(SHIFTERS) + 3)
-    detector = Placed(top, read("dvdd_detector"), "dvdd_detector")
-    detector.place(core.x0 + RING_MARGIN, shifter_top + channel3)
+    # Logic-supply detector on end beside the core, under the last level shifter
+    detector = Placed(top, read("dvdd_detector"), "dvdd_detector", quarter_turns=1)
+    detector.place(DETECTOR_LEFT, core.y0 + RING_MARGIN)
 
     # Sequencer's supply cell and its routed block side by side, pins up
-    channel4 = 2 * STRAP + 9.0
-    supply = Placed(top, read("sequencer_supply"), "sequencer_supply").place(SUPPLY_LEFT, detector.y1 + channel4)
+    channel3 = max(channel_height(len(SEQUENCER_OUTPUTS)), 2 * STRAP + 9.0)
+    supply = Placed(top, read("sequencer_supply"), "sequencer_supply").place(SUPPLY_LEFT, shifter_top + channel3)
     block = Placed(top, read("wake_sequencer_core"), "wake_sequencer_core", quarter_turns=2)
     block.place(supply.x1 + BLOCK_GAP, supply.y0)
     band_top = max(supply.y1, block.y1)
@@ -166,21 +170,40 @@ def main():
     router.channel({"PARKB": [(PARKB_TAP, track_y(core, "PARKB"), "below"), (*parkb, "above")]},
                    core.y1, core.y1 + channel_height(1))
 
-    # Shifted levels into the driver's inputs
+    # Shifted levels into the driver's inputs, and LOST and DVDD up from the detector
+    # The detector's DVDD input leaves at its foot and rises past its far side
+    # to the last level shifter's DVDD rail.
     nets = {}
     for index, (name, net) in enumerate(SHIFTERS):
         into = edge_exit(router, driver, net, "right", (index + 1) * PITCH)
         out = edge_exit(router, shifters[name], "OUT", "right", PITCH, net)
         nets[net] = [(*into, "below"), (*out, "above")]
+    nets["LOST"] = [(*edge_exit(router, detector, "LOST", "top", PITCH), "below")]
+    for name, _ in SHIFTERS:
+        nets["LOST"].append((*edge_exit(router, shifters[name], "LOST", "left", PITCH), "above"))
+    last = shifters[SHIFTERS[-1][0]]
+    foot = edge_exit(router, detector, "DVDD", "bottom", PITCH)
+    riser = (detector.x1 + 1.2, foot[1])
+    router.line("DVDD", "metal4", foot, (foot[0], foot[1] - PITCH))
+    router.line("DVDD", "metal5", (foot[0], foot[1] - PITCH), (riser[0], foot[1] - PITCH))
+    router.via("DVDD", "via4", foot[0], foot[1] - PITCH)
+    router.via("DVDD", "via4", riser[0], foot[1] - PITCH)
+    nets["DVDD"] = [(riser[0], foot[1] - PITCH, "below"),
+                    (*edge_exit(router, last, "DVDD", "right", 2 * PITCH), "above")]
     router.channel(nets, driver.y1, driver.y1 + channel2)
 
-    # LOST, the detector's DVDD and the sequencer's outputs to the level shifters
-    first = shifters[SHIFTERS[0][0]]
-    nets = {"LOST": [(*edge_exit(router, detector, "LOST", "right", PITCH), "above")],
-            "DVDD": [(*edge_exit(router, detector, "DVDD", "left", PITCH), "above"),
-                     (*edge_exit(router, first, "DVDD", "left", 3 * PITCH), "below")]}
+    # Detector rails up to the supply joins above the core
+    for net in ("AVDD", "VSS"):
+        _, x0, _, x1, y1 = detector.pin(net, "top")
+        rail_x = (x0 + x1) / 2
+        router.line(net, "metal4", (rail_x, y1 - 0.5), (rail_x, ANALOG_JOIN[net] + core.y1))
+        router.stack(net, "metal3", "metal4", rail_x, y1 - 0.5)
+        router.stack(net, "metal4", "topmetal1", rail_x, ANALOG_JOIN[net] + core.y1)
+        detector_rails[net] = rail_x
+
+    # Sequencer's outputs down to the level shifters
+    nets = {}
     for index, ((name, _), net) in enumerate(zip(SHIFTERS, SEQUENCER_OUTPUTS)):
-        nets["LOST"].append((*edge_exit(router, shifters[name], "LOST", "left", PITCH), "below"))
         shifted = edge_exit(router, shifters[name], "IN", "left", 2 * PITCH, net)
         nets[net] = [(*shifted, "below"), (*edge_exit(router, supply, net, "right", (index + 2) * PITCH), "above")]
     router.channel(nets, shifter_top, shifter_top + channel3)
@@ -218,15 +241,16 @@ def main():
     # They take a via stack at every crossing of a rail of their own net, and
     # TopMetal1 joins them in the channels above the core and below the
     # sequencer.
-    analog_join = {"AVDD": core.y1 + 4.0, "VSS": core.y1 + 8.5}
-    logic_join = {"DVDD": detector.y1 + 4.0, "VSS": detector.y1 + 4.0 + STRAP + 2.2}
+    analog_join = {net: core.y1 + y for net, y in ANALOG_JOIN.items()}
+    logic_join = {"DVDD": shifter_top + 4.0, "VSS": shifter_top + 4.0 + STRAP + 2.2}
     straps = {"AVDD": [], "VSS": [], "DVDD": []}
-    for shifter in shifters.values():
-        for offset, net in zip(STRAP_OFFSETS, ("AVDD", "VSS", "DVDD")):
-            straps[net].append(shifter.x0 + offset)
-    ends = {"AVDD": (analog_join["AVDD"], detector.y1), "VSS": (analog_join["VSS"], logic_join["VSS"]),
+    for shifter, offsets in zip(shifters.values(), STRAP_OFFSETS):
+        for offset, net in zip(offsets, ("AVDD", "VSS", "DVDD")):
+            straps[net].append(None if offset is None else shifter.x0 + offset)
+    straps["AVDD"][-1], straps["VSS"][-1] = CORE_SUPPLY_TAPS["AVDD"], VSS_JOG[0]
+    ends = {"AVDD": (analog_join["AVDD"], shifter_top), "VSS": (analog_join["VSS"], logic_join["VSS"]),
             "DVDD": (driver.y1, logic_join["DVDD"])}
-    leaves = (driver, *shifters.values(), detector)
+    leaves = (driver, *shifters.values())
     for net, places in straps.items():
         low, high = ends[net]
         for x in places:
@@ -270,7 +294,7 @@ def main():
     # Joins on TopMetal1
     for join in (analog_join, logic_join):
         for net, y in join.items():
-            places = straps[net]
+            places = straps[net] + ([detector_rails[net]] if join is analog_join else [])
             router.line(net, "topmetal1", (min(places), y), (max(places), y), 1.64)
 
     # Supply pins
