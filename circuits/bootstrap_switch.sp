@@ -54,7 +54,7 @@ XMGF AVDD FRC NG1 VSS sg13_hv_nmos w=0.3u l=0.45u  $ minimum, holds NG1 in force
 * pass gate pull-down
 XMPC PASS AVDD NP1 VSS sg13_hv_nmos w=1u l=0.45u  $ cascode, PASS reaches the boosted top plate in hold
 XMPT NP1 TRK BOT VSS sg13_hv_nmos w=1u l=0.45u  $ holds PASS at the input in track
-XMPF NP1 FRC BOT VSS sg13_hv_nmos w=1u l=0.45u  $ holds PASS at the input in forced track
+XMPF NP1 FRC BOT VSS sg13_hv_nmos w=0.3u l=4u  $ holds PASS at the input in forced track; weak, so PASS is still high when KICK falls at forced-track entry
 
 * charge gate level shifter
 XMCC CHG AVDD NC1 VSS sg13_hv_nmos w=1.5u l=0.45u  $ cascode, CHG follows the boosted top plate in track

@@ -180,7 +180,7 @@ def clock_driver():
         hv("XMB2N", "n", 4, 0.45, ("TRKB", "HOLDN", "VSS", "VSS")),
         hv("XMDS", "n", 0.3, 8, ("NDS", "AVDD", "VSS", "VSS")),
         hv("XMD1N", "n", 0.3, 0.45, ("HOLDD", "TRKB", "NDS", "VSS")),
-        hv("XMDC", "n", 4, 4, ("VSS", "HOLDD", "VSS", "VSS")),
+        hv("XMDC", "n", 8, 4, ("VSS", "HOLDD", "VSS", "VSS"), ng=2),
         hv("XML1N", "n", 2, 0.45, ("TRKBL", "HOLDN", "VSS", "VSS")),
         hv("XML2N", "n", 1, 0.45, ("TRKBL", "HOLDD", "VSS", "VSS")),
     ]
@@ -207,7 +207,7 @@ def clock_driver():
         hv("XMH1P", "p", 1.5, 0.4, ("HOLDN", "TRKN", "AVDD", "AVDD")),
         hv("XMH2P", "p", 1.5, 0.4, ("HOLDN", "KICK", "AVDD", "AVDD")),
         hv("XMB2P", "p", 12, 0.4, ("TRKB", "HOLDN", "AVDD", "AVDD"), ng=3),
-        hv("XMD1P", "p", 0.3, 0.4, ("HOLDD", "TRKB", "AVDD", "AVDD")),
+        hv("XMD1P", "p", 6, 0.4, ("HOLDD", "TRKB", "AVDD", "AVDD"), ng=3),
         hv("XML1P", "p", 2, 0.4, ("NL1", "HOLDN", "AVDD", "AVDD")),
         hv("XML2P", "p", 2, 0.4, ("TRKBL", "HOLDD", "NL1", "AVDD")),
     ]

@@ -49,9 +49,10 @@ LOGIC_STRAPS = {"DVDD": 46.0, "VSS": 42.0}
 # over each level shifter. The last level shifter's AVDD and VSS straps go on
 # down as the core's own.
 STRAP = 2.0
-STRAP_OFFSETS = ((10.0, 16.0, 22.0), (10.0, 16.0, 22.0), (None, None, 21.14))
+STRAP_OFFSETS = ((10.0, 16.0, 22.0), (10.0, 16.0, 22.0), (None, None, None))
+LAST_DVDD_STEP = 6.0
 ANALOG_JOIN = {"AVDD": 4.0, "VSS": 8.5}
-DETECTOR_LEFT = 104.0
+DETECTOR_LEFT = 112.0
 # The core's VSS strap may step sideways at this height; beside the compacted core it runs straight
 VSS_JOG = (80.0, 15.0)
 
@@ -248,6 +249,7 @@ def main():
         for offset, net in zip(offsets, ("AVDD", "VSS", "DVDD")):
             straps[net].append(None if offset is None else shifter.x0 + offset)
     straps["AVDD"][-1], straps["VSS"][-1] = CORE_SUPPLY_TAPS["AVDD"], VSS_JOG[0]
+    straps["DVDD"][-1] = CORE_SUPPLY_TAPS["AVDD"] + LAST_DVDD_STEP
     ends = {"AVDD": (analog_join["AVDD"], shifter_top), "VSS": (analog_join["VSS"], logic_join["VSS"]),
             "DVDD": (driver.y1, logic_join["DVDD"])}
     leaves = (driver, *shifters.values())

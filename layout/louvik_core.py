@@ -57,7 +57,7 @@ def switch_devices(side):
         Device("XMGF", hv_n, 0.3, 0.45, ("AVDD", "FRC", n("NG1"), "VSS")),
         Device("XMPC", hv_n, 1, 0.45, (n("PASS"), "AVDD", n("NP1"), "VSS")),
         Device("XMPT", hv_n, 1, 0.45, (n("NP1"), "TRK", n("BOT"), "VSS")),
-        Device("XMPF", hv_n, 1, 0.45, (n("NP1"), "FRC", n("BOT"), "VSS")),
+        Device("XMPF", hv_n, 0.3, 4, (n("NP1"), "FRC", n("BOT"), "VSS")),
         Device("XMCC", hv_n, 1.5, 0.45, (n("CHG"), "AVDD", n("NC1"), "VSS")),
         Device("XMCT", hv_n, 1.5, 0.45, (n("NC1"), "TRKBL", n("BOT"), "VSS")),
         Device("XMCF", hv_n, 1.5, 0.45, (n("NC1"), "FRC", n("BOT"), "VSS")),
