@@ -245,3 +245,12 @@ Sensor decks on the analog level stopped by the solver
 
 Phases under the compacted switch capacitors
    When the core was compacted, the boost and pass-lift capacitors of each switch moved from beyond the device row onto the channel, over the tracks of every phase. The extracted core then coupled each phase more strongly to the bottom plate BOT_P than the first drawing did: TRKE from 0.04 to 0.47 fF, TRK from 0.06 to 0.43 fF, TRKBL from 0.07 to 0.43 fF, FRC from 0.99 to 1.52 fF and PARK from 0 to 0.30 fF, about 3 fF in all. These figures come from the coupling capacitors of the extracted netlists of ``signoff run signoff/louvik_core.toml --only pex`` at commit 238859e and on the redrawn core, compared net pair by net pair. A Metal4 sheet on VSS now lies under each capacitor, with a hole for its bottom plate's via (commit d5b698b). Every phase's coupling to BOT_P is then within 0.1 fF of the first drawing, and BOT_P has 31.7 fF to VSS instead of 11.9 fF.
+
+Switch stress after the leaves were drawn
+   With the extracted clock driver and level shifters in place of their schematics, the stress bench at tt read 754 mV of overstress and -754 mV of undershoot, against 342 and -284 mV before (``signoff sim signoff/louvik.toml stress --corner tt`` at commit c3f5d27, on the first core). Hand runs of that deck found three causes, each confirmed by a variation of the extracted netlist that removed it:
+
+   - At forced-track entry, KICK now fell 1.25 ns after FRC rose instead of 0.45 ns, because of the wiring of the driver's KICK stages, so XMPF had already pulled PASS down to the input when KICK fell and pushed it to -0.75 V. With the clock driver's schematic in the same deck, PASS stayed above -0.04 V. XMPF is now 0.3/4 um, so PASS is still high when KICK falls, and PASS no longer goes below VSS with the extracted driver.
+   - SETB coupled 9.6 fF into SET in the drawn level shifter, where their tracks ran side by side, and its fall at each rising input pushed SET 0.46 V below VSS. With that coupling set to 1 fF, SET stayed above -0.16 V. LOST, which is static while clocked, now runs between the two tracks.
+   - HOLDD took 5.5 fF from TRKB and 5.2 fF from TRKBL in the drawn clock driver, and both falls at track entry pushed it 0.57 V below VSS. A wider XMD1P (2 um, then 6 um) gave -0.41 and -0.36 V, and a doubled XMDC on top of it -0.27 V. XMD1P is now 6/0.4 um in three fingers and XMDC 8/4 um in two, which delays TRKBL's rise to about 30 ns after TRKB, still long before track.
+
+   With the three changes together the hand-run deck read 274 mV and -274 mV at tt.
