@@ -87,7 +87,7 @@ Five benches serve as the shortest bench of each block:
      - the whole circuit with the sequencer, clocked at 100 kHz
      - SFDR at 15/32 fs, the dynamic figure that the sampling edge sets
 
-Every bench runs on the extracted core (``build/gds/louvik_core.gds``) with the clock driver, level shifters and kit buffers as schematics, like the sign-off run.
+Every bench runs on the extracted core (``build/gds/louvik_core.gds``) with the clock driver, level shifters and kit buffers as schematics, as the sign-off run did before the leaves were drawn.
 
 Running them
 ------------

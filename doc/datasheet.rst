@@ -18,7 +18,7 @@ Block diagram
                        ^
   CLK, PD --> wake_sequencer (VDDL, switched from DVDD) --> output gates (DVDD) --> BIAS_EN, TRACK_FORCE, READY
 
-The 1 kOhm resistors stand for your driver's source impedance, which every testbench includes. ``louvik_core`` holds the switches, the capacitor array, the followers and the bias mirror, and it is the drawn block. The clock driver, the level shifters and the sequencer complete the macro ``louvik``. In ``louvik`` the sequencer is its RTL, co-simulated in Icarus; ``louvik_gates`` is the same macro with the synthesised sequencer as kit cells on its switched supply, which is the view to use for power and leakage.
+The 1 kOhm resistors stand for your driver's source impedance, which every testbench includes. ``louvik_core`` holds the switches, the capacitor array, the followers and the bias mirror. The clock driver, three level shifters, the logic-supply detector and the sequencer complete the macro ``louvik``, and every block is drawn. The sequencer's registers are routed by the stock OpenROAD flow on their switched supply VDDL, and the clock gate and the other always-on gates sit in a row of kit cells on DVDD in the sequencer's supply cell.
 
 Ports
 -----
@@ -34,11 +34,11 @@ Ports
    * - INP, INN
      - input
      - analog
-     - Input, 0.9 V common mode, 2 Vpp differential full scale (0.4 to 1.4 V each side)
+     - Input. Main range: 0.9 V common mode, 2 Vpp differential full scale (0.4 to 1.4 V each side). Sensor range: INP from 0 to 1.2 V with INN held at 0.6 V, +/-0.6 V differential
    * - OUTP, OUTN
      - output
      - analog
-     - Held output, about 1.5 V common mode, valid from 1 us after CLK falls until CLK rises
+     - Held output, valid from 1 us after CLK falls until CLK rises. Main range: about 1.5 V common mode. Sensor range: OUTP 0.60 to 1.80 V and OUTN 1.20 V at tt, 0.47 to 1.66 V and 1.07 V at fast (Sensor range)
    * - IBIAS
      - input
      - analog
@@ -71,7 +71,7 @@ Ports
 Operation
 ---------
 
-While CLK is high the switches track the inputs and the followers drive the outputs. The falling edge of CLK opens the switches and freezes the sample on the sampling capacitors. The sampling instant, fitted to a sine near Nyquist, lies 17.0 to 18.0 ns after the falling edge at the three corners. The outputs settle within 1 us, and your SAR reads them from then until CLK rises. Each output must see no more than the 0.5 pF of a SAR input, which every testbench places on it.
+While CLK is high the switches track the inputs and the followers drive the outputs. The falling edge of CLK opens the switches and freezes the sample on the sampling capacitors. The sampling instant, fitted to a sine near Nyquist, lies 27.0 to 29.0 ns after the falling edge at the three corners, most of it the level shifter's delay. The outputs settle within 1 us, and your SAR reads them from then until CLK rises. Each output must see no more than the 0.5 pF of a SAR input, which every testbench places on it.
 
 .. list-table::
    :header-rows: 1
@@ -82,27 +82,64 @@ While CLK is high the switches track the inputs and the followers drive the outp
    * - Track phase
      - CLK high, 5 us at 100 kHz
    * - Sampling instant
-     - 17.0 to 18.0 ns after CLK falls (``aperture_ns`` of the sine bench)
+     - 27.0 to 29.0 ns after CLK falls (``aperture_ns`` of the sine bench, run A of Results)
    * - Read window
      - From 1 us after CLK falls until CLK rises
    * - Wake-up
      - READY on the 65th rising edge of CLK after PD falls, the 66th at worst
 
-The switch is bootstrapped, so its gate follows the input at one AVDD above it during track, and its resistance does not change with the signal. A cross-coupled off dummy on each sampled node cancels the feedthrough from the moving input in hold. The sampling edge runs in this order. TRKY falls first and takes the boost capacitor's bottom plate off the input, KICK then opens the path from the top plate to the gate, and TRKB grounds the bottom plate and pulls the gate down at a rate set by AVDD alone. So the switch opens at an instant that does not follow the input, and whatever the boost capacitor draws afterwards never reaches the input. The top plate is recharged on a later phase, TRKBL, about 12 ns after the switch is open. Each input takes a kick of at most 10.7 fC at the edge (``kick_fc`` of the stress bench at the fast corner, commit a4a3395), which your driver must absorb.
+The switch is bootstrapped, so its gate follows the input at one AVDD above it during track, and its resistance does not change with the signal. A cross-coupled off dummy on each sampled node cancels the feedthrough from the moving input in hold. The sampling edge runs in this order. TRKY falls first and takes the boost capacitor's bottom plate off the input, KICK then opens the path from the top plate to the gate, and TRKB grounds the bottom plate and pulls the gate down at a rate set by AVDD alone. So the switch opens at an instant that does not follow the input, and whatever the boost capacitor draws afterwards never reaches the input. The top plate is recharged on a later phase, TRKBL, about 12 ns after the switch is open. Each input takes a kick of at most 14.2 fC at the edge (``kick_fc`` of the stress bench at the fast corner, run A of Results), which your driver must absorb.
 
 Power-down and wake-up
 ----------------------
 
-With PD high the sequencer gates CLK, the level shifters hold BIAS_EN and TRACK_FORCE low, and the core parks every bias gate at a rail and opens the IBIAS pin. The sequencer's flip-flops and gates lose their supply: a thick-oxide PMOS header opens their supply VDDL, and a small NMOS parks VDDL at VSS, because at the fast corner and 85 C each of the kit's flip-flops would leak about 21 nA. The clock gate stays on DVDD, with a power-good gate and four small gates. Three of them clamp BIAS_EN, TRACK_FORCE and READY low while PDL, the logic's own power-down (PD, or VDDL not yet up), is high. The fourth passes CLK_GATED only while VDDL is up, so no clock reaches the switches in power-down, even from a clock-gate latch that powers up enabled while the supplies ramp. The macro then draws 80.1 nA from AVDD and DVDD at 3.6 V, 1.32 V and 85 C at the fast corner, 78.3 nA of it from DVDD, against the specification's 200 nA (``signoff sim signoff/louvik.toml wakeup --corner fast`` at commit fa9db18 and the CI runs of commits 39874bc and a47c70c, with the sequencer as kit cells), and 7.13 nA at tt and 4.98 nA at slow in the same CI runs. That figure is a little pessimistic, because the simulation puts 10 fF on every node, which the clock charges.
+With PD high the sequencer gates CLK, the level shifters hold BIAS_EN and TRACK_FORCE low, and the core parks every bias gate at a rail and opens the IBIAS pin. The sequencer's flip-flops and gates lose their supply: a thick-oxide PMOS header opens their supply VDDL, and a small NMOS parks VDDL at VSS, because at the fast corner and 85 C each of the kit's flip-flops would leak about 21 nA. The clock gate stays on DVDD, with a power-good gate and four small gates. Three of them clamp BIAS_EN, TRACK_FORCE and READY low while PDL, the logic's own power-down (PD, or VDDL not yet up), is high. The fourth passes CLK_GATED only while VDDL is up, so no clock reaches the switches in power-down, even from a clock-gate latch that powers up enabled while the supplies ramp. The extracted macro then draws 85.4 nA from AVDD and DVDD at 3.6 V, 1.32 V and 85 C at the fast corner, 53.9 nA of it from DVDD, against the specification's 200 nA (run D of Results, with the registers as the flow routed them). The wakeup bench's power-down deck, with the extracted core and leaves and the same registers, gives 85.1 nA at fast, 37.5 nA at tt and 40.8 nA at slow (run A). Both figures are a little pessimistic, because the simulation puts 10 fF on every node, which the clock charges.
 
 When PD falls, the header brings VDDL up in about 10 ns, and PDL falls once VDDL crosses the power-good gate's threshold, so the flip-flops are held in reset while their supply rises. The sequencer then synchronises the release on two clock edges, enables the bias and holds the switches in forced track, with each switch's gate held statically at AVDD. Forced track ends one clock before READY, so one normal hold recharges the boost capacitors before the first valid sample. READY rises on the 65th rising edge of CLK after the release, or on the 66th when the release falls on an edge or at most 1 ns before one. The first sample after READY lies within 0.5 mV of the settled value.
 
-PD may rise at any time, in track or in hold. BIAS_EN, TRACK_FORCE and READY fall at once, and the gated clock finishes a pulse that it has begun: the header keeps VDDL up until that pulse ends, and then opens. The clock gate decides on PD about 0.42 ns before a rising CLK edge at fast and about 1.0 ns before it at slow. `make pd-edge` at commit ecbd052 raised PD at 13 leads from 3 ns before the edge to 0.1 ns after it in the transistor view, at fast and slow, and refined the lead where the gated clock first passes a pulse to 10 ps at fast and 16 ps at slow (25 leads in all at slow). At every lead tried the gated clock and the level shifter's output gave either no pulse or a whole pulse that ends with CLK, never a shortened one. Close to the decision the whole pulse starts late: up to 0.83 ns after the edge at fast and up to 2.96 ns at slow, at the leads 418 ps and 1003 ps before the edge. Nearer still, inside the 10 to 16 ps that the sweep leaves, the latch resolves later, and a pulse cut short cannot be ruled out by these runs. Ngspice resolves about 10 ps here, and the tt corner was not swept. So keep a rising PD at least 2 ns away from a rising CLK edge.
+PD may rise at any time, in track or in hold. BIAS_EN, TRACK_FORCE and READY fall at once, and the gated clock finishes a pulse that it has begun: the header keeps VDDL up until that pulse ends, and then opens. ``make pd-edge`` at commit c3f5d27 raised PD at 18 leads at fast and 22 at slow, from 3 ns before a rising CLK edge to just after it, in the transistor view with the registers as routed, and refined the lead where the gated clock first passes a pulse to 10 ps. At every lead the gated clock and the level shifter's output gave either no pulse or a whole pulse that ends with CLK, never a shortened one. The clock gate decides on PD about 0.16 ns before the edge at fast and about 0.45 ns before it at slow, counted from PD at the output of its buffer. Close to the decision the whole pulse starts late: 0.73 ns after the edge at fast and 6.43 ns after it at slow, at the leads 159 ps and 442 ps before the edge. Inside the 10 ps that the sweep leaves, a later start or a cut pulse cannot be ruled out by these runs, and the tt corner was not swept. So keep a rising PD at least 2 ns away from a rising CLK edge.
+
+Layout and views
+----------------
+
+The macro is drawn whole, 234.4 by 413.5 um (0.0969 mm2) with its substrate ring. The core lies at the bottom with its capacitor array in the middle, and the logic-supply detector stands on end beside it. Above the switches lie the clock driver, then the three level shifters, then the sequencer's supply cell and its routed registers. The analog pins leave at the bottom edge and the logic pins at the top edge, each on Metal4. AVDD and VSS leave at the bottom edge and DVDD and VSS at the top edge on TopMetal2. The DVDD domain meets AVDD nowhere, and every signal from DVDD to AVDD passes a level shifter. The core alone is 177.6 by 243.7 um.
+
+.. figure:: layout.png
+
+   The whole macro, drawn by ``layout/louvik.py`` from the core, the leaves, the supply cell and the routed registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - View
+     - File
+     - Built by
+   * - GDS
+     - ``build/gds/louvik.gds``, top cell ``louvik``
+     - ``make layout``
+   * - LEF
+     - ``build/lef/louvik.lef``, written from the GDS by Magic (``lef write -hide``)
+     - ``make layout``
+   * - SPICE, RTL view
+     - ``circuits/louvik.sp``, with the sequencer's RTL through ngspice's d_cosim
+     - committed
+   * - SPICE, transistor view
+     - ``circuits/louvik_macro.sp``, with the registers typed from the routed netlist into ``build/gds/wake_sequencer_core.sp``
+     - ``make layout``
+   * - Verilog, macro
+     - ``rtl/louvik.sv``, the macro's pins with READY from the sequencer's RTL
+     - committed
+   * - Verilog, sequencer
+     - ``rtl/wake_sequencer.sv`` and ``rtl/wake_sequencer_core.sv``, and the routed netlist in ``build/flow/results/ihp-sg13g2/wake_sequencer_core/base/6_final.v``
+     - committed, and ``make layout``
+
+``signoff run signoff/louvik_macro.toml`` judges the drawn macro: DRC with the kit's deck, LVS of the flattened layout against the transistor view, the extraction, the LEF against the layout, and the power-down current of the extracted macro at fast and 85 C. A planted fault, one level shifter's output wired to the wrong clock-driver input, must fail its LVS. The leaves have their own rows on themselves alone in ``signoff/louvik_core.toml``: the fall of TRKY at the sampling edge, the level shifter's delay and its state at power-up, and the detector's delay to LOST.
 
 Results
 -------
 
-The table gives every figure of the specification at the three corners. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow (ss, 3.0 V, -40 C, DVDD 1.08 V, capacitors and resistors at their worst case) and fast (ff, 3.6 V, 85 C, DVDD 1.32 V, capacitors and resistors at their best case). The noise row runs at 85 C at every corner. Every figure comes from the CI run of commit e3f10a6 on a clean clone with an empty HOME, in which every row simulated the extraction of the drawn core, with the clock driver, the level shifters, the logic-supply detector and the kit's cells as schematics. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis. A blank cell is a row that the specification sets at tt alone.
+The table gives every figure of the specification at the three corners. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow (ss, 3.0 V, -40 C, DVDD 1.08 V, capacitors and resistors at their worst case) and fast (ff, 3.6 V, 85 C, DVDD 1.32 V, capacitors and resistors at their best case). The noise row runs at 85 C at every corner. Every row simulated the extracted core, clock driver, level shifters and detector, and the power-down row of the macro the whole extracted macro. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis. A blank cell is a row that the specification sets at one corner alone.
 
 .. list-table::
    :header-rows: 1
@@ -113,142 +150,201 @@ The table gives every figure of the specification at the three corners. The corn
      - tt
      - slow
      - fast
-     - Source
+     - Run
    * - SFDR, 2 Vpp differential at 15/32 fs
      - at least 74 dB
-     - 107.4 dB
-     - 109.3 dB
-     - 105.0 dB
-     - sine bench
+     - 107.7 dB
+     - 109.8 dB
+     - 104.5 dB
+     - A
    * - SFDR, own margin row
      - at least 90 dB
-     - 107.4 dB
-     - 109.3 dB
-     - 105.0 dB
-     - sine bench
+     - 107.7 dB
+     - 109.8 dB
+     - 104.5 dB
+     - A
    * - SNDR of the noiseless transient
      - reported
-     - 106.2 dB
-     - 107.4 dB
-     - 104.2 dB
-     - sine bench
+     - 106.1 dB
+     - 106.9 dB
+     - 104.0 dB
+     - A
    * - Sample error after a fit of gain, offset and delay
      - at most 2 mV
-     - 0.0066 mV
-     - 0.0057 mV
-     - 0.0077 mV
-     - sine bench
+     - 0.0065 mV
+     - 0.0068 mV
+     - 0.0075 mV
+     - A
    * - Supply power, AVDD and DVDD
-     - at most 60 uW at tt
-     - 21.8 uW
-     - 19.4 uW
-     - 24.4 uW
-     - sine bench
+     - at most 60 uW
+     - 23.1 uW
+     -
+     -
+     - A
    * - Track-plus-hold output noise at 85 C
      - at most 120 uVrms
      - 92.9 uVrms
      - 89.2 uVrms
      - 97.4 uVrms
-     - noise bench, estimate
+     - A
    * - Gate coupling k of the floating follower gate
      - at most 0.05
      - 0.028
      - 0.024
      - 0.032
-     - noise bench
+     - A
    * - Settling error after alternating +/-1 V steps
      - at most 0.25 mV
-     - 0.014 mV
-     - 0.010 mV
-     - 0.018 mV
-     - settling bench
+     - 0.020 mV
+     - 0.011 mV
+     - 0.035 mV
+     - A
    * - HD2 of the DC transfer, worst of 30 mismatch samples
      - at most -74 dBc
-     - -147.6 dBc
+     - -145.6 dBc
      -
      -
-     - transfer bench
+     - B
    * - Output offset, 3 sigma of 30 mismatch samples
      - reported
-     - -2.8 to 3.0 mV
+     - -3.1 to 2.6 mV
      -
      -
-     - transfer bench
-   * - Power-down current, AVDD and DVDD, with the sequencer as kit cells
+     - B
+   * - Power-down current of the extracted macro, AVDD and DVDD
      - at most 200 nA at fast
-     - 34.8 nA
-     - 37.6 nA
-     - 107.9 nA
-     - wakeup bench's power-down deck
+     -
+     -
+     - 85.4 nA
+     - D
+   * - Power-down current, AVDD and DVDD, wakeup bench
+     - at most 200 nA
+     - 37.5 nA
+     - 40.8 nA
+     - 85.1 nA
+     - A
    * - Clocks from release to READY
      - at most 66
      - 65
      - 65
      - 65
-     - wakeup bench's wake-up decks
+     - A
    * - First sample after READY against the 20th
      - at most 0.5 mV
-     - 0.014 mV
-     - 0.010 mV
-     - 0.018 mV
-     - wakeup bench's wake-up decks
+     - 0.021 mV
+     - 0.011 mV
+     - 0.035 mV
+     - A
    * - AVDD current with DVDD never up
      - at most 200 nA
-     - 20.9 nA
-     - 24.4 nA
-     - 20.5 nA
-     - logic-supply-off bench
+     - 20.4 nA
+     - 24.2 nA
+     - 19.6 nA
+     - A
    * - AVDD current after DVDD falls with READY high
      - at most 200 nA
-     - 21.1 nA
-     - 24.4 nA
-     - 21.0 nA
-     - logic-supply-off bench
+     - 0.49 nA
+     - 0.35 nA
+     - 2.37 nA
+     - A
    * - Clocks to READY after DVDD returns and PD is released
      - 65 or 66
      - 65
      - 65
      - 65
-     - logic-supply-off bench
+     - A
    * - Largest excess over AVDD of any device
-     - at most 0 mV, open
-     - 342 mV
-     - 363 mV
-     - 307 mV
-     - stress bench
+     - at most 0 mV
+     - 298 mV
+     - 256 mV
+     - 357 mV
+     - A, open
    * - Lowest node below VSS
-     - at least -300 mV, open at fast
-     - -284 mV
-     - -291 mV
-     - -302 mV
-     - stress bench
+     - at least -300 mV
+     - -268 mV
+     - -253 mV
+     - -338 mV
+     - A, open
    * - Largest junction or n-well reverse bias
      - at most 6.0 V
-     - 4.69 V
-     - 4.45 V
-     - 4.92 V
-     - stress bench
+     - 4.56 V
+     - 4.33 V
+     - 4.78 V
+     - A
    * - SNDR of the model, noise included
-     - at least 74 dB (stretch)
+     - at least 74 dB, stretch
      - 77.5 dB
      -
      -
-     - model bench
+     - A
    * - Model SNDR against transistor SNDR
      - at most 3 dB
      - 0.90 dB
      -
      -
-     - model bench
+     - A
 
-The sequencer's self-checking testbench counts no failure and its reset test no unknown output, both in Icarus. The stock OpenROAD flow routes the sequencer with no violation, with a worst setup slack of 7998.6 ns and a worst hold slack of 0.12 ns over the slow and fast corners with a 5 % derate (``signoff sim signoff/louvik.toml flow --corner tt`` at commit 37ca6cb).
 
-Two rows of the project's own stress bench are not met. The largest excess of any device voltage over AVDD is 307 to 363 mV at clock edges, against a limit of 0 mV, and the lowest node reaches 302 mV below VSS at fast, against a limit of 300 mV, while tt and slow meet it. Both last a few hundred picoseconds at track entry, in the charge-gate latch of each switch. The junction reverse bias of the boosted nodes stays at 4.92 V or less, against 6.0 V. The document Design failures records seven attempts, and both rows stand in ``signoff/pending`` as out of reach with their best figures.
+.. list-table::
+   :header-rows: 1
+   :widths: 10 70 20
+
+   * - Run
+     - Command
+     - Commit
+   * - A
+     - ``signoff sim signoff/louvik.toml BENCH --corner C -j 1``, one bench at one corner a run
+     - dbdaf44
+   * - B
+     - the same at tt with ``--samples 30``
+     - dbdaf44
+   * - C
+     - ``signoff run signoff/louvik_core.toml``
+     - b53f5a8
+   * - D
+     - ``signoff run signoff/louvik_macro.toml``
+     - b53f5a8
+
+The sequencer's self-checking testbench counts no failure and its reset test no unknown output, both in Icarus. The stock OpenROAD flow routes the sequencer's registers on a 49.4 by 45.4 um die with no violation, with a worst setup slack of 7998.9 ns and a worst hold slack of 0.12 ns over the slow and fast corners with a 5 % derate (run A).
+
+Two rows of the project's own stress bench are not met. The largest excess of any device voltage over AVDD is 256 to 357 mV at clock edges, against a limit of 0 mV, and the lowest node reaches 338 mV below VSS at fast, against a limit of 300 mV, while tt and slow meet it. At fast both come from the track-force level shifter, whose SETB floats at VSS while its weak pull-up turns on and is pushed below VSS when SET falls. The junction reverse bias of the boosted nodes stays at 4.78 V or less, against 6.0 V. The document Design failures records eight attempts, and both rows stand in ``signoff/pending`` as out of reach with their best figures.
+
+The drawn leaves have their own rows in ``signoff/louvik_core.toml`` (run C):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 14 14 14
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Fall of TRKY from 90 to 10 % at the sampling edge
+     - at most 1 ns
+     - 0.91 ns
+     - 0.98 ns
+     - 0.86 ns
+   * - Level shifter's delay, slower edge
+     - at most 50 ns
+     - 23.2 ns
+     - 24.2 ns
+     - 22.1 ns
+   * - Level shifter's highest OUT after AVDD ramps with DVDD at 0 V
+     - -100 to 300 mV
+     - 0.07 mV
+     - 0.05 mV
+     - 0.08 mV
+   * - Detector's delay from DVDD falling to LOST
+     - at most 4 us
+     - 2.53 us
+     - 1.85 us
+     - 3.01 us
 
 Source resistance
 ~~~~~~~~~~~~~~~~~
 
-The sampling edge draws almost nothing from your driver before the switch opens: the stress bench counts 4 to 10 fC from each input between the falling clock edge and the switch's turn-off, and at most 10.7 fC of kick at the edge itself (commit a4a3395). SFDR therefore holds with a weaker driver. The sine bench with 2 kOhm in place of 1 kOhm (``--at rsource=2k``) gives:
+The sampling edge draws almost nothing from your driver before the switch opens: the stress bench counts 5 to 13 fC from each input between the falling clock edge and the switch's turn-off, and at most 14.2 fC of kick at the edge itself (run A of Results). SFDR therefore holds with a weaker driver. The sine bench with 2 kOhm in place of 1 kOhm (``--at rsource=2k``) gives:
 
 .. list-table::
    :header-rows: 1
@@ -266,6 +362,8 @@ The sampling edge draws almost nothing from your driver before the switch opens:
      - 109.7 dB
      - 109.0 dB
      - commit f318121 at tt, ebf9d2b at slow
+
+These runs were made on the first drawing of the core with the clock driver and level shifters as schematics, and were not repeated on the drawn macro.
 
 Sensor range
 ------------
@@ -297,7 +395,7 @@ The held output levels below are read 1 us after CLK falls, at the last of sever
    * - OUTN, INN at 0.6 V
      - 1.200 V
      - 1.336 V
-     - 1.064 V
+     - 1.065 V
    * - Common mode at 0 V
      - 0.902 V
      - 1.038 V
@@ -319,40 +417,40 @@ The held output levels below are read 1 us after CLK falls, at the last of sever
      - Run
    * - SFDR, 1.2 Vpp on INP at 15/32 fs
      - at least 74 dB
-     - 81.0 dB
-     - 82.4 dB
-     - 77.0 dB
-     - sensor_sine, commit 672a1a0
+     - 81.6 dB
+     - 82.2 dB
+     - 77.9 dB
+     - A
    * - HD2 of the same run
      - reported
-     - -81.0 dBc
-     - -82.4 dBc
-     - -77.0 dBc
-     - sensor_sine, commit 672a1a0
+     - -81.6 dBc
+     - -82.2 dBc
+     - -77.9 dBc
+     - A
    * - Sample error after a fit of gain, offset and delay
      - reported
-     - 0.072 mV
-     - 0.048 mV
-     - 0.120 mV
-     - sensor_sine, commit 672a1a0
+     - 0.060 mV
+     - 0.050 mV
+     - 0.096 mV
+     - A
    * - Settling error after alternating 0 and 1.2 V steps on INP
      - at most 0.25 mV
-     - 0.019 mV
-     - 0.013 mV
+     - 0.014 mV
+     - 0.011 mV
      - 0.025 mV
-     - sensor_settling, commit 672a1a0
+     - A
    * - HD2 of the DC transfer at 0.6 V amplitude, worst of 30 mismatch samples
      - reported
      - -89.4 dBc
      -
      -
-     - sensor_transfer, commit 556d8cc
+     - B
 
-Each run is ``signoff sim signoff/louvik.toml BENCH --corner C`` on the extracted core, with the clock driver, the level shifters, the logic-supply detector and the kit's cells as schematics, and the transfer run adds ``--samples 30``. The sine and settling benches run the whole macro from power-down through wake-up, as the main benches do. The DC transfer runs in forced track, with no sampling edge, and its HD2 lies about 8 dB below the sine's at tt.
+The runs are those of Results. The sine and settling benches run the whole macro from power-down through wake-up, as the main benches do. The DC transfer runs in forced track, with no sampling edge, and its HD2 lies about 8 dB below the sine's at tt.
 
 .. figure:: plots/sensor_levels.png
 
-   Output levels over the sensor range in forced track at tt, made by ``python3 -m louvik.plots --sensor`` from the transfer run above (mismatch sample 1).
+   Output levels over the sensor range in forced track at tt, made by ``python3 -m louvik.plots --sensor`` from the sensor transfer run B of Results (mismatch sample 1).
 
 Figure of merit
 ---------------
@@ -428,14 +526,16 @@ Every curve below was made by the functions of ``louvik/plots.py`` from the reco
 
    Spectrum of 4096 held samples from the model at tt, noise left out, computed as ``make long-spectrum`` does.
 
-.. figure:: layout.png
+.. figure:: core.png
 
-   The drawn core, 174.1 by 243.7 um.
+   The drawn core, 177.6 by 243.7 um.
 
 Model
 -----
 
 ``louvik/model.py`` predicts SNDR from block simulations of the extracted core at tt. HD2 and HD3 come from a fit of the forced-track DC transfer (c2 Vi/2c1 and c3 Vi^2/4c1), to which the pedestal of a short clocked run, measured at nine input levels, adds its own polynomial. Noise is 2kT/Cs plus the follower's 2nkT/CL, both scaled by 1/(1-k)^2 for the floating gate, with Cs and CL read from the extracted netlist, n from the follower's gm under a 20 nA load step, and k from the same clocked run. Slew at Ib/CL and linear settling with CL/gm give the residue at the read instant.
+
+The table gives the model bench at tt (run A of Results).
 
 .. list-table::
    :header-rows: 1
@@ -448,20 +548,20 @@ Model
      - -111.7 dBc
      -
    * - HD3, pedestal
-     - -82.5 dBc
+     - -115.7 dBc
      -
    * - Distortion, all harmonics
-     - -82.1 dBc
-     - -82.0 dBc
+     - -114.1 dBc
+     - -106.3 dBc
    * - kT/C noise, at the output
-     - 69.4 uVrms
+     - 69.8 uVrms
      -
-   * - Follower noise (n of 1.87)
-     - 62.9 uVrms
+   * - Follower noise (n of 1.88)
+     - 63.1 uVrms
      -
    * - Noise, total
-     - 93.6 uVrms
-     - 84.4 uVrms
+     - 94.1 uVrms
+     - 84.7 uVrms
    * - Slew of a 1 V step
      - 1.64 us
      -
@@ -469,7 +569,7 @@ Model
      - 80 ns
      -
    * - SNDR
-     - 76.2 dB
-     - 76.8 dB
+     - 77.5 dB
+     - 78.4 dB
 
-The pedestal of the charge injected at the sampling edge sets the distortion. Its cubic term alone gives -82.5 dBc, which matches the transistors' HD3 to 0.2 dB, while the static transfer of the body-tied follower lies 30 dB lower. The model's noise is 0.9 dB above the .noise estimate, because 2nkT/CL with the n that the follower's gm gives is pessimistic for the hold phase. ``make long-spectrum`` computes a 4096-point spectrum and the full transfer error from the model, which no CI run can afford in transistors: SFDR 82.2 dB, HD3 -82.2 dBc, SNDR with the model's noise 76.2 dB, and a largest transfer error of 0.25 LSB of a 2 V range against the end-point line (``make long-spectrum`` at commit 24b9e77). The model leaves out the transistor noise in the spectrum and adds it as power, and it knows no mechanism beyond its terms, so a long record of the transistors could differ.
+Noise sets the SNDR, and the model's lies 0.9 dB under the transistors' because 2nkT/CL with the n that the follower's gm gives is pessimistic for the hold phase. Since the sampling edge was reordered, the pedestal is no longer the leading distortion term, and the model's distortion lies about 8 dB under the transistors' at tt. The cause of that difference was not probed. ``make long-spectrum`` computes a 4096-point spectrum and the full transfer error from the model, which no CI run can afford in transistors. Its last run (commit 24b9e77, before the sampling edge was reordered) gave SFDR 82.2 dB, HD3 -82.2 dBc, SNDR with the model's noise 76.2 dB, and a largest transfer error of 0.25 LSB of a 2 V range against the end-point line, and it was not run again. The model leaves out the transistor noise in the spectrum and adds it as power, and it knows no mechanism beyond its terms, so a long record of the transistors could differ.

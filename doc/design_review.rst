@@ -175,6 +175,6 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - LR-5
      - In a 7 by 6 grid the centre column maps onto itself and 7 units cannot centre on an even number of rows, so the two sides' wiring and centroids differ.
      - minor
-     - A 7 by 7 grid inside a ring of dummy units, its centre column on the axis holding 7 dummies, each unit's mirror image holding the same capacitor of the other side, and each capacitor's centroid exactly at the array's centre. The core is 311.5 by 232.9 um (``make layout`` at commit a337462), larger than the plan's 170 by 210 um, because each block is one row of devices under its own channel of tracks. Redrawn with the bias mirror in two rows and the switch capacitors over their channel, it is 174.1 by 243.7 um (``make layout`` at commit d5b698b).
+     - A 7 by 7 grid inside a ring of dummy units, its centre column on the axis holding 7 dummies, each unit's mirror image holding the same capacitor of the other side, and each capacitor's centroid exactly at the array's centre. The core is 311.5 by 232.9 um (``make layout`` at commit a337462), larger than the plan's 170 by 210 um, because each block is one row of devices under its own channel of tracks. Redrawn with the bias mirror in two rows and the switch capacitors over their channel, it was 174.1 by 243.7 um (``make layout`` at commit d5b698b), and 177.6 by 243.7 um once XMPF was lengthened (commit dbdaf44).
      - The layout script's centroid check, which stops the build on any offset, and the layout picture in the README.
 
