@@ -121,7 +121,7 @@ signoff: rtl layout
 test: pytest layout-rules signoff
 
 # Main job: the sine bench at typical, on the drawn core
-sine: $(REQUIREMENTS) rtl $(LAYOUT_GDS)
+sine: $(REQUIREMENTS) rtl layout
 	signoff sim signoff/louvik.toml sine --corner tt
 
 # Sequencer registers through the stock OpenROAD flow, slow and fast corners
@@ -148,7 +148,7 @@ CROSSING_BENCHES = transfer noise settling stress sine
 CROSSING_JOBS ?= 2
 RAMP_CORNERS = tt slow fast $(filter-out slow,$(CROSSING_CORNERS))
 
-crossings: rtl $(LAYOUT_GDS)
+crossings: rtl $(LAYOUT_GDS) $(LEAF_GDS)
 	@mkdir -p build/crossings/logs
 	@echo "crossings: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with changes')"
 	@status=0; \
@@ -168,7 +168,7 @@ crossings: rtl $(LAYOUT_GDS)
 # more inside the bracket where the gated clock first passes a pulse; both
 # corners at once and four runs at a time in each, every run in its own
 # folder with one thread.
-pd-edge: rtl $(LAYOUT_GDS) $(BLOCK_SPICE)
+pd-edge: rtl $(LAYOUT_GDS) $(LEAF_GDS) $(BLOCK_SPICE)
 	@mkdir -p build/crossings/logs
 	@echo "pd-edge: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with changes')"
 	@status=0; \
@@ -178,7 +178,7 @@ pd-edge: rtl $(LAYOUT_GDS) $(BLOCK_SPICE)
 
 # Sine bench at typical and slow with five fixed mismatch seeds each, one
 # ngspice thread a corner
-mismatch-sine: rtl $(LAYOUT_GDS)
+mismatch-sine: rtl $(LAYOUT_GDS) $(LEAF_GDS)
 	@mkdir -p build/crossings/logs
 	@echo "mismatch-sine: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with changes')"
 	@status=0; \
@@ -189,7 +189,7 @@ mismatch-sine: rtl $(LAYOUT_GDS)
 # Long spectrum and full transfer error from the model, outside CI
 # The model bench runs first, so the model's parameters come from its own
 # block runs of the extracted core at the typical corner.
-long-spectrum: $(LAYOUT_GDS)
+long-spectrum: $(LAYOUT_GDS) $(LEAF_GDS)
 	signoff sim signoff/louvik.toml model --corner tt --out build/model
 	$(PYTHON) -m louvik.model long build/model/spec/model/tt/model.json > build/model/long.txt; \
 		status=$$?; cat build/model/long.txt; exit $$status

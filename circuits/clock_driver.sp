@@ -76,7 +76,7 @@ XMB2N TRKB HOLDN VSS VSS sg13_hv_nmos w=4u l=0.45u  $ half the pull-up, the fall
 XMD1P HOLDD TRKB AVDD AVDD sg13_hv_pmos w=6u l=0.4u ng=3  $ the rising edge is not timed; wide, so it holds HOLDD up against the fall of TRKB and TRKBL at track entry
 XMD1N HOLDD TRKB NDS VSS sg13_hv_nmos w=0.3u l=0.45u  $ short, so the edges of TRKB couple little into HOLDD
 XMDS NDS AVDD VSS VSS sg13_hv_nmos w=0.3u l=8u  $ starved, about 10 uA into the load below
-XMDC VSS HOLDD VSS VSS sg13_hv_nmos w=8u l=4u ng=2  $ about 50 fF, so the wiring couples little into HOLDD; TRKBL rises some 30 ns after TRKB at tt, well after the switch is off
+XMDC VSS HOLDD VSS VSS sg13_hv_nmos w=8u l=4u ng=2  $ about 50 fF, so the wiring couples little into HOLDD; TRKBL rises about 33 ns after TRKB at tt, well after the switch is off
 XML1P NL1 HOLDN AVDD AVDD sg13_hv_pmos w=2u l=0.4u  $ NOR2, HOLDN at the rail so NL1 is held in track
 XML2P TRKBL HOLDD NL1 AVDD sg13_hv_pmos w=2u l=0.4u  $ NOR2, the late input nearest the output
 XML1N TRKBL HOLDN VSS VSS sg13_hv_nmos w=2u l=0.45u  $ track entry, TRKBL falls with TRKB

@@ -251,6 +251,6 @@ Switch stress after the leaves were drawn
 
    - At forced-track entry, KICK now fell 1.25 ns after FRC rose instead of 0.45 ns, because of the wiring of the driver's KICK stages, so XMPF had already pulled PASS down to the input when KICK fell and pushed it to -0.75 V. With the clock driver's schematic in the same deck, PASS stayed above -0.04 V. XMPF is now 0.3/4 um, so PASS is still high when KICK falls, and PASS no longer goes below VSS with the extracted driver.
    - SETB coupled 9.6 fF into SET in the drawn level shifter, where their tracks ran side by side, and its fall at each rising input pushed SET 0.46 V below VSS. With that coupling set to 1 fF, SET stayed above -0.16 V. LOST, which is static while clocked, now runs between the two tracks.
-   - HOLDD took 5.5 fF from TRKB and 5.2 fF from TRKBL in the drawn clock driver, and both falls at track entry pushed it 0.57 V below VSS. A wider XMD1P (2 um, then 6 um) gave -0.41 and -0.36 V, and a doubled XMDC on top of it -0.27 V. XMD1P is now 6/0.4 um in three fingers and XMDC 8/4 um in two, which delays TRKBL's rise to about 30 ns after TRKB, still long before track.
+   - HOLDD took 5.5 fF from TRKB and 5.2 fF from TRKBL in the drawn clock driver, and both falls at track entry pushed it 0.57 V below VSS. A wider XMD1P (2 um, then 6 um) gave -0.41 and -0.36 V, and a doubled XMDC on top of it -0.27 V. XMD1P is now 6/0.4 um in three fingers and XMDC 8/4 um in two, which delays TRKBL's rise to 31 to 34 ns after TRKB (stress bench at commit dbdaf44), still long before track.
 
    With the three changes together the hand-run deck read 274 mV and -274 mV at tt.

@@ -10,4 +10,4 @@ Run: `signoff sim signoff/louvik.toml stress --corner C -j 1` at commit dbdaf44,
 | slow | 256 mV | -253 mV | see the run's post.log |
 | fast | 357 mV | -338 mV | XMO1P of the track-force level shifter, SETB pushed below VSS when SET falls |
 
-Analysis: undershoot is met at tt and slow. At fast the track-force level shifter's SETB, which floats at VSS while its weak pull-up turns on, still takes 4.5 fF from SET in the drawn cell (9.6 fF before the shield), and SET's fall pushes it 0.34 V below VSS. The charge-gate latch of attempt 7 is no longer the worst case. Each step of this attempt traded timing margin (TRKBL now rises about 30 ns after TRKB) for stress, and the remaining coupling lies in the level shifter's stubs and capacitor plates rather than its tracks.
+Analysis: undershoot is met at tt and slow. At fast the track-force level shifter's SETB, which floats at VSS while its weak pull-up turns on, still takes 4.5 fF from SET in the drawn cell (9.6 fF before the shield), and SET's fall pushes it 0.34 V below VSS. The charge-gate latch of attempt 7 is no longer the worst case. Each step of this attempt traded timing margin (TRKBL now rises 31 to 34 ns after TRKB) for stress, and the remaining coupling lies in the level shifter's stubs and capacitor plates rather than its tracks.
