@@ -283,6 +283,18 @@ The table gives every figure of the specification at the three corners. The corn
      -
      -
      - A
+   * - Sequencer testbench failures and reset unknowns, in Icarus
+     - 0 and 0
+     - 0 and 0
+     -
+     -
+     - A
+   * - Registers' route violations, and setup and hold slack over the slow and fast Liberty corners
+     - 0, at least 0 ns
+     - 0, 7998.9 ns, 0.12 ns
+     -
+     -
+     - A
 
 
 .. list-table::
@@ -305,41 +317,46 @@ The table gives every figure of the specification at the three corners. The corn
      - ``signoff run signoff/louvik_macro.toml``
      - b53f5a8
 
-The sequencer's self-checking testbench counts no failure and its reset test no unknown output, both in Icarus. The stock OpenROAD flow routes the sequencer's registers on a 49.4 by 45.4 um die with no violation, with a worst setup slack of 7998.9 ns and a worst hold slack of 0.12 ns over the slow and fast corners with a 5 % derate (run A).
+The stock OpenROAD flow routes the sequencer's registers on a 49.4 by 45.4 um die, and the slack is timed with a 5 % derate.
 
 Two rows of the project's own stress bench are not met. The largest excess of any device voltage over AVDD is 256 to 357 mV at clock edges, against a limit of 0 mV, and the lowest node reaches 338 mV below VSS at fast, against a limit of 300 mV, while tt and slow meet it. At fast both come from the track-force level shifter, whose SETB floats at VSS while its weak pull-up turns on and is pushed below VSS when SET falls. The junction reverse bias of the boosted nodes stays at 4.78 V or less, against 6.0 V. The document Design failures records eight attempts, and both rows stand in ``signoff/pending`` as out of reach with their best figures.
 
-The drawn leaves have their own rows in ``signoff/louvik_core.toml`` (run C):
+The drawn leaves have their own rows in ``signoff/louvik_core.toml``:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 18 14 14 14
+   :widths: 36 16 12 12 12 12
 
    * - Figure
      - Limit
      - tt
      - slow
      - fast
+     - Run
    * - Fall of TRKY from 90 to 10 % at the sampling edge
      - at most 1 ns
      - 0.91 ns
      - 0.98 ns
      - 0.86 ns
+     - C
    * - Level shifter's delay, slower edge
      - at most 50 ns
      - 23.2 ns
      - 24.2 ns
      - 22.1 ns
+     - C
    * - Level shifter's highest OUT after AVDD ramps with DVDD at 0 V
      - -100 to 300 mV
      - 0.07 mV
      - 0.05 mV
      - 0.08 mV
+     - C
    * - Detector's delay from DVDD falling to LOST
      - at most 4 us
      - 2.53 us
      - 1.85 us
      - 3.01 us
+     - C
 
 Source resistance
 ~~~~~~~~~~~~~~~~~
