@@ -16,8 +16,8 @@ XMP2 SET SETB AVDD AVDD sg13_hv_pmos w=0.3u l=6u  $ longer than its twin so the 
 * power-up skew
 * With DVDD at 0 V both pull-downs are off and the latch settles on its own. XMP2 is
 * longer than XMP1, SET is loaded to VSS and SETB is coupled to AVDD, so OUT wakes low.
-XCUP SETB AVDD cap_cmim w=5.7u l=5.7u  $ 48 fF lifts SETB with the AVDD ramp and halves the dip that the other side couples in
-XCDN SET VSS cap_cmim w=5.7u l=5.7u  $ 48 fF holds SET at VSS during the ramp and halves the dip that the other side couples in
+XCUP SETB AVDD cap_cmim w=8.06u l=8.06u  $ 96 fF lifts SETB with the AVDD ramp and holds it within 0.3 V of VSS when SET falls through the drawn cell's coupling
+XCDN SET VSS cap_cmim w=8.06u l=8.06u  $ 96 fF holds SET at VSS during the ramp and within 0.3 V of VSS when SETB falls
 
 * reset while DVDD is absent
 * With DVDD at 0 V both pull-downs are off, so SET floats and the latch keeps

@@ -52,7 +52,7 @@ def capacitor(block, name, side, plus, minus, x, y):
     return island + 0.82
 
 
-def leaf(name, nets, groups, inputs, outputs, supplies, caps=()):
+def leaf(name, nets, groups, inputs, outputs, supplies, caps=(), cap_x=None):
     """One row of device groups under its channel, with ports at the edges.
 
     Each group is (kind, tie, thick, devices): an n group sits on a VSS tap
@@ -88,8 +88,10 @@ def leaf(name, nets, groups, inputs, outputs, supplies, caps=()):
     if thick_edges:
         box(cell, "tgo", min(thick_edges), -2.4, max(thick_edges), top)
 
-    # Capacitors after the row
-    x = block.x + 4.0
+    # Capacitors after the row, or over it from cap_x
+    # Over the row each bottom plate, on a static net, shields the devices
+    # below from its top plate.
+    x = block.x + 4.0 if cap_x is None else cap_x
     for cap_name, side, plus, minus in caps:
         y = (block.track_y(plus) + block.track_y(minus) - side) / 2
         x = capacitor(block, cap_name, side, plus, minus, x, y) + 2.5
@@ -238,8 +240,8 @@ def level_shifter():
             hv("XMO2P", "p", 1, 0.4, ("OUTB", "SET", "AVDD", "AVDD")),
         ]),
     ]
-    caps = [("XCDN", 5.7, "SET", "VSS"), ("XCUP", 5.7, "SETB", "AVDD")]
-    return leaf("level_shifter", nets, groups, ["IN", "LOST"], ["OUT", "OUTB"], ["AVDD", "VSS", "DVDD"], caps)
+    caps = [("XCDN", 8.06, "SET", "VSS"), ("XCUP", 8.06, "SETB", "AVDD")]
+    return leaf("level_shifter", nets, groups, ["IN", "LOST"], ["OUT", "OUTB"], ["AVDD", "VSS", "DVDD"], caps, cap_x=2.0)
 
 
 def dvdd_detector():

@@ -38,21 +38,19 @@ PARKB_TAP = 86.6
 CORE_SUPPLY_TAPS = {"AVDD": 84.8, "VSS": 80.0}
 # Sequencer's supply cell and block, and the nets between them by the
 # supply cell's pin and the block's
-SUPPLY_LEFT = 50.0
+SUPPLY_LEFT = 30.0
 BLOCK_GAP = 6.0
 BLOCK_NETS = {"GCLK": "CLK", "PDL": "PDL", "BIAS_EN_L": "BIAS_EN", "TRACK_FORCE_L": "TRACK_FORCE",
               "READY_L": "READY"}
 SEQUENCER_OUTPUTS = ("CLK_GATED", "BIAS_EN", "TRACK_FORCE")
-LOGIC_STRAPS = {"DVDD": 46.0, "VSS": 42.0}
+LOGIC_STRAPS = {"DVDD": 26.0, "VSS": 22.0}
 
 # Supply straps on TopMetal2, 2 um wide, at these x of AVDD, VSS and DVDD
-# over each level shifter. The last level shifter's AVDD and VSS straps go on
-# down as the core's own.
+# over each level shifter, clear of its capacitors
 STRAP = 2.0
-STRAP_OFFSETS = ((10.0, 16.0, 22.0), (10.0, 16.0, 22.0), (None, None, None))
-LAST_DVDD_STEP = 6.0
+STRAP_OFFSETS = ((33.0, 39.0, 45.0),) * 3
 ANALOG_JOIN = {"AVDD": 4.0, "VSS": 8.5}
-DETECTOR_LEFT = 112.0
+DETECTOR_LEFT = 108.0
 # The core's VSS strap may step sideways at this height; beside the compacted core it runs straight
 VSS_JOG = (80.0, 15.0)
 
@@ -247,9 +245,7 @@ def main():
     straps = {"AVDD": [], "VSS": [], "DVDD": []}
     for shifter, offsets in zip(shifters.values(), STRAP_OFFSETS):
         for offset, net in zip(offsets, ("AVDD", "VSS", "DVDD")):
-            straps[net].append(None if offset is None else shifter.x0 + offset)
-    straps["AVDD"][-1], straps["VSS"][-1] = CORE_SUPPLY_TAPS["AVDD"], VSS_JOG[0]
-    straps["DVDD"][-1] = CORE_SUPPLY_TAPS["AVDD"] + LAST_DVDD_STEP
+            straps[net].append(shifter.x0 + offset)
     ends = {"AVDD": (analog_join["AVDD"], shifter_top), "VSS": (analog_join["VSS"], logic_join["VSS"]),
             "DVDD": (driver.y1, logic_join["DVDD"])}
     leaves = (driver, *shifters.values())
