@@ -71,7 +71,7 @@ Ports
 Operation
 ---------
 
-While CLK is high the switches track the inputs and the followers drive the outputs. The falling edge of CLK opens the switches and freezes the sample on the sampling capacitors. The sampling instant, fitted to a sine near Nyquist, lies 27.0 to 29.0 ns after the falling edge at the three corners, most of it the level shifter's delay. The outputs settle within 1 us, and your SAR reads them from then until CLK rises. Each output must see no more than the 0.5 pF of a SAR input, which every testbench places on it.
+While CLK is high the switches track the inputs and the followers drive the outputs. The falling edge of CLK opens the switches and freezes the sample on the sampling capacitors. The sampling instant, fitted to a sine near Nyquist, lies 36.8 to 40.9 ns after the falling edge at the three corners, most of it the level shifter's delay. The outputs settle within 1 us, and your SAR reads them from then until CLK rises. Each output must see no more than the 0.5 pF of a SAR input, which every testbench places on it.
 
 .. list-table::
    :header-rows: 1
@@ -82,13 +82,13 @@ While CLK is high the switches track the inputs and the followers drive the outp
    * - Track phase
      - CLK high, 5 us at 100 kHz
    * - Sampling instant
-     - 27.0 to 29.0 ns after CLK falls (``aperture_ns`` of the sine bench, run A of Results)
+     - 36.8 to 40.9 ns after CLK falls (``aperture_ns`` of the sine bench, run A of Results)
    * - Read window
      - From 1 us after CLK falls until CLK rises
    * - Wake-up
      - READY on the 65th rising edge of CLK after PD falls, the 66th at worst
 
-The switch is bootstrapped, so its gate follows the input at one AVDD above it during track, and its resistance does not change with the signal. A cross-coupled off dummy on each sampled node cancels the feedthrough from the moving input in hold. The sampling edge runs in this order. TRKY falls first and takes the boost capacitor's bottom plate off the input, KICK then opens the path from the top plate to the gate, and TRKB grounds the bottom plate and pulls the gate down at a rate set by AVDD alone. So the switch opens at an instant that does not follow the input, and whatever the boost capacitor draws afterwards never reaches the input. The top plate is recharged on a later phase, TRKBL, about 12 ns after the switch is open. Each input takes a kick of at most 14.2 fC at the edge (``kick_fc`` of the stress bench at the fast corner, run A of Results), which your driver must absorb.
+The switch is bootstrapped, so its gate follows the input at one AVDD above it during track, and its resistance does not change with the signal. A cross-coupled off dummy on each sampled node cancels the feedthrough from the moving input in hold. The sampling edge runs in this order. TRKY falls first and takes the boost capacitor's bottom plate off the input, KICK then opens the path from the top plate to the gate, and TRKB grounds the bottom plate and pulls the gate down at a rate set by AVDD alone. So the switch opens at an instant that does not follow the input, and whatever the boost capacitor draws afterwards never reaches the input. The top plate is recharged on a later phase, TRKBL, about 12 ns after the switch is open. Each input takes a kick of at most 14.5 fC at the edge (``kick_fc`` of the stress bench at the fast corner, run A of Results), which your driver must absorb.
 
 Power-down and wake-up
 ----------------------
@@ -102,7 +102,7 @@ PD may rise at any time, in track or in hold. BIAS_EN, TRACK_FORCE and READY fal
 Layout and views
 ----------------
 
-The macro is drawn whole, 234.4 by 413.5 um (0.0969 mm2) with its substrate ring. The core lies at the bottom with its capacitor array in the middle, and the logic-supply detector stands on end beside it. Above the switches lie the clock driver, then the three level shifters, then the sequencer's supply cell and its routed registers. The analog pins leave at the bottom edge and the logic pins at the top edge, each on Metal4. AVDD and VSS leave at the bottom edge and DVDD and VSS at the top edge on TopMetal2. The DVDD domain meets AVDD nowhere, and every signal from DVDD to AVDD passes a level shifter. The core alone is 177.6 by 243.7 um.
+The macro is drawn whole, 224.9 by 413.5 um (0.0930 mm2) with its substrate ring. The core lies at the bottom with its capacitor array in the middle, and the logic-supply detector stands on end beside it. Above the switches lie the clock driver, then the three level shifters, then the sequencer's supply cell and its routed registers. The analog pins leave at the bottom edge and the logic pins at the top edge, each on Metal4. AVDD and VSS leave at the bottom edge and DVDD and VSS at the top edge on TopMetal2. The DVDD domain meets AVDD nowhere, and every signal from DVDD to AVDD passes a level shifter. The core alone is 177.6 by 243.7 um.
 
 .. figure:: layout.png
 
@@ -153,31 +153,31 @@ The table gives every figure of the specification at the three corners. The corn
      - Run
    * - SFDR, 2 Vpp differential at 15/32 fs
      - at least 74 dB
-     - 107.7 dB
-     - 109.8 dB
-     - 104.5 dB
+     - 107.9 dB
+     - 110.4 dB
+     - 105.1 dB
      - A
    * - SFDR, own margin row
      - at least 90 dB
-     - 107.7 dB
-     - 109.8 dB
-     - 104.5 dB
+     - 107.9 dB
+     - 110.4 dB
+     - 105.1 dB
      - A
    * - SNDR of the noiseless transient
      - reported
-     - 106.1 dB
-     - 106.9 dB
-     - 104.0 dB
+     - 105.9 dB
+     - 107.7 dB
+     - 104.5 dB
      - A
    * - Sample error after a fit of gain, offset and delay
      - at most 2 mV
-     - 0.0065 mV
-     - 0.0068 mV
-     - 0.0075 mV
+     - 0.0091 mV
+     - 0.0063 mV
+     - 0.0072 mV
      - A
    * - Supply power, AVDD and DVDD
      - at most 60 uW
-     - 23.1 uW
+     - 23.6 uW
      -
      -
      - A
@@ -195,13 +195,13 @@ The table gives every figure of the specification at the three corners. The corn
      - A
    * - Settling error after alternating +/-1 V steps
      - at most 0.25 mV
-     - 0.020 mV
+     - 0.021 mV
      - 0.011 mV
      - 0.035 mV
      - A
    * - HD2 of the DC transfer, worst of 30 mismatch samples
      - at most -74 dBc
-     - -145.6 dBc
+     - -145.4 dBc
      -
      -
      - B
@@ -243,9 +243,9 @@ The table gives every figure of the specification at the three corners. The corn
      - A
    * - AVDD current after DVDD falls with READY high
      - at most 200 nA
-     - 0.49 nA
-     - 0.35 nA
-     - 2.37 nA
+     - 0.50 nA
+     - 0.37 nA
+     - 2.38 nA
      - A
    * - Clocks to READY after DVDD returns and PD is released
      - 65 or 66
@@ -255,16 +255,16 @@ The table gives every figure of the specification at the three corners. The corn
      - A
    * - Largest excess over AVDD of any device
      - at most 0 mV
-     - 298 mV
-     - 256 mV
-     - 357 mV
+     - 255 mV
+     - 253 mV
+     - 252 mV
      - A, open
    * - Lowest node below VSS
      - at least -300 mV
-     - -268 mV
+     - -255 mV
      - -253 mV
-     - -338 mV
-     - A, open
+     - -252 mV
+     - A
    * - Largest junction or n-well reverse bias
      - at most 6.0 V
      - 4.56 V
@@ -306,20 +306,20 @@ The table gives every figure of the specification at the three corners. The corn
      - Commit
    * - A
      - ``signoff sim signoff/louvik.toml BENCH --corner C -j 1``, one bench at one corner a run
-     - dbdaf44
+     - 61aea80
    * - B
      - the same at tt with ``--samples 30``
-     - dbdaf44
+     - 61aea80
    * - C
      - ``signoff run signoff/louvik_core.toml``
-     - b53f5a8
+     - 6e1468f
    * - D
      - ``signoff run signoff/louvik_macro.toml``
-     - b53f5a8
+     - 6e1468f
 
 The stock OpenROAD flow routes the sequencer's registers on a 49.4 by 45.4 um die, and the slack is timed with a 5 % derate.
 
-Two rows of the project's own stress bench are not met. The largest excess of any device voltage over AVDD is 256 to 357 mV at clock edges, against a limit of 0 mV, and the lowest node reaches 338 mV below VSS at fast, against a limit of 300 mV, while tt and slow meet it. At fast both come from the track-force level shifter, whose SETB floats at VSS while its weak pull-up turns on and is pushed below VSS when SET falls. The junction reverse bias of the boosted nodes stays at 4.78 V or less, against 6.0 V. The document Design failures records eight attempts, and both rows stand in ``signoff/pending`` as out of reach with their best figures.
+One row of the project's own stress bench is not met. The largest excess of any device voltage over AVDD is 252 to 255 mV at clock edges, against a limit of 0 mV, at XMD1P of the clock driver, whose drain HOLDD is pushed below VSS at track entry by TRKB and TRKBL falling beside it. The lowest node stays within 255 mV of VSS at every corner, which meets its row. The junction reverse bias of the boosted nodes stays at 4.78 V or less, against 6.0 V. The document Design failures records nine attempts, and the overstress row stands in ``signoff/pending`` as out of reach with its best figures.
 
 The drawn leaves have their own rows in ``signoff/louvik_core.toml``:
 
@@ -341,15 +341,15 @@ The drawn leaves have their own rows in ``signoff/louvik_core.toml``:
      - C
    * - Level shifter's delay, slower edge
      - at most 50 ns
-     - 23.2 ns
-     - 24.2 ns
-     - 22.1 ns
+     - 33.6 ns
+     - 35.9 ns
+     - 31.5 ns
      - C
    * - Level shifter's highest OUT after AVDD ramps with DVDD at 0 V
      - -100 to 300 mV
-     - 0.07 mV
      - 0.05 mV
-     - 0.08 mV
+     - 0.04 mV
+     - 0.06 mV
      - C
    * - Detector's delay from DVDD falling to LOST
      - at most 4 us
@@ -361,7 +361,7 @@ The drawn leaves have their own rows in ``signoff/louvik_core.toml``:
 Source resistance
 ~~~~~~~~~~~~~~~~~
 
-The sampling edge draws almost nothing from your driver before the switch opens: the stress bench counts 5 to 13 fC from each input between the falling clock edge and the switch's turn-off, and at most 14.2 fC of kick at the edge itself (run A of Results). SFDR therefore holds with a weaker driver. The sine bench with 2 kOhm in place of 1 kOhm (``--at rsource=2k``) gives:
+The sampling edge draws almost nothing from your driver before the switch opens: the stress bench counts 5 to 13 fC from each input between the falling clock edge and the switch's turn-off, and at most 14.5 fC of kick at the edge itself (run A of Results). SFDR therefore holds with a weaker driver. The sine bench with 2 kOhm in place of 1 kOhm (``--at rsource=2k``) gives:
 
 .. list-table::
    :header-rows: 1
@@ -434,20 +434,20 @@ The held output levels below are read 1 us after CLK falls, at the last of sever
      - Run
    * - SFDR, 1.2 Vpp on INP at 15/32 fs
      - at least 74 dB
-     - 81.6 dB
-     - 82.2 dB
+     - 81.7 dB
+     - 82.3 dB
      - 77.9 dB
      - A
    * - HD2 of the same run
      - reported
-     - -81.6 dBc
-     - -82.2 dBc
+     - -81.7 dBc
+     - -82.3 dBc
      - -77.9 dBc
      - A
    * - Sample error after a fit of gain, offset and delay
      - reported
      - 0.060 mV
-     - 0.050 mV
+     - 0.049 mV
      - 0.096 mV
      - A
    * - Settling error after alternating 0 and 1.2 V steps on INP
@@ -565,11 +565,11 @@ The table gives the model bench at tt (run A of Results).
      - -111.7 dBc
      -
    * - HD3, pedestal
-     - -115.7 dBc
+     - -116.0 dBc
      -
    * - Distortion, all harmonics
-     - -114.1 dBc
-     - -106.3 dBc
+     - -114.3 dBc
+     - -106.2 dBc
    * - kT/C noise, at the output
      - 69.8 uVrms
      -

@@ -4,7 +4,7 @@ Louvik is a differential track-and-hold hard macro for the 12-bit, 100 kS/s SAR 
 
 ![The whole macro, drawn by layout/louvik.py](doc/layout.png)
 
-The macro is drawn whole and is 234.4 by 413.5 um, 0.0969 mm2 with its substrate ring (`make layout` at commit dbdaf44). The core with its capacitor array lies at the bottom, the logic-supply detector stands beside it, and the clock driver, the three level shifters and the sequencer lie above the switches. The analog pins leave at the bottom edge and the logic pins at the top edge.
+The macro is drawn whole and is 224.9 by 413.5 um, 0.0930 mm2 with its substrate ring (`make layout` at commit 61aea80). The core with its capacitor array lies at the bottom, the logic-supply detector stands beside it, and the clock driver, the three level shifters and the sequencer lie above the switches. The analog pins leave at the bottom edge and the logic pins at the top edge.
 
 ```
   INP -[1k]-+-> bootstrap_switch P --+-- Cs_p    follower P --+-- CL_p --> OUTP
@@ -26,23 +26,23 @@ The datasheet (doc/datasheet.rst) is the user guide to the macro, with every cor
 
 | Figure | Limit | Typical | Worst corner | Run |
 |---|---|---|---|---|
-| SFDR, 2 Vpp differential at 15/32 fs | at least 74 dB, own row 90 dB | 107.7 dB | 104.5 dB (fast) | A |
-| Sample error after a fit of gain, offset and delay | at most 2 mV | 0.0065 mV | 0.0075 mV (fast) | A |
-| Supply power, AVDD and DVDD | at most 60 uW | 23.1 uW | typical only | A |
+| SFDR, 2 Vpp differential at 15/32 fs | at least 74 dB, own row 90 dB | 107.9 dB | 105.1 dB (fast) | A |
+| Sample error after a fit of gain, offset and delay | at most 2 mV | 0.0091 mV | 0.0091 mV (tt) | A |
+| Supply power, AVDD and DVDD | at most 60 uW | 23.6 uW | typical only | A |
 | Track-plus-hold output noise at 85 C, .noise estimate | at most 120 uVrms | 92.9 uVrms | 97.4 uVrms (fast) | A |
 | Gate coupling k | at most 0.05 | 0.028 | 0.032 (fast) | A |
-| Settling error after alternating +/-1 V steps | at most 0.25 mV | 0.020 mV | 0.035 mV (fast) | A |
-| HD2 of the DC transfer, worst of 30 mismatch samples | at most -74 dBc | -145.6 dBc | typical only | B |
+| Settling error after alternating +/-1 V steps | at most 0.25 mV | 0.021 mV | 0.035 mV (fast) | A |
+| HD2 of the DC transfer, worst of 30 mismatch samples | at most -74 dBc | -145.4 dBc | typical only | B |
 | Output offset, 3 sigma of 30 mismatch samples | reported | -3.1 to 2.6 mV | typical only | B |
 | Power-down current of the extracted macro | at most 200 nA at fast | | 85.4 nA (fast) | D |
 | Power-down current, wakeup bench's transistor view | at most 200 nA at fast | 37.5 nA | 85.1 nA (fast) | A |
 | Clocks from release to READY | at most 66 | 65 | 65 | A |
 | First sample after READY against the 20th | at most 0.5 mV | 0.021 mV | 0.035 mV (fast) | A |
-| AVDD current with DVDD at 0 V, never up and fallen | at most 200 nA | 20.4 and 0.49 nA | 24.2 nA (slow, never up) | A |
-| Largest excess over AVDD of any device | at most 0 mV | 298 mV | 357 mV (fast), open | A |
-| Lowest node below VSS | at least -300 mV | -268 mV | -338 mV (fast), open | A |
+| AVDD current with DVDD at 0 V, never up and fallen | at most 200 nA | 20.4 and 0.50 nA | 24.2 nA (slow, never up) | A |
+| Largest excess over AVDD of any device | at most 0 mV | 255 mV | 255 mV (tt), open | A |
+| Lowest node below VSS | at least -300 mV | -255 mV | -255 mV (tt) | A |
 | Largest junction or n-well reverse bias | at most 6.0 V | 4.56 V | 4.78 V (fast) | A |
-| Sensor range SFDR, 1.2 Vpp on INP at 15/32 fs | at least 74 dB | 81.6 dB | 77.9 dB (fast) | A |
+| Sensor range SFDR, 1.2 Vpp on INP at 15/32 fs | at least 74 dB | 81.7 dB | 77.9 dB (fast) | A |
 | Sensor range settling after alternating 0 and 1.2 V steps | at most 0.25 mV | 0.014 mV | 0.025 mV (fast) | A |
 | Sensor range HD2 of the DC transfer, worst of 30 mismatch samples | reported | -89.4 dBc | typical only | B |
 | Model SNDR against transistor SNDR | at most 3 dB | 0.90 dB | typical only | A |
@@ -54,12 +54,12 @@ The datasheet (doc/datasheet.rst) is the user guide to the macro, with every cor
 
 | Run | Command | Commit |
 |---|---|---|
-| A | `signoff sim signoff/louvik.toml BENCH --corner C -j 1` at tt, slow and fast, one bench at one corner a run | dbdaf44 |
-| B | the same at tt with `--samples 30` | dbdaf44 |
-| C | `signoff run signoff/louvik_core.toml` | b53f5a8 |
-| D | `signoff run signoff/louvik_macro.toml` | b53f5a8 |
+| A | `signoff sim signoff/louvik.toml BENCH --corner C -j 1` at tt, slow and fast, one bench at one corner a run | 61aea80 |
+| B | the same at tt with `--samples 30` | 61aea80 |
+| C | `signoff run signoff/louvik_core.toml` | 6e1468f |
+| D | `signoff run signoff/louvik_macro.toml` | 6e1468f |
 
-The overstress and undershoot rows stay open in `signoff/pending` after eight recorded attempts, as the design failures describe, marked out of reach with their records. The undershoot row is met at tt and slow. The power-down row is met with the sequencer's registers on a supply that a thick-oxide header opens in power-down, while the clock gate, a power-good gate and the output clamps stay on DVDD.
+The overstress row stays open in `signoff/pending` after nine recorded attempts, as the design failures describe, marked out of reach with its records. The power-down row is met with the sequencer's registers on a supply that a thick-oxide header opens in power-down, while the clock gate, a power-good gate and the output clamps stay on DVDD.
 
 ## Ports
 
