@@ -1,7 +1,7 @@
 Louvik track-and-hold
 =====================
 
-Louvik is a differential track-and-hold hard macro for the 12-bit, 100 kS/s SAR converter of a microcontroller, built in IHP SG13G2 on the 3.3 V sg13_hv devices. Each side is an open-loop sampler with no OTA. A bootstrapped NMOS switch charges a 1.75 pF cap_cmim sampling capacitor, and a PMOS source follower in weak inversion, whose body is tied to its source in its own n-well, buffers the held sample onto a 3.5 pF cap_cmim load. Body effect adds no distortion to the follower, and the two sides cancel even-order terms. You get 74 dB SFDR or better at 2 Vpp differential near Nyquist at every corner of the extracted core, for about 21 uW.
+Louvik is a differential track-and-hold hard macro for the 12-bit, 100 kS/s SAR converter of a microcontroller, built in IHP SG13G2 on the 3.3 V sg13_hv devices. Each side is an open-loop sampler with no OTA. A bootstrapped NMOS switch charges a 1.75 pF cap_cmim sampling capacitor, and a PMOS source follower in weak inversion, whose body is tied to its source in its own n-well, buffers the held sample onto a 3.5 pF cap_cmim load. Body effect adds no distortion to the follower, and the two sides cancel even-order terms. You get 74 dB SFDR or better at 2 Vpp differential near Nyquist at every corner of the extracted core, for about 24 uW (Results).
 
 Block diagram
 -------------
@@ -102,11 +102,11 @@ PD may rise at any time, in track or in hold. BIAS_EN, TRACK_FORCE and READY fal
 Layout and views
 ----------------
 
-The macro is drawn whole, 224.9 by 413.5 um (0.0930 mm2) with its substrate ring. The core lies at the bottom with its capacitor array in the middle, and the logic-supply detector stands on end beside it. Above the switches lie the clock driver, then the three level shifters, then the sequencer's supply cell and its routed registers. The analog pins leave at the bottom edge and the logic pins at the top edge, each on Metal4. AVDD and VSS leave at the bottom edge and DVDD and VSS at the top edge on TopMetal2. The DVDD domain meets AVDD nowhere, and every signal from DVDD to AVDD passes a level shifter. The core alone is 177.6 by 243.7 um.
+The macro is drawn whole, 224.9 by 413.5 um (0.0930 mm2) with its substrate ring (``make layout`` at commit 61aea80). The core lies at the bottom with its capacitor array in the middle, and the logic-supply detector stands on end beside it. Above the switches lie the clock driver, then the three level shifters, then the sequencer's supply cell and its routed registers. The analog pins leave at the bottom edge and the logic pins at the top edge, each on Metal4. AVDD and VSS leave at the bottom edge and DVDD and VSS at the top edge on TopMetal2. The DVDD domain meets AVDD nowhere, and every signal from DVDD to AVDD passes a level shifter. The core alone is 177.6 by 243.7 um in the same build.
 
 .. figure:: layout.png
 
-   The whole macro, drawn by ``layout/louvik.py`` from the core, the leaves, the supply cell and the routed registers.
+   The whole macro, drawn by ``layout/louvik.py`` from the core, the leaves, the supply cell and the routed registers, rendered by ``make layout`` at commit 61aea80.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ The macro is drawn whole, 224.9 by 413.5 um (0.0930 mm2) with its substrate ring
 Results
 -------
 
-The table gives every figure of the specification at the three corners. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow (ss, 3.0 V, -40 C, DVDD 1.08 V, capacitors and resistors at their worst case) and fast (ff, 3.6 V, 85 C, DVDD 1.32 V, capacitors and resistors at their best case). The noise row runs at 85 C at every corner. Every row simulated the extracted core, clock driver, level shifters and detector, and the power-down row of the macro the whole extracted macro. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis. A blank cell is a row that the specification sets at one corner alone.
+The table gives every figure of the specification at the three corners. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow (ss, 3.0 V, -40 C, DVDD 1.08 V, capacitors and resistors at their worst case) and fast (ff, 3.6 V, 85 C, DVDD 1.32 V, capacitors and resistors at their best case). The noise row runs at 85 C at every corner. Every row simulated the extracted core, clock driver, level shifters and detector, and the power-down row of the macro the whole extracted macro. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis. A blank cell is a row that the specification sets at one corner alone. The CI run of commit b014012 on a clean clone with an empty HOME gave every figure of the table again.
 
 .. list-table::
    :header-rows: 1
@@ -467,7 +467,7 @@ The runs are those of Results. The sine and settling benches run the whole macro
 
 .. figure:: plots/sensor_levels.png
 
-   Output levels over the sensor range in forced track at tt, made by ``python3 -m louvik.plots --sensor`` from the sensor transfer run B of Results (mismatch sample 1).
+   Output levels over the sensor range in forced track at tt, made by ``python3 -m louvik.plots --sensor`` from the sensor transfer bench of the CI run of commit b014012 (mismatch sample 1).
 
 Figure of merit
 ---------------
@@ -477,7 +477,7 @@ The figure of merit is that of equations (1) and (2) of "A 25 µW Differential T
   FOM    = fs * SNDR / (Pckt + Pdrive)
   Pdrive = 6 * Vdd * 2 pi * (fs/2) * Cin * Vin
 
-SNDR is the power ratio. Cin counts every capacitance that one input charges each cycle: the input net's wiring, the sampling capacitor with the wiring of the sampled node, the whole gate oxide of the follower, and the boost capacitor with its bottom plate and that net's wiring. ``python3 -m louvik.fom`` reads them from the extracted netlist and gives 2.58 pF. With Vdd of 3.3 V, Vin of 0.5 V (the largest single-ended amplitude) and fs of 100 kHz, Pdrive is 8.0 uW. Pckt is the 21.2 uW of the sine bench at tt, and SNDR is the transistor SNDR of the model bench, 76.8 dB, which adds the .noise estimate to the distortion of a noiseless transient. The FOM is then 1.6e17 per joule.
+SNDR is the power ratio. Cin counts every capacitance that one input charges each cycle: the input net's wiring, the sampling capacitor with the wiring of the sampled node, the whole gate oxide of the follower, and the boost capacitor with its bottom plate and that net's wiring. ``python3 -m louvik.fom`` reads them from the extracted netlist of run A of Results at tt and gives 2.60 pF. With Vdd of 3.3 V, Vin of 0.5 V (the largest single-ended amplitude) and fs of 100 kHz, Pdrive is 8.1 uW. Pckt is the 23.6 uW of the sine bench at tt, and SNDR is the transistor SNDR of the model bench, 78.4 dB, which adds the .noise estimate to the distortion of a noiseless transient. The FOM is then 2.2e17 per joule.
 
 .. list-table::
    :header-rows: 1
@@ -489,43 +489,43 @@ SNDR is the power ratio. Cin counts every capacitance that one input charges eac
      - Source of Louvik's figure
    * - Power dissipation
      - 25 uW
-     - 21.8 uW
-     - sine bench, extracted core, commit a4a3395
+     - 23.6 uW
+     - sine bench, run A
    * - Drive power
      - 39 uW
-     - 8.0 uW
+     - 8.1 uW
      - equation (2), Cin from the extracted netlist
    * - Track mode noise
      - 21 uVrms
      - 68 uVrms
-     - noise bench at 27 C, extracted core, estimate, commit f2ba000
+     - noise bench at 27 C, estimate, run A
    * - Hold mode noise
      - 22 uVrms
      - 50 uVrms
-     - noise bench at 27 C, extracted core, estimate, commit f2ba000
+     - noise bench at 27 C, estimate, run A
    * - SFDR
      - 92.2 dB
-     - 107.4 dB
-     - sine bench, extracted core, commit a4a3395
+     - 107.9 dB
+     - sine bench, run A
    * - SNDR
      - 86.1 dB
-     - 76.8 dB
-     - model bench, transistors with .noise
+     - 78.4 dB
+     - model bench, transistors with .noise, run A
    * - FOM
      - 6.4e17
-     - 1.6e17
+     - 2.2e17
      - equations (1) and (2)
 
-The paper's design samples onto 23 pF for a 2 V range, where Louvik uses 1.75 pF for 12 bits, so Louvik's noise is higher and its drive power lower. Its FOM is a quarter of the paper's, because its noise-limited SNDR is 9 dB lower for a similar power.
+The paper's design samples onto 23 pF for a 2 V range, where Louvik uses 1.75 pF for 12 bits, so Louvik's noise is higher and its drive power lower. Its FOM is about a third of the paper's, because its noise-limited SNDR is 7.7 dB lower for a similar power.
 
 Curves
 ------
 
-Every curve below was made by the functions of ``louvik/plots.py`` from the records of ``signoff sim signoff/louvik.toml sine --corner tt`` at commit a4a3395 (spectrum) and ``settling --corner tt`` at commit f318121 (settling), of the CI run of commit d8bd960 (transfer error, which forced track does not change) and of the model bench at tt at commit 6aca661 (noise density, model spectrum). Each PNG names its source in a text chunk.
+Every curve below was made by ``python3 -m louvik.plots`` from the records of the CI run of commit b014012 (``signoff run signoff/louvik.toml`` on a clean clone), whose figures equal those of Results. Each PNG names its source in a text chunk.
 
 .. figure:: plots/spectrum.png
 
-   Output spectrum of the 32 held samples at tt. HD3 in bin 13 sets the SFDR, at 107 dB below the signal.
+   Output spectrum of the 32 held samples at tt. HD3 in bin 13 sets the SFDR, at 108 dB below the signal.
 
 .. figure:: plots/transfer_error.png
 
@@ -545,7 +545,7 @@ Every curve below was made by the functions of ``louvik/plots.py`` from the reco
 
 .. figure:: core.png
 
-   The drawn core, 177.6 by 243.7 um.
+   The drawn core, 177.6 by 243.7 um, rendered by ``make layout`` at commit 61aea80.
 
 Model
 -----

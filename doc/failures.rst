@@ -253,4 +253,12 @@ Switch stress after the leaves were drawn
    - SETB coupled 9.6 fF into SET in the drawn level shifter, where their tracks ran side by side, and its fall at each rising input pushed SET 0.46 V below VSS. With that coupling set to 1 fF, SET stayed above -0.16 V. LOST, which is static while clocked, now runs between the two tracks.
    - HOLDD took 5.5 fF from TRKB and 5.2 fF from TRKBL in the drawn clock driver, and both falls at track entry pushed it 0.57 V below VSS. A wider XMD1P (2 um, then 6 um) gave -0.41 and -0.36 V, and a doubled XMDC on top of it -0.27 V. XMD1P is now 6/0.4 um in three fingers and XMDC 8/4 um in two, which delays TRKBL's rise to 31 to 34 ns after TRKB (stress bench at commit dbdaf44), still long before track.
 
+   The compacted core was first suspected, because the N side's KICK-to-PASS coupling had fallen from 8.97 to 0.99 fF there, but lengthening both tracks to restore 8.8 to 8.9 fF left the stress at 678 mV at tt, and the same deck on the first core read 754 mV, so that change was taken back.
+
    With the three changes together the hand-run deck read 274 mV and -274 mV at tt, and the stress runs of commit dbdaf44 read 298, 256 and 357 mV of overstress and -268, -253 and -338 mV of undershoot at tt, slow and fast. At fast the track-force level shifter's SETB, floating at VSS while its weak pull-up turns on, still took 4.5 fF from SET and went 0.34 V below VSS when SET fell. A hand run of that deck with XCUP doubled held SETB above -0.22 V, and SET, pushed by SETB in the same way, became the lowest node at -0.29 V. Both latch capacitors are now 96 fF and lie over the level shifter's device row, which also shortens the cell from 71.1 to 49.9 um, and the stress runs of commit 61aea80 read 255, 253 and 252 mV of overstress and -255, -253 and -252 mV of undershoot, which meets the undershoot row at every corner.
+
+Two TopVia2 arrays offset by 35 nm in the top cell
+   While commit fbdb602 was drawn, the macro with the last level shifter's AVDD and VSS straps taken down as the core's own failed DRC on TV2.a at two places, because the level shifter's strap lay at 84.765 um while the core's strap lay at 84.8 um, and the two join vias merged into one shape that was no longer 0.9 um square. The top cell then set those straps from the core's strap positions, and the macro passed DRC. Since the level shifter was shortened (commit 61aea80) its straps no longer reach the core's, and each has its own.
+
+Detector delay from the wiring of its sensed node
+   The drawn detector raised LOST 3.0 us after DVDD fell at fast, against 1.02 us for its schematic, because about 14 fF of wire on SENSE had to be charged by its 10 nA pull-up. A hand-run copy of the schematic with 0, 14 and 28 fF on SENSE gave 1.02, 2.75 and 4.48 us. The detector's devices were moved to shorten SENSE (commit c3d3f24), and the delay is 1.85 to 3.01 us over the corners (``signoff run signoff/louvik_core.toml`` at commit 6e1468f). Its own row holds it to 4 us, the time before the logic-supply-off bench starts to average the current.

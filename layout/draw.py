@@ -144,6 +144,18 @@ def kit_cell(pcell, **parameters):
     return cell
 
 
+def write_cell(top, path):
+    """Write a top cell with every cell below it to a GDS file; returns its width and height."""
+    library = gdstk.Library(top.name, unit=1e-6, precision=1e-9)
+    for cell in top.dependencies(True):
+        library.add(cell)
+    library.add(top)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    return x1 - x0, y1 - y0
+
+
 def shapes(cell, layer):
     """Bounding boxes of a layer's polygons in a cell, as (x0, y0, x1, y1)."""
     number, kind = LAYER[layer] if isinstance(layer, str) else layer
@@ -307,10 +319,10 @@ class Block:
                 if na != nb and abs(xb - xa) < 0.41 and min(ta, tb) + 0.145 > max(ya, yb) - 0.145:
                     raise ValueError(f"{self.cell.name}: stubs of {na} and {nb} clash at x {xa:.3f}")
 
-    def cap(self, name, side, plus, minus, x):
-        """A cap_cmim over the channel, each plate dropped to its net's track."""
+    def cap(self, name, side, plus, minus, x, y=None):
+        """A cap_cmim over the channel, from just below it or at y, each plate dropped to its net's track."""
         cell = kit_cell("cmim", w=f"{side}u", l=f"{side}u")
-        y = self.channel - 1.0
+        y = self.channel - 1.0 if y is None else y
         self.cell.add(gdstk.Reference(cell, (x, y)))
         for net in (plus, minus):
             if not y + 0.6 < self.track_y(net) < y + side - 0.6:

@@ -3,10 +3,8 @@
 import sys
 from pathlib import Path
 
-import gdstk
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import ROOT, Block, Device, box, kit_cell, label, stack, strip  # noqa: E402
+from draw import ROOT, Block, Device, box, label, strip, write_cell  # noqa: E402
 
 OUTPUT = ROOT / "build" / "gds"
 
@@ -29,27 +27,6 @@ def rails(*names):
     for name in names:
         slots += ["", name] + [""] * (RAIL_SLOTS - 1)
     return slots
-
-
-def capacitor(block, name, side, plus, minus, x, y):
-    """A cap_cmim at (x, y) over the channel, each plate dropped to its net's track."""
-    cell = kit_cell("cmim", w=f"{side}u", l=f"{side}u")
-    block.cell.add(gdstk.Reference(cell, (x, y)))
-    for net in (plus, minus):
-        if not y + 0.6 < block.track_y(net) < y + side - 0.6:
-            raise ValueError(f"{name}: track of {net} is not under the plate")
-
-    # Bottom plate straight down
-    stack(block.cell, "metal3", "metal5", x + side / 2, block.track_y(minus))
-    block.extend(minus, x + side / 2)
-
-    # Top plate out to an island, then down
-    island = x + side + 1.8
-    track = block.track_y(plus)
-    box(block.cell, "topmetal1", x + side - 1.5, track - 0.82, island + 0.82, track + 0.82)
-    stack(block.cell, "metal3", "topmetal1", island, track)
-    block.extend(plus, island)
-    return island + 0.82
 
 
 def leaf(name, nets, groups, inputs, outputs, supplies, caps=(), cap_x=None):
@@ -94,7 +71,7 @@ def leaf(name, nets, groups, inputs, outputs, supplies, caps=(), cap_x=None):
     x = block.x + 4.0 if cap_x is None else cap_x
     for cap_name, side, plus, minus in caps:
         y = (block.track_y(plus) + block.track_y(minus) - side) / 2
-        x = capacitor(block, cap_name, side, plus, minus, x, y) + 2.5
+        x = block.cap(cap_name, side, plus, minus, x, y) + 2.5
 
     # Run the ports' tracks and the rails to the edges
     (x0, _), (x1, _) = cell.bounding_box()
@@ -132,14 +109,10 @@ def leaf(name, nets, groups, inputs, outputs, supplies, caps=(), cap_x=None):
 
 def write(block):
     name = block.cell.name
-    library = gdstk.Library(name, unit=1e-6, precision=1e-9)
-    for cell in block.cell.dependencies(True):
-        library.add(cell)
-    library.add(block.cell)
     path = OUTPUT / f"{name}.gds"
-    library.write_gds(str(path))
+    width, height = write_cell(block.cell, path)
     (x0, y0), (x1, y1) = block.cell.bounding_box()
-    print(f"leaves.py: wrote {path.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    print(f"leaves.py: wrote {path.relative_to(ROOT)}, {width:.1f} x {height:.1f} um")
     ports = sorted(((label.text, label.origin[0] - x0, label.origin[1] - y0)
                     for label in block.cell.labels), key=lambda item: (-item[2], item[1]))
     for text, x, y in ports:

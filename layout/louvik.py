@@ -13,7 +13,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import ROOT, box, label, snap  # noqa: E402
+from draw import ROOT, label, write_cell  # noqa: E402
 from louvik_core import substrate_ring  # noqa: E402
 from route import PITCH, Placed, RouteError, Router  # noqa: E402
 
@@ -310,15 +310,8 @@ def main():
     router.stack("VSS", "metal1", "topmetal2", LOGIC_STRAPS["VSS"], ring[1], 2, 2)
 
     router.check(children)
-    library = gdstk.Library("louvik", unit=1e-6, precision=1e-9)
-    for cell in top.dependencies(True):
-        library.add(cell)
-    library.add(top)
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUTPUT))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"louvik.py: wrote {OUTPUT.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um, "
-          f"{(x1 - x0) * (y1 - y0) * 1e-6:.4f} mm2")
+    width, height = write_cell(top, OUTPUT)
+    print(f"louvik.py: wrote {OUTPUT.name}, {width:.1f} x {height:.1f} um, {width * height * 1e-6:.4f} mm2")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import ROOT, Block, Device, box, kit_cell, label, stack, via  # noqa: E402
+from draw import ROOT, Block, Device, box, kit_cell, label, stack, via, write_cell  # noqa: E402
 
 OUTPUT = ROOT / "build" / "gds" / "louvik_core.gds"
 
@@ -462,14 +462,9 @@ def main():
     for y in ring:
         stack(top, "metal1", "metal4", 0.0, y, 2, 2)
 
-    library = gdstk.Library("louvik_core", unit=1e-6, precision=1e-9)
-    for cell in top.dependencies(True):
-        library.add(cell)
-    library.add(top)
-    library.write_gds(str(OUTPUT))
-    (x0, y0), (x1, y1) = top.bounding_box()
+    width, height = write_cell(top, OUTPUT)
     print(f"louvik_core.py: array centre at y {y_centre:.2f}")
-    print(f"louvik_core.py: wrote {OUTPUT.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    print(f"louvik_core.py: wrote {OUTPUT.relative_to(ROOT)}, {width:.1f} x {height:.1f} um")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import math
 
 import gdstk
 
-from draw import LAYER, METALS, VIAS, box, snap, via
+from draw import LAYER, METALS, box, snap, stack, via
 
 PIN_METALS = {LAYER[metal][0]: metal for metal in METALS}
 WIDTH = 0.3
@@ -13,6 +13,7 @@ PITCH = 0.8
 SPACE = 0.3
 SPACING = {"topmetal1": 1.6, "topmetal2": 1.95}
 OBSTACLE_METALS = ("metal4", "metal5", "topmetal1", "topmetal2")
+THIN_METALS = ("metal2", "metal3", "metal4", "metal5")
 
 
 class RouteError(ValueError):
@@ -120,29 +121,26 @@ class Router:
             raise RouteError(f"{net}: {metal} wire from {start} to {end} is not straight")
         self.wire(net, metal, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
 
-    def via(self, net, name, x, y, columns=1, rows=1):
-        before = len(self.top.polygons)
-        via(self.top, name, x, y, columns, rows)
+    def record(self, net, before):
+        """Keep the metal of every polygon added to the top cell since index before as a wire of net."""
         for polygon in self.top.polygons[before:]:
             metal = next((m for m in METALS if LAYER[m] == (polygon.layer, polygon.datatype)), None)
             if metal:
                 (x0, y0), (x1, y1) = polygon.bounding_box()
                 self.wires.append((net, metal, x0, y0, x1, y1))
 
+    def via(self, net, name, x, y, columns=1, rows=1):
+        before = len(self.top.polygons)
+        via(self.top, name, x, y, columns, rows)
+        self.record(net, before)
+
     def stack(self, net, lower, upper, x, y, columns=1, rows=1):
-        """Vias from one metal up to another, with a pad of at least the minimum area on each thin metal."""
-        start, stop = METALS.index(lower), METALS.index(upper)
-        for metal in METALS[start + 1:stop + 1]:
-            if metal in ("metal2", "metal3", "metal4", "metal5"):
-                self.wire(net, metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        for index in range(start, stop):
-            name = VIAS[index]
-            if name == "topvia2":
-                self.via(net, name, x, y, 1, 1)
-            elif name == "topvia1":
-                self.via(net, name, x, y, max(1, columns // 2), max(1, rows // 2))
-            else:
-                self.via(net, name, x, y, columns, rows)
+        """Vias from one metal up to another, with a pad of the minimum area on the upper metal too if it is thin."""
+        before = len(self.top.polygons)
+        stack(self.top, lower, upper, x, y, columns, rows)
+        if upper in THIN_METALS:
+            box(self.top, upper, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.record(net, before)
 
     def check(self, children=()):
         """Refuse wires of two nets on one metal that touch or come closer than SPACE.

@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import ROOT, Block, Device, box, label, via  # noqa: E402
+from draw import ROOT, Block, Device, box, label, via, write_cell  # noqa: E402
 
 OUTPUT = ROOT / "build" / "gds" / "sequencer_supply.gds"
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
@@ -157,13 +157,8 @@ def main():
         y = y_logic + logic.track_y(net)
         label(top, "metal3", net, right - 0.3, y - 0.1, right, y + 0.1)
 
-    output = gdstk.Library("sequencer_supply", unit=1e-6, precision=1e-9)
-    for cell in top.dependencies(True):
-        output.add(cell)
-    output.add(top)
-    output.write_gds(str(OUTPUT))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"sequencer_supply.py: wrote {OUTPUT.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    width, height = write_cell(top, OUTPUT)
+    print(f"sequencer_supply.py: wrote {OUTPUT.relative_to(ROOT)}, {width:.1f} x {height:.1f} um")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import draw  # noqa: E402
 import leaves  # noqa: E402
 
 PORTS = {
@@ -69,13 +70,8 @@ def test_clock_driver_outputs_in_order(drawn):
 
 def test_logic_well_apart_from_analog_wells(drawn, tmp_path):
     print("leaves: the level shifter's DVDD n-well touches no AVDD n-well")
-    library = leaves.gdstk.Library("check")
-    cell = drawn["level_shifter"]
-    for each in cell.dependencies(True):
-        library.add(each)
-    library.add(cell)
     path = tmp_path / "level_shifter.gds"
-    library.write_gds(str(path))
+    draw.write_cell(drawn["level_shifter"], path)
     layout = db.Layout()
     layout.read(str(path))
     top = layout.cell("level_shifter")

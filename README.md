@@ -59,6 +59,8 @@ The datasheet (doc/datasheet.rst) is the user guide to the macro, with every cor
 | C | `signoff run signoff/louvik_core.toml` | 6e1468f |
 | D | `signoff run signoff/louvik_macro.toml` | 6e1468f |
 
+The CI run of commit b014012 (`.ci/run` on a clean clone with an empty HOME, 1526 s) gave every figure of this table again, with SIGNOFF PASS for louvik_core and louvik_macro and SIGNOFF OPEN for louvik, 25 of 26 rows met.
+
 The overstress row stays open in `signoff/pending` after nine recorded attempts, as the design failures describe, marked out of reach with its records. The power-down row is met with the sequencer's registers on a supply that a thick-oxide header opens in power-down, while the clock gate, a power-good gate and the output clamps stay on DVDD.
 
 ## Ports
