@@ -71,7 +71,7 @@ Ports
 Operation
 ---------
 
-While CLK is high the switches track the inputs and the followers drive the outputs. The falling edge of CLK opens the switches and freezes the sample on the sampling capacitors. The sampling instant, fitted to a sine near Nyquist, lies 36.8 to 40.9 ns after the falling edge at the three corners, most of it the level shifter's delay. The outputs settle within 1 us, and your SAR reads them from then until CLK rises. Each output must see no more than the 0.5 pF of a SAR input, which every testbench places on it.
+While CLK is high the switches track the inputs and the followers drive the outputs. The falling edge of CLK opens the switches and freezes the sample on the sampling capacitors. The sampling instant, fitted to a sine near Nyquist, lies 36.8 to 40.9 ns after the falling edge at the three corners, most of it the level shifter's delay. The outputs settle within 1 us, and your SAR reads them from then until CLK rises. Each output must see no more than a fixed 0.5 pF, which every testbench places on it. A SAR input that is reset and switched onto the outputs during the read window upsets the held value beyond the settling limit for a while after it connects.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ Power-down and wake-up
 
 With PD high the sequencer gates CLK, the level shifters hold BIAS_EN and TRACK_FORCE low, and the core parks every bias gate at a rail and opens the IBIAS pin. The sequencer's flip-flops and gates lose their supply: a thick-oxide PMOS header opens their supply VDDL, and a small NMOS parks VDDL at VSS, because at the fast corner and 85 C each of the kit's flip-flops would leak about 21 nA. The clock gate stays on DVDD, with a power-good gate and four small gates. Three of them clamp BIAS_EN, TRACK_FORCE and READY low while PDL, the logic's own power-down (PD, or VDDL not yet up), is high. The fourth passes CLK_GATED only while VDDL is up, so no clock reaches the switches in power-down, even from a clock-gate latch that powers up enabled while the supplies ramp. The extracted macro then draws 85.4 nA from AVDD and DVDD at 3.6 V, 1.32 V and 85 C at the fast corner, 53.9 nA of it from DVDD, against the specification's 200 nA (run D of Results, with the registers as the flow routed them). The wakeup bench's power-down deck, with the extracted core and leaves and the same registers, gives 85.1 nA at fast, 37.5 nA at tt and 40.8 nA at slow (run A). Both figures are a little pessimistic, because the simulation puts 10 fF on every node, which the clock charges.
 
-When PD falls, the header brings VDDL up in about 10 ns, and PDL falls once VDDL crosses the power-good gate's threshold, so the flip-flops are held in reset while their supply rises. The sequencer then synchronises the release on two clock edges, enables the bias and holds the switches in forced track, with each switch's gate held statically at AVDD. Forced track ends one clock before READY, so one normal hold recharges the boost capacitors before the first valid sample. READY rises on the 65th rising edge of CLK after the release, or on the 66th when the release falls on an edge or at most 1 ns before one. The first sample after READY lies within 0.5 mV of the settled value.
+When PD falls, the header brings VDDL up in about 10 ns, and PDL falls once VDDL crosses the power-good gate's threshold, so the flip-flops are held in reset while their supply rises. The sequencer then synchronises the release on two clock edges, enables the bias and holds the switches in forced track, with each switch's gate held statically at AVDD. Forced track ends one clock before READY, so one normal hold recharges the boost capacitors before the first valid sample. READY rises on the 65th rising edge of CLK after the release, or on the 66th when the release falls on an edge or shortly before one, within the time that the header takes to bring VDDL up and release PDL. The first sample after READY lies within 0.5 mV of the settled value.
 
 PD may rise at any time, in track or in hold. BIAS_EN, TRACK_FORCE and READY fall at once, and the gated clock finishes a pulse that it has begun: the header keeps VDDL up until that pulse ends, and then opens. ``make pd-edge`` at commit c3f5d27 raised PD at 18 leads at fast and 22 at slow, from 3 ns before a rising CLK edge to just after it, in the transistor view with the registers as routed, and refined the lead where the gated clock first passes a pulse to 10 ps. At every lead the gated clock and the level shifter's output gave either no pulse or a whole pulse that ends with CLK, never a shortened one. The clock gate decides on PD about 0.16 ns before the edge at fast and about 0.45 ns before it at slow, counted from PD at the output of its buffer. Close to the decision the whole pulse starts late: 0.73 ns after the edge at fast and 6.43 ns after it at slow, at the leads 159 ps and 442 ps before the edge. Inside the 10 ps that the sweep leaves, a later start or a cut pulse cannot be ruled out by these runs, and the tt corner was not swept. So keep a rising PD at least 2 ns away from a rising CLK edge.
 
@@ -119,7 +119,7 @@ The macro is drawn whole, 224.9 by 413.5 um (0.0930 mm2) with its substrate ring
      - ``build/gds/louvik.gds``, top cell ``louvik``
      - ``make layout``
    * - LEF
-     - ``build/lef/louvik.lef``, written from the GDS by Magic (``lef write -hide``)
+     - ``build/lef/louvik.lef``, written from the GDS by Magic (``lef write -hide``), with each pin's direction and use from the Ports table: AVDD and DVDD as power, VSS as ground, and the analog pins as analog
      - ``make layout``
    * - SPICE, RTL view
      - ``circuits/louvik.sp``, with the sequencer's RTL through ngspice's d_cosim
@@ -133,6 +133,8 @@ The macro is drawn whole, 224.9 by 413.5 um (0.0930 mm2) with its substrate ring
    * - Verilog, sequencer
      - ``rtl/wake_sequencer.sv`` and ``rtl/wake_sequencer_core.sv``, and the routed netlist in ``build/flow/results/ihp-sg13g2/wake_sequencer_core/base/6_final.v``
      - committed, and ``make layout``
+
+In the RTL views the registers reset on a rising edge of PD, so start a simulation with PD at 0 or unknown and then raise it. PD held at 1 from time zero leaves READY unknown, also after the release.
 
 ``signoff run signoff/louvik_macro.toml`` judges the drawn macro: DRC with the kit's deck, LVS of the flattened layout against the transistor view, the extraction, the LEF against the layout, and the power-down current of the extracted macro at fast and 85 C. A planted fault, one level shifter's output wired to the wrong clock-driver input, must fail its LVS. The leaves have their own rows on themselves alone in ``signoff/louvik_core.toml``: the fall of TRKY at the sampling edge, the level shifter's delay and its state at power-up, and the detector's delay to LOST.
 
@@ -241,7 +243,7 @@ The table gives every figure of the specification at the three corners. The corn
      - 24.2 nA
      - 19.6 nA
      - A
-   * - AVDD current after DVDD falls with READY high
+   * - AVDD current 3 to 11 us after DVDD falls with READY high. Later the current rises to about the figure with DVDD never up
      - at most 200 nA
      - 0.50 nA
      - 0.37 nA

@@ -127,6 +127,11 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - ``make sine`` and ``make test`` install requirements.txt and build the sequencer, the gate netlist and the layout. ``.ci/run`` runs ``make sine`` on its clean checkout before ``make test``.
      - ``.ci/run`` on a clean clone.
+   * - RV-13
+     - The LEF gave no pin a DIRECTION or USE, so a router read AVDD, DVDD and VSS as signal pins.
+     - minor
+     - The LEF script sets each pin's direction and use from the Ports table.
+     - The views' test in pytest.
    * - MR-1
      - A single sequencer copy in each deck did not end the d_cosim faults. The one-copy settling deck stopped with a time reversal in the Icarus shim at 1.002 and 1.003 us at fast_cold and fast_large_passives, where PD and CLK, buffered by identical kit cells on the bench's ramping supply, crossed the bridge threshold at the same instant. The sine deck had the same stimulus, and in the ramp deck PD passed half of DVDD just as CLK fell.
      - serious

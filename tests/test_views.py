@@ -9,6 +9,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PINS = ["INP", "INN", "OUTP", "OUTN", "IBIAS", "CLK", "PD", "READY", "AVDD", "DVDD", "VSS"]
+# Direction and use of each pin in the LEF, from the Ports table of the datasheet
+LEF_PINS = {"INP": ("INPUT", "ANALOG"), "INN": ("INPUT", "ANALOG"), "OUTP": ("OUTPUT", "ANALOG"),
+            "OUTN": ("OUTPUT", "ANALOG"), "IBIAS": ("INPUT", "ANALOG"), "CLK": ("INPUT", "SIGNAL"),
+            "PD": ("INPUT", "SIGNAL"), "READY": ("OUTPUT", "SIGNAL"), "AVDD": ("INOUT", "POWER"),
+            "DVDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 
@@ -50,10 +55,14 @@ def test_lef_has_the_pins_on_their_metals():
     text = lef.read_text()
     assert re.search(r"MACRO louvik\b", text)
     layers = {}
+    kinds = {}
     for pin, body in re.findall(r"^  PIN (\w+)$(.*?)^  END \1$", text, re.S | re.M):
         layers[pin] = set(re.findall(r"LAYER (\w+)", body))
+        kinds[pin] = (re.findall(r"DIRECTION (\w+) ;", body), re.findall(r"USE (\w+) ;", body))
     assert sorted(layers) == sorted(PINS)
     for pin in ("AVDD", "DVDD", "VSS"):
         assert layers[pin] == {"TopMetal2"}, f"{pin} is on {layers[pin]}"
     for pin in set(PINS) - {"AVDD", "DVDD", "VSS"}:
         assert layers[pin] == {"Metal4"}, f"{pin} is on {layers[pin]}"
+    for pin, (direction, use) in LEF_PINS.items():
+        assert kinds[pin] == ([direction], [use]), f"{pin} has DIRECTION {kinds[pin][0]} and USE {kinds[pin][1]}"

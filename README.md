@@ -18,7 +18,7 @@ The macro is drawn whole and is 224.9 by 413.5 um, 0.0930 mm2 with its substrate
   CLK, PD --> always-on gates (DVDD) <--> wake_sequencer_core (VDDL, switched from DVDD) --> READY
 ```
 
-CLK high is track and its falling edge samples. The SAR may read the outputs from 1 us after the falling edge until CLK rises. After PD falls, the wake-up sequencer enables the bias, holds the switches in forced track, and raises READY on the 65th rising clock edge. A second input range serves a 1.2 V sensor: drive INP from 0 to 1.2 V and hold INN at 0.6 V.
+CLK high is track and its falling edge samples. The SAR may read the outputs from 1 us after the falling edge until CLK rises. After PD falls, the wake-up sequencer enables the bias, holds the switches in forced track, and raises READY on the 65th rising clock edge, or on the 66th when the release falls on an edge or shortly before one, within the time that the header takes to bring VDDL up. A second input range serves a 1.2 V sensor: drive INP from 0 to 1.2 V and hold INN at 0.6 V.
 
 ## Results
 
@@ -38,7 +38,7 @@ The datasheet (doc/datasheet.rst) is the user guide to the macro, with every cor
 | Power-down current, wakeup bench's transistor view | at most 200 nA at fast | 37.5 nA | 85.1 nA (fast) | A |
 | Clocks from release to READY | at most 66 | 65 | 65 | A |
 | First sample after READY against the 20th | at most 0.5 mV | 0.021 mV | 0.035 mV (fast) | A |
-| AVDD current with DVDD at 0 V, never up and fallen | at most 200 nA | 20.4 and 0.50 nA | 24.2 nA (slow, never up) | A |
+| AVDD current with DVDD at 0 V, never up, and 3 to 11 us after it falls with READY high (later it rises to about the never-up figure) | at most 200 nA | 20.4 and 0.50 nA | 24.2 nA (slow, never up) | A |
 | Largest excess over AVDD of any device | at most 0 mV | 255 mV | 255 mV (tt), open | A |
 | Lowest node below VSS | at least -300 mV | -255 mV | -255 mV (tt) | A |
 | Largest junction or n-well reverse bias | at most 6.0 V | 4.56 V | 4.78 V (fast) | A |
@@ -84,10 +84,12 @@ The analog pins leave the macro at its bottom edge and the logic pins at its top
 | View | File | Built by |
 |---|---|---|
 | GDS | build/gds/louvik.gds | `make layout` |
-| LEF | build/lef/louvik.lef, written from the GDS by Magic | `make layout` |
+| LEF | build/lef/louvik.lef, written from the GDS by Magic, with each pin's direction and use from the Ports table: AVDD and DVDD as power, VSS as ground, and the analog pins as analog | `make layout` |
 | SPICE, RTL view | circuits/louvik.sp, the sequencer's RTL through d_cosim | committed |
 | SPICE, transistor view | circuits/louvik_macro.sp, with the registers typed from the routed netlist | `make layout` |
 | Verilog | rtl/louvik.sv, the macro's pins and READY; rtl/wake_sequencer.sv and rtl/wake_sequencer_core.sv | committed |
+
+In the RTL views the registers reset on a rising edge of PD, so start a simulation with PD at 0 or unknown and then raise it. PD held at 1 from time zero leaves READY unknown, also after the release.
 
 ## Files
 
