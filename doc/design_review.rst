@@ -128,7 +128,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - ``make sine`` and ``make test`` install requirements.txt and build the sequencer, the gate netlist and the layout. ``.ci/run`` runs ``make sine`` on its clean checkout before ``make test``.
      - ``.ci/run`` on a clean clone.
    * - RV-13
-     - The LEF gave no pin a DIRECTION or USE, so a router read AVDD, DVDD and VSS as signal pins.
+     - The LEF gave no pin a DIRECTION or USE, so a place-and-route tool would take the supplies for signals.
      - minor
      - The LEF script sets each pin's direction and use from the Ports table.
      - The views' test in pytest.

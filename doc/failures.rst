@@ -262,3 +262,6 @@ Two TopVia2 arrays offset by 35 nm in the top cell
 
 Detector delay from the wiring of its sensed node
    The drawn detector raised LOST 3.0 us after DVDD fell at fast, against 1.02 us for its schematic, because about 14 fF of wire on SENSE had to be charged by its 10 nA pull-up. A hand-run copy of the schematic with 0, 14 and 28 fF on SENSE gave 1.02, 2.75 and 4.48 us. The detector's devices were moved to shorten SENSE (commit c3d3f24), and the delay is 1.85 to 3.01 us over the corners (``signoff run signoff/louvik_core.toml`` at commit 6e1468f). Its own row holds it to 4 us, the time before the logic-supply-off bench starts to average the current.
+
+LEF pins without direction or use
+   The LEF that Magic wrote from the macro's GDS gave no pin a DIRECTION or a USE, because the LEF script declared neither, and a place-and-route tool would then take AVDD, DVDD and VSS for signal pins. The LEF script now sets each pin's class and use with Magic's ``port`` command. A first try of the loop with no box set printed "Box must be present" for every pin and wrote the LEF unchanged, with exit 0. With ``box 0 0 0 0`` before the loop the same loop wrote DIRECTION and USE on all eleven pins (``make layout`` in the CI run of commit 71c1bc0). A pin name that Magic does not find only prints "No port found", so the views' test in pytest fails the LEF when any pin lacks its metal, direction or use.

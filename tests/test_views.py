@@ -9,11 +9,15 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PINS = ["INP", "INN", "OUTP", "OUTN", "IBIAS", "CLK", "PD", "READY", "AVDD", "DVDD", "VSS"]
-# Direction and use of each pin in the LEF, from the Ports table of the datasheet
-LEF_PINS = {"INP": ("INPUT", "ANALOG"), "INN": ("INPUT", "ANALOG"), "OUTP": ("OUTPUT", "ANALOG"),
-            "OUTN": ("OUTPUT", "ANALOG"), "IBIAS": ("INPUT", "ANALOG"), "CLK": ("INPUT", "SIGNAL"),
-            "PD": ("INPUT", "SIGNAL"), "READY": ("OUTPUT", "SIGNAL"), "AVDD": ("INOUT", "POWER"),
-            "DVDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+# Metal, direction and use of each pin in the LEF, from the Ports table of the datasheet
+SUPPLY = "TopMetal2"
+SIGNAL = "Metal4"
+LEF_PINS = {"INP": (SIGNAL, "INPUT", "ANALOG"), "INN": (SIGNAL, "INPUT", "ANALOG"),
+            "OUTP": (SIGNAL, "OUTPUT", "ANALOG"), "OUTN": (SIGNAL, "OUTPUT", "ANALOG"),
+            "IBIAS": (SIGNAL, "INPUT", "ANALOG"), "CLK": (SIGNAL, "INPUT", "SIGNAL"),
+            "PD": (SIGNAL, "INPUT", "SIGNAL"), "READY": (SIGNAL, "OUTPUT", "SIGNAL"),
+            "AVDD": (SUPPLY, "INOUT", "POWER"), "DVDD": (SUPPLY, "INOUT", "POWER"),
+            "VSS": (SUPPLY, "INOUT", "GROUND")}
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 
@@ -48,21 +52,18 @@ def test_verilog_view_compiles(tmp_path):
     assert result.returncode == 0, "\n".join(errors)
 
 
-def test_lef_has_the_pins_on_their_metals():
+def test_lef_pins_have_their_metal_direction_and_use():
     lef = ROOT / "build" / "lef" / "louvik.lef"
     if not lef.is_file():
         pytest.fail("build/lef/louvik.lef is missing, run make layout")
     text = lef.read_text()
     assert re.search(r"MACRO louvik\b", text)
-    layers = {}
-    kinds = {}
+    found = {}
     for pin, body in re.findall(r"^  PIN (\w+)$(.*?)^  END \1$", text, re.S | re.M):
-        layers[pin] = set(re.findall(r"LAYER (\w+)", body))
-        kinds[pin] = (re.findall(r"DIRECTION (\w+) ;", body), re.findall(r"USE (\w+) ;", body))
-    assert sorted(layers) == sorted(PINS)
-    for pin in ("AVDD", "DVDD", "VSS"):
-        assert layers[pin] == {"TopMetal2"}, f"{pin} is on {layers[pin]}"
-    for pin in set(PINS) - {"AVDD", "DVDD", "VSS"}:
-        assert layers[pin] == {"Metal4"}, f"{pin} is on {layers[pin]}"
-    for pin, (direction, use) in LEF_PINS.items():
-        assert kinds[pin] == ([direction], [use]), f"{pin} has DIRECTION {kinds[pin][0]} and USE {kinds[pin][1]}"
+        found[pin] = (set(re.findall(r"LAYER (\w+)", body)), re.findall(r"DIRECTION (\w+) ;", body),
+                      re.findall(r"USE (\w+) ;", body))
+    assert sorted(found) == sorted(PINS)
+    for pin in PINS:
+        layer, direction, use = LEF_PINS[pin]
+        assert found[pin] == ({layer}, [direction], [use]), \
+            f"{pin} has layers {found[pin][0]}, DIRECTION {found[pin][1]} and USE {found[pin][2]}"
